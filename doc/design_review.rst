@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again for two cases found later
+by reading the plan and the specification. Each fault below has a failing case, a
+severity, the fix taken and the bench or test that covers it. The last column says
+whether that coverage has been run, and how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A half-size dummy for S3 on the top plate and one for S4 on vg break the
+       cancellation between S3 and S4. With 0.5/0.45 um switches the residual is about
+       0.14 mV a step, so code 85 lands 1.2 LSB low and the supply shift grows to
+       0.5 LSB.
+     - margin on supply_shift and match_level
+     - S3 and S4 are the same 0.6/0.45 um NMOS with the same gate swing. The two
+       dummies (0.3/0.45 um) sit on the top plate of Cs, on the complements of ph1e
+       and ph2e. None on vg or S2.
+     - Step bench (not built), then supply and match. The supply and match decks exist
+       but are not run in CI (see R3). Not run.
+   * - R2
+     - A droop run through the logic at 1 MHz with CLK running in hold is about 1,130
+       clocks, and its 3 us reset is shorter than the bias start-up.
+     - blocks CI
+     - The controller's clock is gated in HOLD. The droop bench drives bias, ramp_core
+       and buffer with bench phases through the level shifters, resets at 100 kHz,
+       steps at 1 MHz and then holds statically for 1 ms.
+     - tb/droop.sp, row droop. Run outside CI at typ and fast_hot.
+   * - R3
+     - A whole conversion on transistors may not fit the per-job and CI time.
+     - blocks CI
+     - No delay line, logic under 90 cells. A 20-clock slice at slow_cold is timed first.
+     - Slice timed at slow_cold (README). It confirmed the fault: a whole conversion is
+       over the 25-minute limit, so the whole-circuit benches run by make, not in CI.
+   * - R4
+     - A delay line for dead time leaks more than the whole logic budget.
+     - blocks sleep_power
+     - Break-before-make through the gate feedback: each phase gate returns through a
+       down-shifter, and a phase rises only after the opposite gates are seen low.
+     - Ramp bench prints the smallest gap between overlapping gates (gap_ns). Not run in
+       CI.
+   * - R5
+     - With VDDA up and VDDD absent, every shifter latch powers up at random, which can
+       wake the analog or tie VREF to VSS through S1 and S2.
+     - breaks a function
+     - The sleep shifters come up asleep (capacitive preset), and sleep forces every
+       switch into its SLEEP position in the VDDA domain.
+     - tb/level_shift.sp prints sleep_out_v after a VDDA ramp with VDDD at 0 V; run at
+       typ, slow_cold, fast_hot and the sf and fs crossings, all asleep. The supply-order
+       run is not built.
+   * - R6
+     - EN seen only through the synchroniser: with CLK stopped after EN falls the part
+       stays awake, and at power-up the state is unknown.
+     - breaks a function
+     - EN low clears ramp_ctrl asynchronously. Only its release is synchronised.
+     - RTL bench (not built). Power bench prints ivdda_stopped_na with CLK stopped at
+       EN's fall; not run in CI.
+   * - R7
+     - Waking after a code-127 hold dumps Cf's charge onto OUT before the OTA is biased.
+     - margin now, a stimulus artefact later
+     - All three S5 devices close in SLEEP, so int and vg rest at VRST. The buffer wakes
+       one clock after the OTA.
+     - Wake run (not built).
+   * - R8
+     - Trim added 0 to 15 units on one side only, so mid code carried 16 mV of offset.
+     - blocks match_level
+     - TRIM steers 0 to 15 units into one folding node against a fixed 8 in the other.
+     - tb/ota_trim.sp: code 1000 gives 0.02 mV at typ, the ends -16.0 and +14.0 mV.
+       Run at typ, slow_cold and fast_hot.
+   * - R9
+     - The model had no block run for its step, so an offset put in the wrong block
+       moves code 127 by 0.8 LSB.
+     - blocks model_agreement
+     - The model bench runs its own block runs at the corner.
+     - Model bench (not built).
+   * - R10
+     - Stepping VDDA only in hold sees coupling, not the shift built over 127 transfers.
+     - a binding row could pass wrongly
+     - Two conversions from SLEEP at 3.0 and 3.6 V, then a sag in hold. The larger
+       shift is the figure.
+     - tb/supply.sp prints both levels and both mean steps. Not run in CI.
+   * - R11
+     - Headroom checked at 1.67 V, while full trim reaches 1.74 V.
+     - margin
+     - Margins are printed with the output at 1.74 V.
+     - tb/buffer_loop.sp prints tail_margin_v at 1.74 V (0.46 V at slow_cold). Run at
+       every corner.
+   * - S1
+     - CODE is latched at the first RESET edge, two to three clocks after EN rises, and
+       DONE is low through SLEEP and RESET. A CODE write that meets that edge can be
+       taken as any mix of bits (63 to 64 can give 127).
+     - breaks a function
+     - The pin table requires CODE stable from before EN rises until DONE is high.
+     - Logic bench check that CODE is taken only at the first RESET edge (not built,
+       listed pending).
+   * - S2
+     - Every row uses the schematic core, so stray capacitance from ph1 to Cs's top plate
+       in the drawn core (1 fF more than ph2's gives 0.95 LSB over 127 steps) is never
+       judged.
+     - a binding row could pass wrongly
+     - A kind-analog configuration for ramp_core with DRC and LVS, and the step bench on
+       its extraction, held with the buffer's shift to 1 LSB.
+     - Layout and extraction not built, listed pending.

@@ -1,0 +1,33 @@
+* bias: beta multiplier on rppd with start-up, sleep and two current sinks
+.subckt bias VDDA VSS SLEEP SLEEPB IOTA IBUF
+
+* beta multiplier
+XMP1 ncas pb VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1      ; long for supply rejection
+XMP2 pb pb VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1        ; diode, matches XMP1
+XMD ncas ncas nb VSS sg13_hv_nmos w=5u l=2u ng=1        ; cascode gate reference, stacked on XMN1
+XMN1 nb nb VSS VSS sg13_hv_nmos w=10u l=2u ng=1         ; unit, moderate inversion at 0.5 uA
+XMC2 pb ncas nk VSS sg13_hv_nmos w=5u l=2u ng=1         ; holds XMN2 drain steady against VDDA
+XMN2 nk nb ns VSS sg13_hv_nmos w=80u l=2u ng=8          ; 8 units
+XR1 ns r1 VSS rppd w=0.5u l=82u b=0                     ; 3 x 82 um sets 0.5 uA
+XR2 r1 r2 VSS rppd w=0.5u l=82u b=0
+XR3 r2 VSS VSS rppd w=0.5u l=82u b=0
+
+* outputs, 2 units each
+XMO1 no1 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMO1C IOTA ncas no1 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density as XMD
+XMO2 no2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2
+
+* start-up
+XCST st VDDA cap_cmim w=11.5u l=11.5u                   ; 0.2 pF lifts st with VDDA at power-up
+CSTP VDDA VSS 6f                                        ; wire-load estimate, XCST bottom plate to substrate
+XMS pb st nx VSS sg13_hv_nmos w=1u l=1u ng=1            ; injects from pb into nb while st is high
+XMSE nx SLEEPB nb VSS sg13_hv_nmos w=1u l=1u ng=1       ; opens the injection path in sleep
+XMK st nb VSS VSS sg13_hv_nmos w=10u l=2u ng=1          ; pulls st low once current flows
+
+* sleep
+XMSP pb SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+XMSN nb SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSC ncas SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSS st SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1  ; presets st high so wake restarts the loop
+.ends bias

@@ -1,0 +1,22 @@
+* gadwall-ramp stepping core: OTA, switch array and capacitors
+.subckt ramp_core VDDA VDDD VSS VREF VRST INT IOTA
++ PH1 PH1E PH2 PH2E RST SLEEP SLEEP_BUF T0 T1 T2 T3
++ PH1_FB PH1E_FB PH2_FB PH2E_FB
++ SLEEP_HV SLEEPB_HV SLEEPBUF_HV SLEEPBUFB_HV
+
+XSW VDDA VDDD VSS VREF VRST cs_top cs_bot vg INT
++ PH1 PH1E PH2 PH2E RST SLEEP SLEEP_BUF T0 T1 T2 T3
++ PH1_FB PH1E_FB PH2_FB PH2E_FB
++ SLEEP_HV SLEEPB_HV SLEEPBUF_HV SLEEPBUFB_HV
++ t0 t1 t2 t3 t0b t1b t2b t3b switch_array
+
+XCAP cs_top cs_bot vg INT VSS cap_array
+
+XOTA VDDA VSS VRST vg INT IOTA SLEEP_HV SLEEPB_HV t0 t1 t2 t3 t0b t1b t2b t3b ota
+
+* core wiring, estimated
+CW_VG  vg  VSS 4f
+CW_INT INT VSS 8f
+CW_TOP cs_top VSS 2f
+CW_BOT cs_bot VSS 3f
+.ends ramp_core

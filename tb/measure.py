@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches, from the waveforms their decks write."""
+
+import math
+import os
+import sys
+
+LSB = 0.010
+VRST = 0.400
+RESET_CLOCKS = 3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform file
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no header line")
+        columns = [[] for _ in header]
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: nan or inf")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    time = columns[0]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: column for name, column in zip(header, columns)}
+
+
+def signal(wave, name):
+    if name not in wave:
+        raise MeasureError(f"signal {name} not in the waveform file")
+    return wave[name]
+
+
+# primitives
+
+def value_at(time, values, at):
+    """Linear interpolation of values at time at."""
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:g} outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in the given direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def average(time, values, start, stop):
+    """Time average of values between start and stop, trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the run")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# conversion
+
+def clock_edges(wave, threshold):
+    edges = crossings(signal(wave, "time"), signal(wave, "v(clk)"), threshold)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    return edges
+
+
+def first_reset_edge(wave, threshold, after=0.0):
+    """Clock edge that started RESET: the last clock edge before the reset line rose."""
+    time = signal(wave, "time")
+    rises = [t for t in crossings(time, signal(wave, "v(xdut.rst)"), threshold) if t > after]
+    if not rises:
+        raise MeasureError("the reset line never rose")
+    edges = [edge for edge in clock_edges(wave, threshold) if edge <= rises[0]]
+    if not edges:
+        raise MeasureError("no clock edge before the reset line rose")
+    return edges[-1]
+
+
+def levels(wave, code, threshold, after=0.0, settle=50e-9):
+    """OUT just before each clock edge from the end of RESET, one level for codes 0 to code."""
+    start = first_reset_edge(wave, threshold, after)
+    edges = [edge for edge in clock_edges(wave, threshold) if edge >= start - 1e-9]
+    needed = RESET_CLOCKS + code + 1
+    if len(edges) < needed:
+        raise MeasureError(f"run ends after {len(edges)} clock edges of the {needed} needed")
+    time, out = signal(wave, "time"), signal(wave, "v(out)")
+    return start, [value_at(time, out, edges[RESET_CLOCKS + k] - settle) for k in range(code + 1)]
+
+
+def dnl(levels_by_code):
+    """Largest |DNL| in LSB, against the end-point step."""
+    if len(levels_by_code) < 3:
+        raise MeasureError("DNL needs at least two steps")
+    steps = [b - a for a, b in zip(levels_by_code, levels_by_code[1:])]
+    mean = (levels_by_code[-1] - levels_by_code[0]) / len(steps)
+    if mean <= 0:
+        raise MeasureError("the ramp does not rise")
+    return max(abs(step / mean - 1) for step in steps), mean
+
+
+def settle_time(time, values, start, final, tolerance):
+    """First time after start from which values stay within tolerance of final."""
+    if start >= time[-1]:
+        raise MeasureError("settling starts after the run")
+    if abs(values[-1] - final) > tolerance:
+        raise MeasureError("the run ends outside the settling band")
+    settled = None
+    for t, v in zip(time, values):
+        if t < start:
+            continue
+        if abs(v - final) > tolerance:
+            settled = None
+        elif settled is None:
+            settled = t
+    return settled
+
+
+def count_steps(levels_by_code):
+    """Rises of more than half an LSB between successive clock samples."""
+    return sum(1 for a, b in zip(levels_by_code, levels_by_code[1:]) if b - a > LSB / 2)
+
+
+def smallest_gap(time, first, second, threshold):
+    """Smallest time from one gate falling through threshold to the other rising through it.
+
+    Both orders are taken. An overlap, where one gate rises before the other has fallen,
+    gives a gap of zero.
+    """
+    gaps = []
+    for falling, rising in ((first, second), (second, first)):
+        falls = crossings(time, falling, threshold, rising=False)
+        for rise in crossings(time, rising, threshold):
+            earlier = [fall for fall in falls if fall <= rise]
+            if value_at(time, falling, rise) > threshold:
+                gaps.append(0.0)
+            elif earlier:
+                gaps.append(rise - earlier[-1])
+    if not gaps:
+        raise MeasureError("no phase edges to compare")
+    return min(gaps)
+
+
+# benches
+
+def ramp_figures(wave, code, vddd):
+    threshold = vddd / 2
+    start, samples = levels(wave, code, threshold)
+    worst, mean = dnl(samples)
+    time, out = signal(wave, "time"), signal(wave, "v(out)")
+    final = out[-1]
+    settled = settle_time(time, out, start, final, LSB / 4)
+    gate = 0.5
+    gap = min(
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1)"), signal(wave, "v(xdut.xcore.xsw.g2)"), gate),
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1e)"), signal(wave, "v(xdut.xcore.xsw.g2e)"), gate),
+    )
+    return {
+        "dnl_lsb": worst,
+        "ramp_ms": (settled - start) * 1e3,
+        "mean_step_mv": mean * 1e3,
+        "level_127_v": final,
+        "gap_ns": gap * 1e9,
+    }
+
+
+def match_figures(wave, code, vddd, target):
+    threshold = vddd / 2
+    start, samples = levels(wave, code + 5, threshold)
+    held = samples[-1]
+    return {
+        "steps": count_steps(samples),
+        "error_lsb": abs(held - target) / LSB,
+        "level_v": held,
+    }
+
+
+def supply_figures(wave, code, vddd, second_after, sag_at):
+    """Code-127 levels at VDDA 3.0 V and 3.6 V, and the level after a sag in hold."""
+    threshold = vddd / 2
+    time, out = signal(wave, "time"), signal(wave, "v(out)")
+    _, low = levels(wave, code, threshold)
+    _, high = levels(wave, code, threshold, after=second_after)
+    before_sag = value_at(time, out, sag_at)
+    after_sag = out[-1]
+    shifts = (abs(high[-1] - low[-1]), abs(after_sag - before_sag))
+    return {
+        "shift_lsb": max(shifts) / LSB,
+        "conversion_shift_lsb": shifts[0] / LSB,
+        "sag_shift_lsb": shifts[1] / LSB,
+        "level_3v0_v": low[-1],
+        "level_3v6_v": high[-1],
+        "step_3v0_mv": (low[-1] - low[0]) / code * 1e3,
+        "step_3v6_mv": (high[-1] - high[0]) / code * 1e3,
+    }
+
+
+def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
+    """Both rails' power over the transfers of a conversion, and in sleep after it."""
+    threshold = vddd / 2
+    time = signal(wave, "time")
+    analog, logic = signal(wave, "i(vvdda)"), signal(wave, "i(vvddd)")
+    start = first_reset_edge(wave, threshold)
+    edges = [edge for edge in clock_edges(wave, threshold) if edge >= start - 1e-9]
+    if len(edges) < RESET_CLOCKS + code + 1:
+        raise MeasureError("the conversion did not finish in the run")
+    first, last = edges[RESET_CLOCKS], edges[RESET_CLOCKS + code]
+
+    def watts(begin, end):
+        return -(vdd * average(time, analog, begin, end) + vddd * average(time, logic, begin, end))
+
+    return {
+        "conversion_uw": watts(first, last) * 1e6,
+        "sleep_nw": watts(*sleep_window) * 1e9,
+        "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
+    }
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit("usage: measure.py ramp|match|supply|power")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    try:
+        if argv[1] == "ramp":
+            figures = ramp_figures(load(os.path.join(folder, "ramp.txt")), 127, vddd)
+        elif argv[1] == "match":
+            figures = match_figures(load(os.path.join(folder, "match.txt")), 85, vddd, 1.250)
+        elif argv[1] == "supply":
+            figures = supply_figures(load(os.path.join(folder, "supply.txt")), 127, vddd, 1.41e-3, 2.79e-3)
+        elif argv[1] == "power":
+            vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+            figures = power_figures(load(os.path.join(folder, "power.txt")), 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)
+        else:
+            raise MeasureError(f"unknown bench {argv[1]}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

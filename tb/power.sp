@@ -1,0 +1,23 @@
+gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then EN and CLK stopped together (CLK low)
+.param code = 20
+.param trim = 8
+.include $ROOT/tb/top_fixture.inc
+
+VVDDA vdda 0 pwl(0 0 5u {vdd})
+VCLKP clk_p 0 pulse(0 {vddd} 20u 0.5n 0.5n 4.9995u 10u)
+BCLK clk_s 0 v = v(clk_p) * (time < 1007.5u ? 1 : 0)
+VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
+
+.options method=gear reltol=1e-4 gmin=1e-10
+.tran 20n 1.07m 0 1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(clk) v(done) v(xdut.rst) i(vvdda) i(vvddd)
+run
+rusage totcputime
+wrdata power.txt v(out) v(clk) v(done) v(xdut.rst) i(vvdda) i(vvddd)
+.endc
+.end

@@ -1,0 +1,56 @@
+* gadwall-ramp top-level fixture, included by the whole-circuit benches
+* The deck sets code and trim, and drives vdda_s, clk_s and en_s.
+.include $ROOT/build/logic/ramp_ctrl.sp
+.include $ROOT/ip/switch_array.sp
+.include $ROOT/ip/ramp_core.sp
+.include $ROOT/ip/gadwall_ramp.sp
+
+* Every source starts at 0 V and ramps with the supplies, so the run begins from a
+* trivial operating point, as the part does at power-up. The rails are driven stiff:
+* with 1 Ohm of source resistance ngspice stops with 'timestep too small' on vdda.
+VVDDD vddd 0 pwl(0 0 5u {vddd})
+
+* references with their board decoupling, up once VDDA is
+VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
+RREF  vref_s vref 1k
+CREF  vref 0 20p
+VRST  vrst_s 0 pwl(0 0 6u 0 8u 0.4)
+RRST  vrst_s vrst 1k
+CRST  vrst 0 20p
+
+* clock and enable through the pad's source impedance
+RCLK clk_s clk 1k
+CCLK clk 0 100f
+REN  en_s en 1k
+CEN  en 0 100f
+
+* code and trim pins
+.param bit0 = {floor(code/1)  - 2*floor(code/2)}
+.param bit1 = {floor(code/2)  - 2*floor(code/4)}
+.param bit2 = {floor(code/4)  - 2*floor(code/8)}
+.param bit3 = {floor(code/8)  - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+.param bit6 = {floor(code/64) - 2*floor(code/128)}
+.param tbit0 = {floor(trim/1) - 2*floor(trim/2)}
+.param tbit1 = {floor(trim/2) - 2*floor(trim/4)}
+.param tbit2 = {floor(trim/4) - 2*floor(trim/8)}
+.param tbit3 = {floor(trim/8) - 2*floor(trim/16)}
+VC0 code0 0 pwl(0 0 5u {vddd*bit0})
+VC1 code1 0 pwl(0 0 5u {vddd*bit1})
+VC2 code2 0 pwl(0 0 5u {vddd*bit2})
+VC3 code3 0 pwl(0 0 5u {vddd*bit3})
+VC4 code4 0 pwl(0 0 5u {vddd*bit4})
+VC5 code5 0 pwl(0 0 5u {vddd*bit5})
+VC6 code6 0 pwl(0 0 5u {vddd*bit6})
+VT0 trim0 0 pwl(0 0 5u {vddd*tbit0})
+VT1 trim1 0 pwl(0 0 5u {vddd*tbit1})
+VT2 trim2 0 pwl(0 0 5u {vddd*tbit2})
+VT3 trim3 0 pwl(0 0 5u {vddd*tbit3})
+
+XDUT vdda vddd 0 clk en code0 code1 code2 code3 code4 code5 code6
++ trim0 trim1 trim2 trim3 vref vrst out done gadwall_ramp
+
+* loads
+XLOAD out 0 cap_cmim w=36.5u l=36.5u
+CDONE done 0 10f

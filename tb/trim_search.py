@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Trim bench: binary search of TRIM in RESET at 27 C and 3.3 V, then the code-0 level
+after S5 opens, at the corner's temperature and supply, trimmed and untrimmed.
+
+The whole search runs in one ngspice process, driven through its pipe mode, so every
+run of it sees the same mismatch sample.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+VRST = 0.400
+LSB = 0.010
+MID_CODE = 8
+SEARCH_STOP = "48u"
+ZERO_STOP = "80u"
+ZERO_AT = "78u"
+MARK = "@@done@@"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def binary_search(out_at, bits=4):
+    """Trim code whose RESET level lies closest to VRST.
+
+    out_at(code) returns OUT in RESET at that code; raising the code raises OUT.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if out_at(trial) < VRST:
+            code = trial
+    below = out_at(code)
+    if code + 1 < (1 << bits):
+        above = out_at(code + 1)
+        if abs(above - VRST) < abs(below - VRST):
+            return code + 1, above
+    return code, below
+
+
+def parse_value(text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.M)
+    if not match:
+        raise SimulationError(f"no value for {name} in ngspice's answer")
+    return float(match.group(1))
+
+
+class Ngspice:
+    def __init__(self, deck, folder):
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.log = open(os.path.join(folder, "trim.log"), "w")
+        self.command("set num_threads=1")
+
+    def command(self, *lines):
+        for line in lines + (f"echo {MARK}",):
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            answer.append(line)
+        else:
+            raise SimulationError("ngspice ended early")
+        text = "".join(answer)
+        for line in answer:
+            if re.search(r"timestep too small|simulation\(s\) aborted|error", line, flags=re.I):
+                raise SimulationError(line.strip())
+        return text
+
+    def level(self, stop, at):
+        text = self.command(f"tran 20n {stop} 0 0.5u", f"meas tran level find v(out) at={at}",
+                            "print level", "destroy all")
+        return parse_value(text, "level")
+
+    def set_code(self, code, vddd):
+        self.command(*(f"alter vt{bit} dc = {vddd * ((code >> bit) & 1)}" for bit in range(4)))
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def write_deck(folder, root):
+    fixture = open(os.path.join(root, "tb", "core_fixture.inc")).read().replace("$ROOT", root)
+    phases = open(os.path.join(root, "tb", "trim_phases.inc")).read()
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as handle:
+        handle.write("gadwall-ramp trim search\n")
+        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
+        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        handle.write(f".param trim = {MID_CODE}\n")
+        handle.write(phases)
+        handle.write(fixture)
+        handle.write(".options method=gear reltol=1e-4\n.end\n")
+    return deck
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("trim_search: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    spice = Ngspice(write_deck(folder, root), folder)
+    try:
+        # search in RESET at 27 C and 3.3 V
+        spice.command("option temp=27", "alter @vvdda[pwl] = [ 0 0 5u 3.3 ]")
+
+        def out_at(code):
+            spice.set_code(code, vddd)
+            return spice.level(SEARCH_STOP, SEARCH_STOP)
+
+        code, reset_level = binary_search(out_at)
+
+        # code 0 after S5 opens, at the corner
+        spice.command(f"option temp={temp}", f"alter @vvdda[pwl] = [ 0 0 5u {vdd} ]")
+        spice.set_code(code, vddd)
+        trimmed = spice.level(ZERO_STOP, ZERO_AT)
+        spice.set_code(MID_CODE, vddd)
+        untrimmed = spice.level(ZERO_STOP, ZERO_AT)
+    except SimulationError as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+    finally:
+        spice.close()
+
+    print(f"zero_trimmed_lsb = {abs(trimmed - VRST) / LSB:.6g}")
+    print(f"zero_untrimmed_lsb = {abs(untrimmed - VRST) / LSB:.6g}")
+    print(f"trim_code = {code}")
+    print(f"reset_level_v = {reset_level:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDDD = 1.2
+PERIOD = 10e-6
+
+
+def conversion(code, step=0.010, big_step_at=None, big_step=0.0, hold=6, reset_at=3):
+    """A clean staircase: clock, reset line and OUT, transfers in each clock's low half."""
+    time, out, clk, rst = [], [], [], []
+    edges = reset_at + 3 + code + hold
+    level = 0.400
+    for cycle in range(edges):
+        start = cycle * PERIOD
+        in_reset = reset_at <= cycle < reset_at + 3
+        transfer = reset_at + 3 <= cycle < reset_at + 3 + code
+        for share, clock in ((0.0, 0.0), (0.001, VDDD), (0.499, VDDD), (0.5, 0.0), (0.9, 0.0)):
+            t = start + share * PERIOD
+            if transfer and share == 0.9:
+                index = cycle - reset_at - 3 + 1
+                level += step + (big_step if index == big_step_at else 0.0)
+            time.append(t)
+            clk.append(clock)
+            rst.append(VDDD if in_reset and share > 0.0 else 0.0)
+            out.append(level)
+    return {"time": time, "v(out)": out, "v(clk)": clk, "v(xdut.rst)": rst}
+
+
+def test_levels_recover_the_staircase():
+    wave = conversion(5)
+    start, samples = measure.levels(wave, 5, VDDD / 2)
+    assert start == pytest.approx(3 * PERIOD + 0.0005 * PERIOD, rel=1e-3)
+    assert samples == pytest.approx([0.40, 0.41, 0.42, 0.43, 0.44, 0.45], abs=1e-9)
+
+
+def test_dnl_of_a_wide_step():
+    levels = [0.4 + 0.01 * k for k in range(9)]
+    levels = levels[:5] + [v + 0.005 for v in levels[5:]]
+    worst, mean = measure.dnl(levels)
+    assert mean == pytest.approx(0.085 / 8)
+    assert worst == pytest.approx(0.015 / mean - 1)
+    assert worst == pytest.approx(0.4118, abs=1e-3)
+
+
+def test_dnl_catches_a_doubled_step_in_a_ramp():
+    wave = conversion(20, big_step_at=7, big_step=0.010)
+    _, samples = measure.levels(wave, 20, VDDD / 2)
+    worst, mean = measure.dnl(samples)
+    assert mean == pytest.approx(0.210 / 20)
+    assert worst == pytest.approx(0.020 / mean - 1, rel=1e-6)
+
+
+def test_dnl_refuses_a_falling_ramp():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl([0.5, 0.49, 0.48])
+
+
+def test_count_steps_counts_only_rises():
+    assert measure.count_steps([0.40, 0.41, 0.42, 0.42, 0.4205, 0.43]) == 3
+    assert measure.count_steps([0.43, 0.42, 0.41]) == 0
+
+
+def test_match_counts_and_error():
+    wave = conversion(85)
+    figures = measure.match_figures(wave, 85, VDDD, 1.250)
+    assert figures["steps"] == 85
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    short = conversion(84)
+    figures = measure.match_figures(short, 84, VDDD, 1.250)
+    assert figures["steps"] == 84
+    assert figures["error_lsb"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_settle_time_waits_for_the_last_excursion():
+    time = [0, 1, 2, 3, 4, 5, 6]
+    values = [0, 0.9, 1.0, 1.2, 1.0, 1.001, 1.0]
+    assert measure.settle_time(time, values, 0, 1.0, 0.01) == 4
+
+
+def test_settle_time_fails_outside_the_band():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1, 2], [0, 0.5, 0.8], 0, 1.0, 0.01)
+
+
+def gate(time, rises, falls):
+    values = []
+    for t in time:
+        high = any(r <= t < f for r, f in zip(rises, falls))
+        values.append(3.0 if high else 0.0)
+    return values
+
+
+def test_smallest_gap_in_both_orders():
+    time = [k * 1e-9 for k in range(0, 400)]
+    first = gate(time, [0, 200e-9], [100e-9, 300e-9])
+    second = gate(time, [130e-9], [190e-9])
+    gap = measure.smallest_gap(time, first, second, 0.5)
+    assert gap == pytest.approx(10e-9, abs=1.5e-9)
+    gap_swapped = measure.smallest_gap(time, second, first, 0.5)
+    assert gap_swapped == pytest.approx(gap, abs=1e-12)
+
+
+def test_smallest_gap_flags_an_overlap():
+    time = [k * 1e-9 for k in range(0, 300)]
+    first = gate(time, [0], [150e-9])
+    second = gate(time, [100e-9], [250e-9])
+    assert measure.smallest_gap(time, first, second, 0.5) == 0
+    assert measure.smallest_gap(time, second, first, 0.5) == 0
+
+
+def test_average_of_a_ramp():
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 2.0]
+    assert measure.average(time, values, 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.average(time, [2.0, 0.0, 0.0], 0.0, 2.0) == pytest.approx(0.5)
+
+
+def test_power_sign_and_windows():
+    wave = conversion(4, hold=80)
+    time = wave["time"]
+    wave["i(vvdda)"] = [-10e-6 if t < 0.5e-3 else -20e-9 for t in time]
+    wave["i(vvddd)"] = [-1e-6 if t < 0.5e-3 else -5e-9 for t in time]
+    figures = measure.power_figures(wave, 4, 3.3, VDDD, (0.6e-3, 0.7e-3), 0.65e-3)
+    assert figures["conversion_uw"] == pytest.approx(3.3 * 10 + 1.2 * 1, rel=1e-6)
+    assert figures["sleep_nw"] == pytest.approx(3.3 * 20 + 1.2 * 5, rel=1e-6)
+    assert figures["ivdda_stopped_na"] == pytest.approx(20, rel=1e-6)
+
+
+def test_levels_fail_when_the_run_is_short():
+    wave = conversion(5, hold=0)
+    with pytest.raises(measure.MeasureError):
+        measure.levels(wave, 10, VDDD / 2)
+
+
+def test_missing_reset_fails():
+    wave = conversion(5)
+    wave["v(xdut.rst)"] = [0.0] * len(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.levels(wave, 5, VDDD / 2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "short_row_wave.txt"])
+def test_garbled_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.load(os.path.join(CASES, name))
+
+
+def test_missing_signal_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.signal({"time": [0, 1]}, "v(out)")
+
+
+def test_cli_fails_without_a_waveform(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "ramp"]) == 1

@@ -1,0 +1,58 @@
+# gadwall-ramp datasheet
+
+gadwall-ramp sets a stimulus amplitude by counting equal packets of charge into an
+integrator. After EN rises it resets the output to VRST (0.400 V), then adds one step of
+(Cs / Cf) x VREF = 250 fF / 8 pF x 0.320 V = 10.0 mV per clock until it has made CODE
+steps, and holds. Code 127 lands at 1.670 V. The step does not depend on VDDA, so the
+held level stays within 1 LSB (10 mV) as the battery sags from 3.6 to 3.0 V.
+
+This sheet describes the first schematic version. No layout exists yet, and the
+figures given are from schematic simulation (see the README for the runs).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | cell supply |
+| VSS | supply | 0 V | the one ground, which ties the substrate |
+| VDDD | supply | 1.08 to 1.32 V | logic rail |
+| CLK | in | VDDD | conversion clock, 100 kHz |
+| EN | in | VDDD | high converts and holds, low sleeps |
+| CODE[6:0] | in | VDDD | target code; must be stable from before EN rises until DONE is high |
+| TRIM[3:0] | in | VDDD | OTA offset trim, offset binary, 1000 adds no offset |
+| VREF | in | 0.320 V | step reference |
+| VRST | in | 0.400 V | zero level and integrator common mode |
+| OUT | out | 0.40 to 1.67 V (1.74 V at full trim) | buffered output into 2 pF |
+| DONE | out | VDDD | high while OUT holds the code |
+
+## Operation
+
+| State | Length | Switches | Bias, OTA | Buffer | DONE |
+|---|---|---|---|---|---|
+| SLEEP (EN low) | until EN rises | S5 closed, all others open | off | off, OUT at VSS | 0 |
+| RESET | 3 clocks | S5 series closed, ph1 | on | on from the second clock | 0 |
+| STEP | CODE clocks | ph1 while CLK is high, ph2 while low | on | on | 0 |
+| HOLD | until EN falls | ph1 | on | on | 1 |
+
+EN low clears the controller at once, with or without a clock. Its release passes a
+two-stage synchroniser on CLK, so RESET starts on the second or third rising CLK edge
+after EN rises. CODE is taken at that edge, the first of RESET. Because the user cannot
+see that edge (DONE is low in both SLEEP and RESET), CODE must be held from before EN
+rises until DONE goes high. A CODE change that meets the capture edge can be taken as
+any mix of old and new bits.
+
+From the first RESET edge, code 127 takes 3 + 127 clocks, 1.300 ms at 100 kHz, plus the
+last step's settling.
+
+## Power-up
+
+Hold EN low until both VDDA and VDDD are up. With VDDA up and VDDD absent, the sleep
+level shifters rest in their sleep state and keep every switch in its SLEEP position,
+so VDDA draws only leakage and VREF is never tied to VSS.
+
+## Trim
+
+TRIM adds about 2 mV of OTA offset a code around 1000 (range about -16 to +14 mV at
+typical, from the ota_trim design run). Raising the code raises OUT. The trim moves the
+zero level and, because the OTA's offset also enters every step, the step by up to 5%.
+The trim procedure with offsets before and after trim is to follow.

@@ -1,0 +1,23 @@
+# ngspice stops with 'timestep too small' on bench-driven nodes
+
+**Seen in** the whole-circuit and block benches at every corner: ngspice gave up with
+'Timestep too small ... trouble with node' clk, en, vref, vrst, sleep or vdda, at clock
+edges or during the power-up ramp.
+
+**Cause.** Not fully found. Each failure sat on a node fed from a bench source through a
+resistor, at an edge that swept the kit's PSP devices slowly through a regenerative
+transition (a flip-flop's clock input, a level shifter's latch) or while VDDA was below
+about 1 V. Looser tolerances (reltol 1e-3 or 5e-3, trtol 20 to 30, cshunt, rshunt) made
+it worse, not better.
+
+**Fix.** What made the runs finish:
+- the logic's CLK and EN edges at 0.5 ns, where 5 ns edges failed;
+- bench phase edges at 1 ns;
+- VREF and VRST ramped after VDDA is up (6 to 8 us), where ramping them with VDDA failed
+  in the trim deck;
+- VDDA and VDDD driven stiff at the pins, because 1 Ohm of source resistance failed on
+  vdda;
+- gear integration with reltol=1e-4, and gmin=1e-10 where the logic is present.
+
+The supply pins therefore have no source impedance in the benches, which is written in
+the fixtures.
