@@ -49,6 +49,7 @@ conversion: logic
 phases:
 	$(PYTHON) tb/gen_phases.py 127 1000 1010 > tb/droop_phases.inc
 	$(PYTHON) tb/gen_phases.py 0 1000 30 > tb/trim_phases.inc
+	$(PYTHON) tb/gen_phases.py 16 1000 20 > tb/step_phases.inc
 
 # design runs with no row
 ota_trim:

@@ -12,9 +12,9 @@ XR1 ns r1 VSS rppd w=0.5u l=82u b=0                     ; 3 x 82 um sets 0.5 uA
 XR2 r1 r2 VSS rppd w=0.5u l=82u b=0
 XR3 r2 VSS VSS rppd w=0.5u l=82u b=0
 
-* outputs, 2 units each
-XMO1 no1 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMO1C IOTA ncas no1 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density as XMD
+* outputs, the OTA's 4 units (2 uA) and the buffer's 2 units (1 uA)
+XMO1 no1 nb VSS VSS sg13_hv_nmos w=40u l=2u ng=4        ; 2 uA, keeps the loaded OTA settling within 70 ns
+XMO1C IOTA ncas no1 VSS sg13_hv_nmos w=20u l=2u ng=4    ; cascode, same density as XMD
 XMO2 no2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2
 

@@ -14,6 +14,12 @@ XCAP cs_top cs_bot vg INT VSS cap_array
 
 XOTA VDDA VSS VRST vg INT IOTA SLEEP_HV SLEEPB_HV t0 t1 t2 t3 t0b t1b t2b t3b ota
 
+* Without a load on int, each transfer's kick pulled vg and int down together by about
+* 0.17 V, to 0.23 V, out of the OTA's output range, and ngspice stopped in the recovery.
+* 1 pF keeps the kick near 57 mV. The OTA runs on 2 uA so that it still settles a
+* transfer within the 0.46 us of the droop bench's 1 MHz steps.
+XCINT INT VSS cap_cmim w=25.8u l=25.8u
+
 * core wiring, estimated
 CW_VG  vg  VSS 4f
 CW_INT INT VSS 8f

@@ -6,13 +6,13 @@
 VVDDA vdda 0 pwl(0 0 5u {vdd})
 VVDDD vddd 0 pwl(0 0 5u {vddd})
 
-* references with their board decoupling, up once VDDA is
+* references, with 2 pF at each pin, up once VDDA is
 VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
 RREF  vref_s vref 1k
-CREF  vref 0 20p
+CREF  vref 0 2p
 VRST  vrst_s 0 pwl(0 0 6u 0 8u 0.4)
 RRST  vrst_s vrst 1k
-CRST  vrst 0 20p
+CRST  vrst 0 2p
 
 * trim pins
 .param tbit0 = {floor(trim/1) - 2*floor(trim/2)}

@@ -25,7 +25,7 @@ VT3B t3b 0 0
 
 * transfer: Cf from vg to int, Cs on vg through S4, bottom plate to VSS through S2
 XOTAT vdda 0 vrst inn_t out_t ibias_t sleep sleepb t0 t1 t2 t3 t0b t1b t2b t3b ota
-IBT ibias_t 0 1u
+IBT ibias_t 0 2u
 VINJT inn_t vg_t dc 0 ac 1
 XCFT0 vg_t out_t cap_cmim w=12.86u l=12.86u
 XCFT1 vg_t out_t cap_cmim w=12.86u l=12.86u
@@ -61,6 +61,7 @@ XCFT30 vg_t out_t cap_cmim w=12.86u l=12.86u
 XCFT31 vg_t out_t cap_cmim w=12.86u l=12.86u
 CWT out_t 0 100f  ; Cf bottom-plate wire load estimate
 XBUFT out_t 0 cap_cmim w=5.7u l=5.7u  ; buffer input gate, about 50 fF
+XCINTT out_t 0 cap_cmim w=25.8u l=25.8u  ; the 1 pF load on int in ramp_core
 XS4T vg_t vhi cst_t 0 sg13_hv_nmos w=0.6u l=0.45u ng=1
 XS3T cst_t 0 vrst 0 sg13_hv_nmos w=0.6u l=0.45u ng=1
 XCST cst_t csb_t cap_cmim w=12.86u l=12.86u
@@ -80,7 +81,7 @@ VSHIFT shift 0 0.6
 
 * reset: S5 closed from int to vg, Cs parked between VRST and VREF
 XOTAR vdda 0 vrst inn_r out_r ibias_r sleep sleepb t0 t1 t2 t3 t0b t1b t2b t3b ota
-IBR ibias_r 0 1u
+IBR ibias_r 0 2u
 VINJR inn_r vg_r dc 0 ac 1
 XCFR0 vg_r out_r cap_cmim w=12.86u l=12.86u
 XCFR1 vg_r out_r cap_cmim w=12.86u l=12.86u
@@ -116,6 +117,7 @@ XCFR30 vg_r out_r cap_cmim w=12.86u l=12.86u
 XCFR31 vg_r out_r cap_cmim w=12.86u l=12.86u
 CWR out_r 0 100f  ; Cf bottom-plate wire load estimate
 XBUFR out_r 0 cap_cmim w=5.7u l=5.7u  ; buffer input gate, about 50 fF
+XCINTR out_r 0 cap_cmim w=25.8u l=25.8u  ; the 1 pF load on int in ramp_core
 XS4R vg_r 0 cst_r 0 sg13_hv_nmos w=0.6u l=0.45u ng=1
 XS3R cst_r vhi vrst 0 sg13_hv_nmos w=0.6u l=0.45u ng=1
 XCSR cst_r csb_r cap_cmim w=12.86u l=12.86u

@@ -7,7 +7,7 @@ RRST vrst_s inp 1k
 VSLEEP sleep 0 0
 VSLEEPB sleepb_s 0 {vdd}
 RSLEEPB sleepb_s sleepb 1k
-IB ibias 0 1u
+IB ibias 0 2u
 
 * trim bits, true and complement
 VT0 t0_s 0 0

@@ -10,13 +10,13 @@
 * with 1 Ohm of source resistance ngspice stops with 'timestep too small' on vdda.
 VVDDD vddd 0 pwl(0 0 5u {vddd})
 
-* references with their board decoupling, up once VDDA is
+* references, with 2 pF at each pin, up once VDDA is
 VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
 RREF  vref_s vref 1k
-CREF  vref 0 20p
+CREF  vref 0 2p
 VRST  vrst_s 0 pwl(0 0 6u 0 8u 0.4)
 RRST  vrst_s vrst 1k
-CRST  vrst 0 20p
+CRST  vrst 0 2p
 
 * clock and enable through the pad's source impedance
 RCLK clk_s clk 1k

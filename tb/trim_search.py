@@ -18,6 +18,7 @@ SEARCH_STOP = "48u"
 ZERO_STOP = "80u"
 ZERO_AT = "78u"
 MARK = "@@done@@"
+MAX_STEPS = ("0.5u", "0.2u")
 
 
 class SimulationError(Exception):
@@ -76,9 +77,19 @@ class Ngspice:
         return text
 
     def level(self, stop, at):
-        text = self.command(f"tran 20n {stop} 0 0.5u", f"meas tran level find v(out) at={at}",
-                            "print level", "destroy all")
-        return parse_value(text, "level")
+        # ngspice at times stops on the kit's PSP models with 'timestep too small' during
+        # the power-up ramp. Such a run is repeated once with a smaller maximum step, on
+        # the same mismatch sample; a second stop fails the bench.
+        for attempt, step in enumerate(MAX_STEPS):
+            try:
+                text = self.command(f"tran 20n {stop} 0 {step}", f"meas tran level find v(out) at={at}",
+                                    "print level")
+                return parse_value(text, "level")
+            except SimulationError:
+                if attempt == len(MAX_STEPS) - 1:
+                    raise
+            finally:
+                self.command("destroy all")
 
     def set_code(self, code, vddd):
         self.command(*(f"alter vt{bit} dc = {vddd * ((code >> bit) & 1)}" for bit in range(4)))

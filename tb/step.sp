@@ -1,0 +1,35 @@
+gadwall-ramp step bench: RESET then 16 transfers at 1 MHz, at VDDA 3.0, 3.3 and 3.6 V
+.param trim = 8
+.include $ROOT/tb/step_phases.inc
+.include $ROOT/tb/core_fixture.inc
+
+.options method=gear reltol=1e-4
+
+* One step is (Cs/Cf)(VREF + Vos), 10.0 mV for Vos = 0. Each supply's mean step is
+* also given as its error scaled to 127 steps, in LSB, so the change from 3.0 to
+* 3.6 V reads directly as a share of the supply shift.
+.control
+set num_threads=1
+save v(out)
+foreach supply 3.0 3.3 3.6
+  alter @vvdda[pwl] = [ 0 0 5u $supply ]
+  tran 20n 67u 0 1u
+  meas tran zero find v(out) at=50.4u
+  meas tran top find v(out) at=66.4u
+  let step = (top - zero) / 16
+  set step_$supply = "$&step"
+end
+let step_mv_3v0 = $step_3.0 * 1000
+let step_mv_3v3 = $step_3.3 * 1000
+let step_mv_3v6 = $step_3.6 * 1000
+let error127_lsb_3v0 = ($step_3.0 - 0.010) * 127 / 0.010
+let error127_lsb_3v6 = ($step_3.6 - 0.010) * 127 / 0.010
+let change127_lsb = abs($step_3.6 - $step_3.0) * 127 / 0.010
+print step_mv_3v0
+print step_mv_3v3
+print step_mv_3v6
+print error127_lsb_3v0
+print error127_lsb_3v6
+print change127_lsb
+.endc
+.end

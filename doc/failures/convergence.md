@@ -15,6 +15,9 @@ it worse, not better.
 - bench phase edges at 1 ns;
 - VREF and VRST ramped after VDDA is up (6 to 8 us), where ramping them with VDDA failed
   in the trim deck;
+- 2 pF of decoupling at the VREF and VRST pins, where 20 pF failed at typ at a clock
+  edge in the ramp, supply and power benches (the supply deck cut to 200 us passed with
+  2 pF and failed at 165 us with 20 pF, and with 100 Ohm of source resistance);
 - VDDA and VDDD driven stiff at the pins, because 1 Ohm of source resistance failed on
   vdda;
 - gear integration with reltol=1e-4, and gmin=1e-10 where the logic is present.
