@@ -1,6 +1,7 @@
 gadwall-ramp match bench: one conversion at code 85, held for five clocks
 .param code = 85
 .param trim = 8
+.param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})

@@ -1,6 +1,7 @@
 gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then EN and CLK stopped together (CLK low)
 .param code = 20
 .param trim = 8
+.param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})

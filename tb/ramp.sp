@@ -1,6 +1,7 @@
 gadwall-ramp ramp bench: one conversion at code 127
 .param code = 127
 .param trim = 8
+.param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})

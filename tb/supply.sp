@@ -1,6 +1,7 @@
 gadwall-ramp supply bench: code 127 from sleep at VDDA 3.0 V and 3.6 V, then a sag in hold
 .param code = 127
 .param trim = 8
+.param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
 * 3.0 V for the first conversion, 3.6 V in sleep before the second, 3.0 V again in its hold

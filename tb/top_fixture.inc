@@ -1,5 +1,6 @@
 * gadwall-ramp top-level fixture, included by the whole-circuit benches
-* The deck sets code and trim, and drives vdda_s, clk_s and en_s.
+* The deck sets code, trim and vddd_on (when the logic rail comes up), and drives
+* VDDA, clk_s and en_s.
 .include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/ip/switch_array.sp
 .include $ROOT/ip/ramp_core.sp
@@ -8,7 +9,7 @@
 * Every source starts at 0 V and ramps with the supplies, so the run begins from a
 * trivial operating point, as the part does at power-up. The rails are driven stiff:
 * with 1 Ohm of source resistance ngspice stops with 'timestep too small' on vdda.
-VVDDD vddd 0 pwl(0 0 5u {vddd})
+VVDDD vddd 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd})
 
 * references, with 2 pF at each pin, up once VDDA is
 VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
@@ -36,17 +37,17 @@ CEN  en 0 100f
 .param tbit1 = {floor(trim/2) - 2*floor(trim/4)}
 .param tbit2 = {floor(trim/4) - 2*floor(trim/8)}
 .param tbit3 = {floor(trim/8) - 2*floor(trim/16)}
-VC0 code0 0 pwl(0 0 5u {vddd*bit0})
-VC1 code1 0 pwl(0 0 5u {vddd*bit1})
-VC2 code2 0 pwl(0 0 5u {vddd*bit2})
-VC3 code3 0 pwl(0 0 5u {vddd*bit3})
-VC4 code4 0 pwl(0 0 5u {vddd*bit4})
-VC5 code5 0 pwl(0 0 5u {vddd*bit5})
-VC6 code6 0 pwl(0 0 5u {vddd*bit6})
-VT0 trim0 0 pwl(0 0 5u {vddd*tbit0})
-VT1 trim1 0 pwl(0 0 5u {vddd*tbit1})
-VT2 trim2 0 pwl(0 0 5u {vddd*tbit2})
-VT3 trim3 0 pwl(0 0 5u {vddd*tbit3})
+VC0 code0 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit0})
+VC1 code1 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit1})
+VC2 code2 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit2})
+VC3 code3 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit3})
+VC4 code4 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit4})
+VC5 code5 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit5})
+VC6 code6 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit6})
+VT0 trim0 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit0})
+VT1 trim1 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit1})
+VT2 trim2 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit2})
+VT3 trim3 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit3})
 
 XDUT vdda vddd 0 clk en code0 code1 code2 code3 code4 code5 code6
 + trim0 trim1 trim2 trim3 vref vrst out done gadwall_ramp

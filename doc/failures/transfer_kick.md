@@ -11,7 +11,10 @@ by about 0.17 V. That is below the 0.38 V the OTA's NMOS cascode and sink need, 
 output stage left saturation and recovered slowly and nonlinearly, which is a DNL risk
 as well as a numerical one.
 
-**Fix.** A 2 pF cap_cmim from int to VSS in ramp_core. The kick is then about 35 mV, and
-the OTA's load only makes the loop more dominant-pole (ota_loop re-run with the load in
-both configurations). The cut match deck that stopped at 105 us without it ran past
-140 us with it, at typ.
+**Fix.** A 1 pF cap_cmim from int to VSS in ramp_core, which holds the kick near 57 mV,
+and the OTA's bias doubled to 2 uA (four output units in the bias block) so that the
+loaded loop still settles a transfer within the 0.46 us of the droop bench's 1 MHz steps.
+ota_loop then gave 86 to 87 deg and 1.7 MHz unity gain in transfer, and an output
+sink margin of 16 to 26 mV at 0.38 V, at all three corners (schematic). The match deck
+cut to 160 us, which stopped at 105 us without the load, ran past 140 us with 1 pF and
+with 2 pF at typ, the OTA still at 1 uA; both were stopped there to free the cores.
