@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 LOGIC_V  := build/logic/ramp_ctrl.v
 LOGIC_SP := build/logic/ramp_ctrl.sp
 
-.PHONY: all logic test signoff bench whole conversion phases ota_trim clean
+.PHONY: all logic test signoff bench long conversion phases ota_trim clean
 
 all: logic
 
@@ -33,16 +33,16 @@ signoff: logic
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# whole-circuit benches, kept out of CI for their run time: make whole BENCH=ramp CORNER=typ
-WHOLE := tb/whole_circuit.toml
+# benches kept out of CI for their run time: make long BENCH=ramp CORNER=typ
+LONG := tb/long_benches.toml
 
-whole: logic
-	signoff sim $(WHOLE) $(BENCH) --corner $(CORNER)
+long: logic
+	signoff sim $(LONG) $(BENCH) --corner $(CORNER)
 
 # one conversion at typical, and a plot of OUT
 conversion: logic
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	signoff sim $(WHOLE) ramp --corner typ --out build/conversion
+	signoff sim $(LONG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_out.py build/conversion/spec/ramp/typ/ramp.txt build/plots/out.png
 
 # bench phase sources for the block benches

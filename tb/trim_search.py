@@ -18,7 +18,7 @@ SEARCH_STOP = "48u"
 ZERO_STOP = "80u"
 ZERO_AT = "78u"
 MARK = "@@done@@"
-MAX_STEPS = ("0.5u", "0.2u")
+MAX_STEPS = ("0.5u", "0.2u", "1u", "0.1u")
 
 
 class SimulationError(Exception):
@@ -78,8 +78,8 @@ class Ngspice:
 
     def level(self, stop, at):
         # ngspice at times stops on the kit's PSP models with 'timestep too small' during
-        # the power-up ramp. Such a run is repeated once with a smaller maximum step, on
-        # the same mismatch sample; a second stop fails the bench.
+        # the power-up ramp. Such a run is repeated with another maximum step, on the same
+        # mismatch sample, up to four tries; a fourth stop fails the bench.
         for attempt, step in enumerate(MAX_STEPS):
             try:
                 text = self.command(f"tran 20n {stop} 0 {step}", f"meas tran level find v(out) at={at}",
