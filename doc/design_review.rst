@@ -33,13 +33,16 @@ whether that coverage has been run, and how.
      - The controller's clock is gated in HOLD. The droop bench drives bias, ramp_core
        and buffer with bench phases through the level shifters, resets at 100 kHz,
        steps at 1 MHz and then holds statically for 1 ms.
-     - tb/droop.sp, row droop. Run outside CI at typ and fast_hot.
+     - tb/droop.sp, row droop. Runs by make, outside CI: one run takes over 25 CPU
+       minutes. Not finished yet.
    * - R3
      - A whole conversion on transistors may not fit the per-job and CI time.
      - blocks CI
-     - No delay line, logic under 90 cells. A 20-clock slice at slow_cold is timed first.
-     - Slice timed at slow_cold (README). It confirmed the fault: a whole conversion is
-       over the 25-minute limit, so the whole-circuit benches run by make, not in CI.
+     - No delay line, logic of 82 cells (13 flip-flops). A slice of the whole circuit
+       at slow_cold is timed first.
+     - A 25-clock slice at slow_cold took 371 s of CPU (README). It confirmed the fault:
+       a code-127 conversion is close to an hour, over the 25-minute limit, so the
+       whole-circuit benches run by make, not in CI.
    * - R4
      - A delay line for dead time leaks more than the whole logic budget.
      - blocks sleep_power
@@ -73,8 +76,9 @@ whether that coverage has been run, and how.
      - Trim added 0 to 15 units on one side only, so mid code carried 16 mV of offset.
      - blocks match_level
      - TRIM steers 0 to 15 units into one folding node against a fixed 8 in the other.
-     - tb/ota_trim.sp: code 1000 gives 0.02 mV at typ, the ends -16.0 and +14.0 mV.
-       Run at typ, slow_cold and fast_hot.
+     - tb/ota_trim.sp, with the OTA at its final 2 uA: code 1000 gives 0.05 mV at typ,
+       the ends -18.9 and +16.6 mV, within 20% of -16 and +14 mV. At fast_hot the ends
+       are -20.8 and +18.2 mV, 30% out. Run at all three corners.
    * - R9
      - The model had no block run for its step, so an offset put in the wrong block
        moves code 127 by 0.8 LSB.

@@ -5,16 +5,19 @@ gadwall-ramp droop bench: 127 steps at 1 MHz, then 1 ms of static hold
 
 .options method=gear reltol=1e-4
 .tran 20n {tstop} 0 1u
-
-.meas tran held_start find v(out) at={hold_start+10u}
-.meas tran held_end find v(out) at={hold_start+1.01m}
-.meas tran droop_lsb param='abs(held_end-held_start)/0.01'
-.meas tran held_v param='held_start'
+.csparam hold_begin = {hold_start}
 
 .control
 set num_threads=1
-save v(out) v(int)
+save v(out)
 run
-rusage totcputime
+let hold_start_10 = hold_begin + 10e-6
+let hold_end = hold_begin + 1.01e-3
+meas tran held_start find v(out) at=$&hold_start_10
+meas tran held_end find v(out) at=$&hold_end
+let droop_lsb = abs(held_end - held_start) / 0.01
+let held_v = held_start
+print droop_lsb
+print held_v
 .endc
 .end

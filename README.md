@@ -29,23 +29,36 @@ in the build and written out as SPICE by `scripts/logic_to_spice.py`.
 
 ## Results
 
-All figures are from the schematic (no layout exists yet), from `signoff sim` runs of
-the named bench on this machine, with ngspice 45 and the kit's typical, ss and ff
-models. Corners: typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C),
-fast_hot (ff, 3.6 V, 1.32 V, 70 C).
+No layout exists yet, so every figure is from the schematic: `signoff sim` runs of the
+named bench on this machine (ngspice 45, the kit's models), at the corners typ (tt,
+3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and fast_hot (ff, 3.6 V, 1.32 V,
+70 C). Rows marked CI are run by `.ci/run` at every landing.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ota_stability | at least 60 deg | 75.6 | 74.8 | 76.1 | ota_loop |
-| buffer_stability | at least 60 deg | 75.0 | 74.9 | 74.4 | buffer_loop |
-| bias_startup | at most 15 us | 0.39 | 0.37 | 0.37 | startup |
-| droop | at most 0.5 LSB | see below | not run | see below | droop |
-| zero_trimmed | at most 1 LSB, 10 samples | see below | see below | see below | trim |
-| zero_untrimmed (stretch) | at most 1 LSB | see below | see below | see below | trim |
-| dnl, ramp_time, supply_shift, match_level, match_steps, conversion_power, sleep_power | | not run in CI | | | ramp, supply, match, power |
+| ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop, CI |
+| buffer_stability | at least 60 deg | 75.0 | 74.9 | 74.4 | buffer_loop, CI |
+| bias_startup | at most 15 us | 0.48 | 0.51 | 0.45 | startup, CI |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.13 | 0.20 | 0.17 | trim, CI |
+| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 | 0.66 | 0.68 | trim, CI |
+| dnl, ramp_time, supply_shift, match_level, match_steps, conversion_power, sleep_power | | no figure | no figure | no figure | ramp, supply, match, power, by make |
+| droop | at most 0.5 LSB | no figure | no figure | no figure | droop, by make |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
-Every row not met stands in `signoff/pending` with its reason.
+The whole-circuit benches and the droop bench are kept out of CI because one run takes
+longer than the 25-minute job limit (next sections), and none of their runs at typ has
+finished yet: each stopped with ngspice's 'timestep too small' (doc/failures). Every row
+without a figure stands in `signoff/pending` with its reason.
+
+Design runs with no row, schematic, at typ:
+
+| Run | Figure |
+|---|---|
+| step (tb/step.sp): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.031, 10.035, 10.035 mV |
+| step: change from 3.0 to 3.6 V, scaled to 127 steps | 0.052 LSB |
+| ota_trim: offset at TRIM 1000, and at 0000 and 1111 | 0.05 mV, -18.9 mV, +16.6 mV |
+| ota_trim: change of the code-1000 offset from VDDA 3.0 to 3.6 V | 0.012 mV |
+| level_shift: delay up and down, static VDDA current | 0.69 ns, 4.6 ns, 1.3 pA |
 
 ## Commands
 
@@ -57,25 +70,36 @@ Run one conversion of the whole circuit at typical and plot OUT to `build/plots/
 
     make conversion
 
+At present this run stops in ngspice with 'timestep too small' before the conversion
+ends (doc/failures/convergence.md), so no plot is made.
+
 The sign-off is `signoff run signoff/gadwall_ramp.toml` (also `make signoff`). The
 project needs the `signoff` command installed on the machine. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list. CI (`.ci/run`) builds the logic, runs `make test` and then the sign-off.
 
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
-configuration at one corner, and `make whole BENCH=ramp CORNER=typ` one of the
-whole-circuit benches, which are kept out of CI (next section).
+configuration at one corner, and `make long BENCH=ramp CORNER=typ` one of the benches
+kept out of CI (tb/long_benches.toml: ramp, supply, match, power, droop and the
+supply-order run).
 
 ## Run time
 
-The whole-circuit benches (ramp, supply, match, power) simulate the logic as the kit's
-cell transistors. Before they were written, a 20-clock slice of the whole circuit was
-timed at slow_cold. Its CPU time and the other benches' are in the table below.
+The whole-circuit benches simulate the logic as the kit's cell transistors. Before they
+were written, a 25-clock slice of the whole circuit (tb/ramp.sp cut to code 10 and
+250 us) was timed at slow_cold: 371 s of CPU on one ngspice thread. A transfer clock
+costs about 25 s there, almost all of it at the clock edges, where the logic, the level
+shifters and the gate feedback switch in sequence; an idle clock costs 4 to 5 s. A
+code-127 conversion therefore takes close to an hour, over the 25-minute limit for one
+job, so ramp, supply, match and power run by `make long`, not in CI.
 
-| Run | Corner | CPU time |
+| Bench | Corner | CPU time of one run |
 |---|---|---|
-| whole-circuit slice, 25 clocks (code 10, 250 us) | slow_cold | see below |
-| ota_loop, buffer_loop, startup | each corner | under 1 minute each |
+| whole-circuit slice, 25 clocks | slow_cold | 371 s |
+| ota_loop, buffer_loop, startup, ota_trim, level_shift | each corner | under 1 minute |
+| trim, one mismatch sample | each corner | 1 to 2 minutes |
+| step | typ | about 10 minutes |
+| droop | typ, fast_hot | over 25 minutes (not finished) |
 
 ## Tools
 
