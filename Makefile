@@ -45,11 +45,16 @@ conversion: logic
 	signoff sim $(LONG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_out.py build/conversion/spec/ramp/typ/ramp.txt build/plots/out.png
 
-# bench phase sources for the block benches
+# bench phase and clock sources, typed out by their generators
 phases:
 	$(PYTHON) tb/gen_phases.py 127 1000 1010 > tb/droop_phases.inc
 	$(PYTHON) tb/gen_phases.py 0 1000 30 > tb/trim_phases.inc
 	$(PYTHON) tb/gen_phases.py 16 1000 20 > tb/step_phases.inc
+	$(PYTHON) tb/gen_clock.py 20 1400 > tb/clock_ramp.inc
+	$(PYTHON) tb/gen_clock.py 20 1000 > tb/clock_match.inc
+	$(PYTHON) tb/gen_clock.py 20 2860 > tb/clock_supply.inc
+	$(PYTHON) tb/gen_clock.py 20 1007.5 > tb/clock_power.inc
+	$(PYTHON) tb/gen_clock.py 1020 1150 > tb/clock_supply_order.inc
 
 # design runs with no row
 ota_trim:

@@ -5,7 +5,7 @@ gadwall-ramp match bench: one conversion at code 85, held for five clocks
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})
-VCLK clk_s 0 pulse(0 {vddd} 20u 0.5n 0.5n 4.9995u 10u)
+.include $ROOT/tb/clock_match.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 
 .options method=gear reltol=1e-4 gmin=1e-10

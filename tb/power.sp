@@ -5,8 +5,7 @@ gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then 
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})
-VCLKP clk_p 0 pulse(0 {vddd} 20u 0.5n 0.5n 4.9995u 10u)
-BCLK clk_s 0 v = v(clk_p) * (time < 1007.5u ? 1 : 0)
+.include $ROOT/tb/clock_power.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
 
 .options method=gear reltol=1e-4 gmin=1e-10

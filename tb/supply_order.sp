@@ -5,7 +5,7 @@ gadwall-ramp supply-order run: VDDA up with VDDD at 0 V for 1 ms, then VDDD up a
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})
-VCLK clk_s 0 pulse(0 {vddd} 1020u 0.5n 0.5n 4.9995u 10u)
+.include $ROOT/tb/clock_supply_order.inc
 VEN  en_s 0 pwl(0 0 1032u 0 1032.0005u {vddd})
 
 .options method=gear reltol=1e-4 gmin=1e-10
