@@ -4,7 +4,7 @@ gadwall-ramp match bench: one conversion at code 85, held for five clocks
 .param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
-VVDDA vdda 0 pwl(0 0 5u {vdd})
+VVDDA vdda 0 pwl(0 0 2u {vdd})
 .include $ROOT/tb/clock_match.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 

@@ -4,7 +4,7 @@ gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then 
 .param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
-VVDDA vdda 0 pwl(0 0 5u {vdd})
+VVDDA vdda 0 pwl(0 0 2u {vdd})
 .include $ROOT/tb/clock_power.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
 

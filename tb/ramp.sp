@@ -4,7 +4,7 @@ gadwall-ramp ramp bench: one conversion at code 127
 .param vddd_on = 0
 .include $ROOT/tb/top_fixture.inc
 
-VVDDA vdda 0 pwl(0 0 5u {vdd})
+VVDDA vdda 0 pwl(0 0 2u {vdd})
 .include $ROOT/tb/clock_ramp.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 

@@ -5,7 +5,7 @@ gadwall-ramp supply bench: code 127 from sleep at VDDA 3.0 V and 3.6 V, then a s
 .include $ROOT/tb/top_fixture.inc
 
 * 3.0 V for the first conversion, 3.6 V in sleep before the second, 3.0 V again in its hold
-VVDDA vdda 0 pwl(0 0 5u 3.0 1410u 3.0 1420u 3.6 2800u 3.6 2810u 3.0)
+VVDDA vdda 0 pwl(0 0 2u 3.0 1410u 3.0 1420u 3.6 2800u 3.6 2810u 3.0)
 .include $ROOT/tb/clock_supply.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 1400u {vddd} 1400.0005u 0 1432u 0 1432.0005u {vddd})
 

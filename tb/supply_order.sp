@@ -4,7 +4,7 @@ gadwall-ramp supply-order run: VDDA up with VDDD at 0 V for 1 ms, then VDDD up a
 .param vddd_on = 1m
 .include $ROOT/tb/top_fixture.inc
 
-VVDDA vdda 0 pwl(0 0 5u {vdd})
+VVDDA vdda 0 pwl(0 0 2u {vdd})
 .include $ROOT/tb/clock_supply_order.inc
 VEN  en_s 0 pwl(0 0 1032u 0 1032.0005u {vddd})
 

@@ -7,9 +7,10 @@
 .include $ROOT/ip/gadwall_ramp.sp
 
 * Every source starts at 0 V and ramps with the supplies, so the run begins from a
-* trivial operating point, as the part does at power-up. The rails are driven stiff:
+* trivial operating point, as the part does at power-up. The rails ramp in 2 us because
+* ngspice stopped with 'timestep too small' during 5 us ramps, with VDDA near 0.5 V. The rails are driven stiff:
 * with 1 Ohm of source resistance ngspice stops with 'timestep too small' on vdda.
-VVDDD vddd 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd})
+VVDDD vddd 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+2u} {vddd})
 
 * references, with 2 pF at each pin, up once VDDA is
 VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
