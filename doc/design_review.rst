@@ -33,8 +33,8 @@ whether that coverage has been run, and how.
      - The controller's clock is gated in HOLD. The droop bench drives bias, ramp_core
        and buffer with bench phases through the level shifters, resets at 100 kHz,
        steps at 1 MHz and then holds statically for 1 ms.
-     - tb/droop.sp, row droop. Runs by make, outside CI: one run takes over 25 CPU
-       minutes. Not finished yet.
+     - tb/droop.sp, row droop, in CI at every corner: at most 0.001 LSB, held level
+       1.6680 to 1.6701 V, about 11 CPU minutes a corner.
    * - R3
      - A whole conversion on transistors may not fit the per-job and CI time.
      - blocks CI

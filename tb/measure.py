@@ -254,12 +254,20 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
     }
 
 
+def environment(name):
+    """A number or folder that signoff sets for the run; a missing one fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: measure.py ramp|match|supply|power")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     try:
+        folder = environment("SIGNOFF_DIR")
+        vddd = float(environment("SIGNOFF_VDDD"))
         if argv[1] == "ramp":
             figures = ramp_figures(load(os.path.join(folder, "ramp.txt")), 127, vddd)
         elif argv[1] == "match":
@@ -267,7 +275,7 @@ def main(argv):
         elif argv[1] == "supply":
             figures = supply_figures(load(os.path.join(folder, "supply.txt")), 127, vddd, 1.41e-3, 2.79e-3)
         elif argv[1] == "power":
-            vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+            vdd = float(environment("SIGNOFF_VDD"))
             figures = power_figures(load(os.path.join(folder, "power.txt")), 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)
         else:
             raise MeasureError(f"unknown bench {argv[1]}")

@@ -164,4 +164,11 @@ def test_missing_signal_fails():
 
 def test_cli_fails_without_a_waveform(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert measure.main(["measure.py", "ramp"]) == 1
+
+
+def test_cli_fails_without_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     assert measure.main(["measure.py", "ramp"]) == 1

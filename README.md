@@ -41,16 +41,24 @@ named bench on this machine (ngspice 45, the kit's models), at the corners typ (
 | bias_startup | at most 15 us | 0.48 | 0.51 | 0.45 | startup, CI |
 | zero_trimmed, worst of 10 samples | at most 1 LSB | 0.13 | 0.20 | 0.17 | trim, CI |
 | zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 | 0.66 | 0.68 | trim, CI |
-| dnl, ramp_time, supply_shift, match_level, match_steps, conversion_power, sleep_power | | no figure | no figure | no figure | ramp, supply, match, power, by make |
-| droop | at most 0.5 LSB | no figure | no figure | no figure | droop, by make |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop, CI |
+| conversion_power (whole circuit) | at most 100 uW | 49.9 | | | power, CI |
+| sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power, CI |
+| dnl, ramp_time, supply_shift, match_level, match_steps | | no figure | no figure | no figure | ramp, supply, match, by make |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
-The whole-circuit benches and the droop bench are kept out of CI because one run takes
-longer than the 25-minute job limit (next sections), and none of their runs at typ has
-finished yet: each stopped with ngspice's 'timestep too small' (doc/failures). Every row
-without a figure stands in `signoff/pending` with its reason.
+In the power bench both conversions to code 20 made exactly 20 transfers and raised
+DONE, and VDDA drew 41 pA 50 us after EN fell with CLK stopped. The droop bench held the
+code-127 level at 1.6698 V (typ), 1.6680 V (slow_cold) and
+1.6701 V (fast_hot). The ramp, supply and match benches are kept out of CI because one
+run takes longer than the 25-minute job limit (next section), and none of their runs
+has finished yet: they stopped with ngspice's 'timestep too small', or ran with clock
+edges that ngspice skipped (doc/failures). Every row without a figure stands in
+`signoff/pending` with its reason.
 
-Design runs with no row, schematic, at typ:
+Design runs with no row, schematic, at typ. They are benches of the sign-off
+configuration, but `signoff run` runs only benches that a row needs, so they run by
+`make bench BENCH=step CORNER=typ` (likewise ota_trim and level_shift):
 
 | Run | Figure |
 |---|---|
@@ -80,7 +88,7 @@ pending list. CI (`.ci/run`) builds the logic, runs `make test` and then the sig
 
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
 configuration at one corner, and `make long BENCH=ramp CORNER=typ` one of the benches
-kept out of CI (tb/long_benches.toml: ramp, supply, match, power, droop and the
+kept out of CI (tb/long_benches.toml: ramp, supply, match and the
 supply-order run).
 
 ## Run time
@@ -91,7 +99,8 @@ were written, a 25-clock slice of the whole circuit (tb/ramp.sp cut to code 10 a
 costs about 25 s there, almost all of it at the clock edges, where the logic, the level
 shifters and the gate feedback switch in sequence; an idle clock costs 4 to 5 s. A
 code-127 conversion therefore takes close to an hour, over the 25-minute limit for one
-job, so ramp, supply, match and power run by `make long`, not in CI.
+job, so ramp, supply and match run by `make long`, not in CI. The power bench (two
+conversions to code 20) fits, and runs in CI at typ.
 
 | Bench | Corner | CPU time of one run |
 |---|---|---|
@@ -99,7 +108,8 @@ job, so ramp, supply, match and power run by `make long`, not in CI.
 | ota_loop, buffer_loop, startup, ota_trim, level_shift | each corner | under 1 minute |
 | trim, one mismatch sample | each corner | 1 to 2 minutes |
 | step | typ | about 10 minutes |
-| droop | typ, fast_hot | over 25 minutes (not finished) |
+| droop | each corner | about 11 minutes |
+| power (whole circuit, code 20 twice) | typ | about 20 minutes |
 
 ## Tools
 

@@ -13,6 +13,8 @@ clock edge inside one step and several took the wrong value. The same netlist co
 every code correctly in Icarus with the kit's Verilog cell models (a scratch run, not
 committed), so the logic is sound and the transistor run is not.
 
-**Fix.** Not found yet. The CLK source is an ngspice PULSE, which places its breakpoints
-itself. A clock typed out as an explicit PWL is being tried. Until a whole-circuit run is
-shown to resolve every edge, its functional figures (steps, levels) are not trusted.
+**Fix.** The CLK source is now typed out as an explicit PWL (tb/gen_clock.py), which
+gives every edge its own breakpoints. The 300 us rerun then counted 67, 66, 65, 64
+through the edge that had failed, with at least 20 time points in the first 3 ns of
+every rising edge, and the power bench in CI made exactly 20 transfers in both of its
+conversions. No whole code-85 or code-127 conversion has finished with it yet.
