@@ -64,8 +64,8 @@ whether that coverage has been run, and how.
        stays awake, and at power-up the state is unknown.
      - breaks a function
      - EN low clears ramp_ctrl asynchronously. Only its release is synchronised.
-     - RTL bench (not built). Power bench prints ivdda_stopped_na with CLK stopped at
-       EN's fall; not run in CI.
+     - RTL bench (not built). The power bench, in CI at typ, stops CLK low as EN falls:
+       VDDA draws 41 pA 50 us later.
    * - R7
      - Waking after a code-127 hold dumps Cf's charge onto OUT before the OTA is biased.
      - margin now, a stimulus artefact later

@@ -29,10 +29,11 @@ in the build and written out as SPICE by `scripts/logic_to_spice.py`.
 
 ## Results
 
-No layout exists yet, so every figure is from the schematic: `signoff sim` runs of the
-named bench on this machine (ngspice 45, the kit's models), at the corners typ (tt,
-3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and fast_hot (ff, 3.6 V, 1.32 V,
-70 C). Rows marked CI are run by `.ci/run` at every landing.
+No layout exists yet, so every figure is from the schematic, with ngspice 45 and the
+kit's models, at the corners typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V,
+-20 C) and fast_hot (ff, 3.6 V, 1.32 V, 70 C). Rows marked CI are run by `.ci/run` at
+every landing, and their figures here are from its `signoff run` on a clean clone on
+this machine. The design runs below are `signoff sim` runs of the named bench.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,16 +45,19 @@ named bench on this machine (ngspice 45, the kit's models), at the corners typ (
 | droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop, CI |
 | conversion_power (whole circuit) | at most 100 uW | 49.9 | | | power, CI |
 | sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power, CI |
-| dnl, ramp_time, supply_shift, match_level, match_steps | | no figure | no figure | no figure | ramp, supply, match, by make |
+| match_level, code 85 against 1.250 V | at most 2 LSB | 0.020 | not run | not run | match, by make |
+| match_steps | exactly 85 | 85 | not run | not run | match, by make |
+| dnl, ramp_time, supply_shift | | no figure | no figure | no figure | ramp, supply, by make |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
 In the power bench both conversions to code 20 made exactly 20 transfers and raised
 DONE, and VDDA drew 41 pA 50 us after EN fell with CLK stopped. The droop bench held the
 code-127 level at 1.6698 V (typ), 1.6680 V (slow_cold) and
 1.6701 V (fast_hot). The ramp, supply and match benches are kept out of CI because one
-run takes longer than the 25-minute job limit (next section), and none of their runs
-has finished yet: they stopped with ngspice's 'timestep too small', or ran with clock
-edges that ngspice skipped (doc/failures). Every row without a figure stands in
+run takes longer than the 25-minute job limit (next section). The match bench's make
+run at typ held 1.2498 V after exactly 85 steps. No ramp or supply run has finished yet:
+earlier runs stopped with ngspice's 'timestep too small' or ran with clock edges that
+ngspice skipped (doc/failures). Every row that CI does not meet stands in
 `signoff/pending` with its reason.
 
 Design runs with no row, schematic, at typ. They are benches of the sign-off
@@ -110,6 +114,7 @@ conversions to code 20) fits, and runs in CI at typ.
 | step | typ | about 10 minutes |
 | droop | each corner | about 11 minutes |
 | power (whole circuit, code 20 twice) | typ | about 20 minutes |
+| match (whole circuit, code 85) | typ | 31.5 minutes of wall time on a loaded machine |
 
 ## Tools
 
