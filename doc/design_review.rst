@@ -24,8 +24,9 @@ whether that coverage has been run, and how.
      - S3 and S4 are the same 0.6/0.45 um NMOS with the same gate swing. The two
        dummies (0.3/0.45 um) sit on the top plate of Cs, on the complements of ph1e
        and ph2e. None on vg or S2.
-     - Step bench (not built), then supply and match. The supply and match decks exist
-       but are not run in CI (see R3). Not run.
+     - Step bench at typ: mean steps 10.031, 10.035 and 10.035 mV at VDDA 3.0, 3.3 and
+       3.6 V, a change of 0.052 LSB over 127 steps. Match by make at typ: 0.020 LSB.
+       Supply not run yet (see R3).
    * - R2
      - A droop run through the logic at 1 MHz with CLK running in hold is about 1,130
        clocks, and its 3 us reset is shorter than the bias start-up.

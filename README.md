@@ -45,7 +45,7 @@ this machine. The design runs below are `signoff sim` runs of the named bench.
 | droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop, CI |
 | conversion_power (whole circuit) | at most 100 uW | 49.9 | | | power, CI |
 | sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power, CI |
-| match_level, code 85 against 1.250 V | at most 2 LSB | 0.020 | not run | not run | match, by make |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.020 | | | match, by make |
 | match_steps | exactly 85 | 85 | not run | not run | match, by make |
 | dnl, ramp_time, supply_shift | | no figure | no figure | no figure | ramp, supply, by make |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
@@ -66,7 +66,7 @@ configuration, but `signoff run` runs only benches that a row needs, so they run
 
 | Run | Figure |
 |---|---|
-| step (tb/step.sp): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.031, 10.035, 10.035 mV |
+| step (tb/step.sp, run before the trim-net fix in doc/failures): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.031, 10.035, 10.035 mV |
 | step: change from 3.0 to 3.6 V, scaled to 127 steps | 0.052 LSB |
 | ota_trim: offset at TRIM 1000, and at 0000 and 1111 | 0.05 mV, -18.9 mV, +16.6 mV |
 | ota_trim: change of the code-1000 offset from VDDA 3.0 to 3.6 V | 0.012 mV |

@@ -9,8 +9,9 @@ T0 to T3. ngspice folds case, so each logic-level trim pin was one net with its
 VDDA-level copy. The TRIM3 shifter's output inverter drove 3.3 V into the 1.2 V pin
 source, and the OTA's trim switches saw 0 V or 1.2 V on their gates instead of 0 V or
 3.3 V. The trim bench gave the same figures before and after the fix at slow_cold and
-fast_hot, and the step bench's figures moved by under 0.003 LSB, because the sources of
-those PMOS switches sit near 1 V, so a 1.2 V gate already turned them off. The whole-circuit power figures taken before the fix were wrong and were
+fast_hot, because the sources of those PMOS switches sit near 1 V, so a 1.2 V gate
+already turned them off. The step run quoted in the README was made before the fix and
+was not repeated; by the same argument its OTA saw the same trim. The whole-circuit power figures taken before the fix were wrong and were
 discarded.
 
 **Fix.** The shifted nets are tr0 to tr3b. tests/test_netlists.py now fails any
