@@ -47,7 +47,9 @@ this machine. The design runs below are `signoff sim` runs of the named bench.
 | sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power, CI |
 | match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.020 | | | match, by make |
 | match_steps | exactly 85 | 85 | not run | not run | match, by make |
-| dnl, ramp_time, supply_shift | | no figure | no figure | no figure | ramp, supply, by make |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | not run | not run | ramp, by make |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.296 | not run | not run | ramp, by make |
+| supply_shift | at most 1 LSB | no figure | no figure | no figure | supply, by make |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
 In the power bench both conversions to code 20 made exactly 20 transfers and raised
@@ -55,9 +57,10 @@ DONE, and VDDA drew 41 pA 50 us after EN fell with CLK stopped. The droop bench 
 code-127 level at 1.6698 V (typ), 1.6680 V (slow_cold) and
 1.6701 V (fast_hot). The ramp, supply and match benches are kept out of CI because one
 run takes longer than the 25-minute job limit (next section). The match bench's make
-run at typ held 1.2498 V after exactly 85 steps. No ramp or supply run has finished yet:
-earlier runs stopped with ngspice's 'timestep too small' or ran with clock edges that
-ngspice skipped (doc/failures). Every row that CI does not meet stands in
+run at typ held 1.2498 V after exactly 85 steps, and the ramp bench's reached 1.6693 V
+with a mean step of 9.992 mV and at least 6.4 ns between overlapping phase gates. No
+supply run has finished yet; earlier whole-circuit runs stopped with ngspice's
+'timestep too small' or ran with clock edges that ngspice skipped (doc/failures). Every row that CI does not meet stands in
 `signoff/pending` with its reason.
 
 Design runs with no row, schematic, at typ. They are benches of the sign-off
@@ -115,6 +118,7 @@ conversions to code 20) fits, and runs in CI at typ.
 | droop | each corner | about 11 minutes |
 | power (whole circuit, code 20 twice) | typ | about 20 minutes |
 | match (whole circuit, code 85) | typ | 31.5 minutes of wall time on a loaded machine |
+| ramp (whole circuit, code 127) | typ | 43 minutes of wall time on a loaded machine |
 
 ## Tools
 
