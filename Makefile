@@ -2,17 +2,20 @@
 CONFIG  := signoff/gadwall_ramp.toml
 CORNER  ?= typ
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-LOGIC_V  := build/logic/ramp_ctrl.v
-LOGIC_SP := build/logic/ramp_ctrl.sp
+LOGIC_V   := build/logic/ramp_ctrl.v
+LOGIC_SP  := build/logic/ramp_ctrl.sp
+LOGIC_VVP := build/logic/ramp_ctrl.vvp
+CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic test signoff bench long conversion phases ota_trim clean
+.PHONY: all logic test signoff bench long conversion codes views phases ota_trim clean
 
 all: logic
 
-# logic netlist, mapped from source
-logic: $(LOGIC_SP)
+# logic netlist, mapped from source, as SPICE and as an Icarus image for d_cosim
+logic: $(LOGIC_SP) $(LOGIC_VVP)
 
 $(LOGIC_V): rtl/ramp_ctrl.sv scripts/synth_ramp_ctrl.ys
 	mkdir -p build/logic
@@ -20,6 +23,14 @@ $(LOGIC_V): rtl/ramp_ctrl.sv scripts/synth_ramp_ctrl.ys
 
 $(LOGIC_SP): $(LOGIC_V) scripts/logic_to_spice.py
 	$(PYTHON) scripts/logic_to_spice.py $(LOGIC_V) $@
+
+# d_cosim needs a timescale, which Yosys does not write. Icarus's 'sorry' notes on the
+# kit's specify blocks are expected: the cell models carry no delays.
+$(LOGIC_VVP): $(LOGIC_V)
+	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
+	iverilog -g2012 -s ramp_ctrl -o $@ build/logic/timescale.v $(LOGIC_V) \
+	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2> build/logic/iverilog.log \
+	    || { cat build/logic/iverilog.log; exit 1; }
 
 # measurement code tests
 test: logic
@@ -33,17 +44,27 @@ signoff: logic
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# benches kept out of CI for their run time: make long BENCH=ramp CORNER=typ
+# design runs kept out of CI: make long BENCH=supply_order CORNER=typ
 LONG := tb/long_benches.toml
 
 long: logic
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER)
 
-# one conversion at typical, and a plot of OUT
+# one co-simulated conversion at typical, plotted to doc/conversion.png
 conversion: logic
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	signoff sim $(LONG) ramp --corner typ --out build/conversion
-	$(PYTHON) scripts/plot_out.py build/conversion/spec/ramp/typ/ramp.txt build/plots/out.png
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
+	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png
+
+# a list of codes converted at typical, co-simulated: transfers and held error of each
+CODES ?= 0,1,2,3,64,85,126,127
+codes: logic
+	signoff sim $(CONFIG) codes --corner $(CORNER) --at code=$(CODES) --out build/codes
+
+# the power bench's conversion with the logic as transistors and co-simulated
+views: logic
+	signoff sim $(CONFIG) power --corner typ --out build/views/transistors
+	signoff sim $(CONFIG) power_cosim --corner typ --out build/views/cosim
 
 # bench phase and clock sources, typed out by their generators
 phases:

@@ -42,9 +42,13 @@ def load(path):
     if len(columns[0]) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     time = columns[0]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: column for name, column in zip(header, columns)}
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time goes back")
+    # Steps below the printed precision (0.1 ps at 1 ms) repeat a time; keep the last row.
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    if len(keep) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return {name: [column[index] for index in keep] for name, column in zip(header, columns)}
 
 
 def signal(wave, name):
@@ -188,29 +192,42 @@ def ramp_figures(wave, code, vddd):
     time, out = signal(wave, "time"), signal(wave, "v(out)")
     final = out[-1]
     settled = settle_time(time, out, start, final, LSB / 4)
-    gate = 0.5
-    gap = min(
-        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1)"), signal(wave, "v(xdut.xcore.xsw.g2)"), gate),
-        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1e)"), signal(wave, "v(xdut.xcore.xsw.g2e)"), gate),
-    )
     return {
         "dnl_lsb": worst,
         "ramp_ms": (settled - start) * 1e3,
         "mean_step_mv": mean * 1e3,
         "level_127_v": final,
-        "gap_ns": gap * 1e9,
+        "gap_ns": phase_gap(wave) * 1e9,
     }
 
 
-def match_figures(wave, code, vddd, target):
+def conversion_figures(wave, code, vddd, target, extra):
+    """Transfers counted from reset through extra clocks of hold, the held level and its
+    error, and the smallest gap between overlapping phase gates."""
     threshold = vddd / 2
-    start, samples = levels(wave, code + 5, threshold)
+    _, samples = levels(wave, code + extra, threshold)
     held = samples[-1]
     return {
         "steps": count_steps(samples),
         "error_lsb": abs(held - target) / LSB,
         "level_v": held,
+        "gap_ns": phase_gap(wave) * 1e9,
     }
+
+
+def phase_gap(wave, gate=0.5):
+    """Smallest gap at the switch gates, over S1 against S2 and S3 against S4."""
+    time = signal(wave, "time")
+    return min(
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1)"), signal(wave, "v(xdut.xcore.xsw.g2)"), gate),
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1e)"), signal(wave, "v(xdut.xcore.xsw.g2e)"), gate),
+    )
+
+
+def match_figures(wave, code, vddd, target):
+    figures = conversion_figures(wave, code, vddd, target, 5)
+    del figures["gap_ns"]
+    return figures
 
 
 def supply_figures(wave, code, vddd, second_after, sag_at):
@@ -247,11 +264,14 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
     def watts(begin, end):
         return -(vdd * average(time, analog, begin, end) + vddd * average(time, logic, begin, end))
 
-    return {
+    figures = {
         "conversion_uw": watts(first, last) * 1e6,
         "sleep_nw": watts(*sleep_window) * 1e9,
         "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
     }
+    held = conversion_figures(wave, code, vddd, VRST + code * LSB, 2)
+    figures.update({f"first_{name}": value for name, value in held.items()})
+    return figures
 
 
 def environment(name):
@@ -264,19 +284,23 @@ def environment(name):
 
 def main(argv):
     if len(argv) < 2:
-        sys.exit("usage: measure.py ramp|match|supply|power")
+        sys.exit("usage: measure.py ramp|match|supply|power|codes")
     try:
         folder = environment("SIGNOFF_DIR")
         vddd = float(environment("SIGNOFF_VDDD"))
+        wave = load(os.path.join(folder, "wave.txt"))
         if argv[1] == "ramp":
-            figures = ramp_figures(load(os.path.join(folder, "ramp.txt")), 127, vddd)
+            figures = ramp_figures(wave, 127, vddd)
         elif argv[1] == "match":
-            figures = match_figures(load(os.path.join(folder, "match.txt")), 85, vddd, 1.250)
+            figures = match_figures(wave, 85, vddd, 1.250)
         elif argv[1] == "supply":
-            figures = supply_figures(load(os.path.join(folder, "supply.txt")), 127, vddd, 1.41e-3, 2.79e-3)
+            figures = supply_figures(wave, 127, vddd, 1.41e-3, 2.79e-3)
         elif argv[1] == "power":
             vdd = float(environment("SIGNOFF_VDD"))
-            figures = power_figures(load(os.path.join(folder, "power.txt")), 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)
+            figures = power_figures(wave, 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)
+        elif argv[1] == "codes":
+            code = int(round(float(environment("SIGNOFF_CODE"))))
+            figures = conversion_figures(wave, code, vddd, VRST + code * LSB, 5)
         else:
             raise MeasureError(f"unknown bench {argv[1]}")
     except MeasureError as error:

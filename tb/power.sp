@@ -1,23 +1,18 @@
-gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then EN and CLK stopped together (CLK low)
+gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then EN and CLK stopped together (CLK low), logic as transistors
 .param code = 20
 .param trim = 8
-.param vddd_on = 0
+.param tstop = 1.07m
+.include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/tb/top_fixture.inc
 
-VVDDA vdda 0 pwl(0 0 2u {vdd})
+VVDDA vdda 0 dc {vdd}
+VVDDD vddd 0 dc {vddd}
 .include $ROOT/tb/clock_power.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
 
-.options method=gear reltol=1e-4 gmin=1e-10
-.tran 20n 1.07m 0 1u
+.include $ROOT/tb/conversion.inc
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(clk) v(done) v(xdut.rst) i(vvdda) i(vvddd)
-run
-rusage totcputime
-wrdata power.txt v(out) v(clk) v(done) v(xdut.rst) i(vvdda) i(vvddd)
-.endc
+* No rshunt here. Its 1 TOhm on each node near VDDA drew 1.8 nA from VDDA, a fifth of
+* the sleep figure. The bench runs at typ alone, where the point converges without it.
+.options rshunt=1e30
 .end

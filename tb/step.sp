@@ -4,6 +4,8 @@ gadwall-ramp step bench: RESET then 16 transfers at 1 MHz, at VDDA 3.0, 3.3 and 
 .include $ROOT/tb/core_fixture.inc
 
 .options method=gear reltol=1e-4
+.csparam zero_at = {first_step - 0.1u}
+.csparam top_at = {first_step + 16u - 0.1u}
 
 * One step is (Cs/Cf)(VREF + Vos), 10.0 mV for Vos = 0. Each supply's mean step is
 * also given as its error scaled to 127 steps, in LSB, so the change from 3.0 to
@@ -14,8 +16,8 @@ save v(out)
 foreach supply 3.0 3.3 3.6
   alter @vvdda[pwl] = [ 0 0 5u $supply ]
   tran 20n 67u 0 1u
-  meas tran zero find v(out) at=50.4u
-  meas tran top find v(out) at=66.4u
+  meas tran zero find v(out) at=$&zero_at
+  meas tran top find v(out) at=$&top_at
   let step = (top - zero) / 16
   set step_$supply = "$&step"
 end

@@ -1,10 +1,11 @@
 gadwall-ramp supply-order run: VDDA up with VDDD at 0 V for 1 ms, then VDDD up and a conversion to code 3
 .param code = 3
 .param trim = 8
-.param vddd_on = 1m
+.include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/tb/top_fixture.inc
 
 VVDDA vdda 0 pwl(0 0 2u {vdd})
+VVDDD vddd 0 pwl(0 0 1m 0 1.002m {vddd})
 .include $ROOT/tb/clock_supply_order.inc
 VEN  en_s 0 pwl(0 0 1032u 0 1032.0005u {vddd})
 

@@ -1,22 +1,15 @@
 * gadwall-ramp top-level fixture, included by the whole-circuit benches
-* The deck sets code, trim and vddd_on (when the logic rail comes up), and drives
-* VDDA, clk_s and en_s.
-.include $ROOT/build/logic/ramp_ctrl.sp
+* The deck includes one view of the logic, sets code and trim, and drives VDDA, VDDD,
+* clk_s and en_s.
 .include $ROOT/ip/switch_array.sp
 .include $ROOT/ip/ramp_core.sp
 .include $ROOT/ip/gadwall_ramp.sp
 
-* Every source starts at 0 V and ramps with the supplies, so the run begins from a
-* trivial operating point, as the part does at power-up. The rails ramp in 2 us because
-* ngspice stopped with 'timestep too small' during 5 us ramps, with VDDA near 0.5 V. The rails are driven stiff:
-* with 1 Ohm of source resistance ngspice stops with 'timestep too small' on vdda.
-VVDDD vddd 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+2u} {vddd})
-
-* references, with 2 pF at each pin, up once VDDA is
-VREF  vref_s 0 pwl(0 0 6u 0 8u 0.32)
+* references, with 2 pF at each pin
+VREF  vref_s 0 dc 0.32
 RREF  vref_s vref 1k
 CREF  vref 0 2p
-VRST  vrst_s 0 pwl(0 0 6u 0 8u 0.4)
+VRST  vrst_s 0 dc 0.4
 RRST  vrst_s vrst 1k
 CRST  vrst 0 2p
 
@@ -38,17 +31,17 @@ CEN  en 0 100f
 .param tbit1 = {floor(trim/2) - 2*floor(trim/4)}
 .param tbit2 = {floor(trim/4) - 2*floor(trim/8)}
 .param tbit3 = {floor(trim/8) - 2*floor(trim/16)}
-VC0 code0 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit0})
-VC1 code1 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit1})
-VC2 code2 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit2})
-VC3 code3 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit3})
-VC4 code4 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit4})
-VC5 code5 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit5})
-VC6 code6 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*bit6})
-VT0 trim0 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit0})
-VT1 trim1 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit1})
-VT2 trim2 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit2})
-VT3 trim3 0 pwl(0 0 {vddd_on+1n} 0 {vddd_on+5u} {vddd*tbit3})
+VC0 code0 0 dc {vddd*bit0}
+VC1 code1 0 dc {vddd*bit1}
+VC2 code2 0 dc {vddd*bit2}
+VC3 code3 0 dc {vddd*bit3}
+VC4 code4 0 dc {vddd*bit4}
+VC5 code5 0 dc {vddd*bit5}
+VC6 code6 0 dc {vddd*bit6}
+VT0 trim0 0 dc {vddd*tbit0}
+VT1 trim1 0 dc {vddd*tbit1}
+VT2 trim2 0 dc {vddd*tbit2}
+VT3 trim3 0 dc {vddd*tbit3}
 
 XDUT vdda vddd 0 clk en code0 code1 code2 code3 code4 code5 code6
 + trim0 trim1 trim2 trim3 vref vrst out done gadwall_ramp
@@ -56,3 +49,21 @@ XDUT vdda vddd 0 clk en code0 code1 code2 code3 code4 code5 code6
 * loads
 XLOAD out 0 cap_cmim w=36.5u l=36.5u
 CDONE done 0 10f
+
+* Starting state
+* The run starts with both rails up and EN low. SLEEP leaves both plates of Cs and the
+* inner nodes of the sleeping bias, OTA and buffer between devices that are all off,
+* and without these the operating point failed at one corner or another depending on
+* the code (gmin and source stepping both gave up). Each is held, for the operating
+* point only, where it rests in SLEEP. So are the switch gates, which SLEEP drives: at
+* code 20 the point still failed on vref until S1's gates were held.
+.ic v(xdut.xcore.cs_top)=0.4 v(xdut.xcore.cs_bot)=0.32 v(xdut.xcore.vg)=0.4 v(xdut.int)=0.4
+.ic v(xdut.xbias.nk)=0 v(xdut.xbias.no1)=0 v(xdut.xbias.no2)=0
+.ic v(xdut.xcore.xota.tail)={vdd} v(xdut.xcore.xota.pa)={vdd} v(xdut.xcore.xota.pb)={vdd}
++ v(xdut.xcore.xota.pfoot)={vdd}
+.ic v(xdut.xcore.xota.fa)=0 v(xdut.xcore.xota.fb)=0 v(xdut.xcore.xota.nfoot)=0
++ v(xdut.xcore.xota.nfoot2)=0
+.ic v(xdut.xbuf.tail)={vdd}
+.ic v(xdut.xcore.xsw.g1)=0 v(xdut.xcore.xsw.g1e)=0 v(xdut.xcore.xsw.g2)=0 v(xdut.xcore.xsw.g2e)=0
+.ic v(xdut.xcore.xsw.g1b)={vdd} v(xdut.xcore.xsw.g1eb)={vdd} v(xdut.xcore.xsw.g2eb)={vdd}
+.ic v(xdut.xcore.xsw.g5s)={vdd} v(xdut.xcore.xsw.g5sb)=0 v(xdut.xcore.xsw.g5h)={vdd}

@@ -14,14 +14,14 @@ PERIOD = 10e-6
 
 def conversion(code, step=0.010, big_step_at=None, big_step=0.0, hold=6, reset_at=3):
     """A clean staircase: clock, reset line and OUT, transfers in each clock's low half."""
-    time, out, clk, rst = [], [], [], []
+    time, out, clk, rst, ph1, ph2 = [], [], [], [], [], []
     edges = reset_at + 3 + code + hold
     level = 0.400
     for cycle in range(edges):
         start = cycle * PERIOD
         in_reset = reset_at <= cycle < reset_at + 3
         transfer = reset_at + 3 <= cycle < reset_at + 3 + code
-        for share, clock in ((0.0, 0.0), (0.001, VDDD), (0.499, VDDD), (0.5, 0.0), (0.9, 0.0)):
+        for share, clock in ((0.0, 0.0), (0.001, VDDD), (0.499, VDDD), (0.5, 0.0), (0.6, 0.0), (0.9, 0.0)):
             t = start + share * PERIOD
             if transfer and share == 0.9:
                 index = cycle - reset_at - 3 + 1
@@ -30,7 +30,12 @@ def conversion(code, step=0.010, big_step_at=None, big_step=0.0, hold=6, reset_a
             clk.append(clock)
             rst.append(VDDD if in_reset and share > 0.0 else 0.0)
             out.append(level)
-    return {"time": time, "v(out)": out, "v(clk)": clk, "v(xdut.rst)": rst}
+            ph1.append(3.0 if clock > 0 or not transfer and share > 0.0 else 0.0)
+            ph2.append(3.0 if transfer and share >= 0.6 else 0.0)
+    # the early gates switch with their late ones in this staircase
+    return {"time": time, "v(out)": out, "v(clk)": clk, "v(xdut.rst)": rst,
+            "v(xdut.xcore.xsw.g1)": ph1, "v(xdut.xcore.xsw.g1e)": ph1,
+            "v(xdut.xcore.xsw.g2)": ph2, "v(xdut.xcore.xsw.g2e)": ph2}
 
 
 def test_levels_recover_the_staircase():
@@ -131,6 +136,34 @@ def test_power_sign_and_windows():
     assert figures["conversion_uw"] == pytest.approx(3.3 * 10 + 1.2 * 1, rel=1e-6)
     assert figures["sleep_nw"] == pytest.approx(3.3 * 20 + 1.2 * 5, rel=1e-6)
     assert figures["ivdda_stopped_na"] == pytest.approx(20, rel=1e-6)
+    assert figures["first_steps"] == 4
+    assert figures["first_level_v"] == pytest.approx(0.440, abs=1e-9)
+    assert figures["first_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_conversion_gap_of_the_staircase():
+    wave = conversion(6)
+    figures = measure.conversion_figures(wave, 6, VDDD, 0.460, 2)
+    # g1 falls through 0.5 V five sixths of the way from 0.499 to 0.5 of a period, and
+    # g2 rises through it a sixth of the way from 0.5 to 0.6
+    expected = (0.5 - 0.499) * PERIOD / 6 + (0.6 - 0.5) * PERIOD / 6
+    assert figures["gap_ns"] == pytest.approx(expected * 1e9, rel=1e-6)
+    assert figures["steps"] == 6
+
+
+def test_codes_cli_takes_the_code_from_the_run(tmp_path, monkeypatch):
+    wave = conversion(3)
+    names = list(wave)
+    with open(tmp_path / "wave.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(wave[name] for name in names)):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    monkeypatch.setenv("SIGNOFF_CODE", "3")
+    assert measure.main(["measure.py", "codes"]) == 0
+    monkeypatch.setenv("SIGNOFF_CODE", "40")
+    assert measure.main(["measure.py", "codes"]) == 1
 
 
 def test_levels_fail_when_the_run_is_short():
@@ -155,6 +188,28 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.load(os.path.join(CASES, name))
+
+
+def write_wave(path, rows):
+    with open(path, "w") as handle:
+        handle.write("time v(out)\n")
+        for row in rows:
+            handle.write(" ".join(str(value) for value in row) + "\n")
+
+
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, [(0.0, 0.1), (1e-3, 0.2), (1e-3, 0.3), (2e-3, 0.4)])
+    wave = measure.load(str(path))
+    assert wave["time"] == [0.0, 1e-3, 2e-3]
+    assert wave["v(out)"] == [0.1, 0.3, 0.4]
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, [(0.0, 0.1), (2e-3, 0.2), (1e-3, 0.3)])
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(path))
 
 
 def test_missing_signal_fails():

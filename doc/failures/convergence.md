@@ -21,9 +21,31 @@ it worse, not better.
   2 pF and failed at 165 us with 20 pF, and with 100 Ohm of source resistance);
 - VDDA and VDDD driven stiff at the pins, because 1 Ohm of source resistance failed on
   vdda;
-- in the whole-circuit benches, VDDA and VDDD ramped in 2 us: the match deck stopped at
-  0.5 us with 5 us ramps and with a 20 us VDDA ramp, and passed with 1 us and 2 us ramps;
-- gear integration with reltol=1e-4, and gmin=1e-10 where the logic is present.
+- gear integration with reltol=1e-4.
 
 The supply pins therefore have no source impedance in the benches, which is written in
 the fixtures.
+
+## The whole-circuit decks at power-up
+
+The whole-circuit decks first ramped VDDA and VDDD in 2 us from 0 V, after 5 us and
+20 us ramps had failed. That still depended on the code and the stop time: the match
+deck with only CODE changed stopped at about 1 us on vref at typ and at slow_cold, and
+the supply deck stopped at 0.26 us at typ.
+
+The decks now start with both rails up and EN low (tb/top_fixture.inc), so power-up is
+left to the startup bench and the supply-order run. A bare operating point in that
+state failed too, at one corner or another and depending on the code, because SLEEP
+leaves nodes between devices that are all off: both plates of Cs, and the inner nodes
+of the sleeping bias (nk, no1, no2), OTA (tail, pa, pb, pfoot, fa, fb, nfoot, nfoot2)
+and buffer (tail). The fixture holds each of them with .ic where it rests in SLEEP,
+which ngspice applies to the operating point only. The power deck (code 20) still
+failed at typ, on vref, until S1's gates were held as well; removing S1's PMOS also
+let it converge, so the trouble sits around that device, but the model was not taken
+apart. The fixture therefore also holds every switch gate at its SLEEP level, which
+SLEEP drives anyway. With those and rshunt=1e12 (1 TOhm
+from every node to ground), operating points tried alone converged by gmin stepping
+for the co-simulated deck at codes 0, 85 and 127 at typ, 1 and 127 at slow_cold and
+127 at fast_hot, and for the transistor deck at code 85 at all three corners. With the
+gates held, the power deck converged at all three corners as well. rshunt alone did not do it, and without rshunt the transistor deck still
+failed at slow_cold.
