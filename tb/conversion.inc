@@ -1,13 +1,10 @@
 * Conversion run, shared by the whole-circuit benches
 * Breakpoints come from the PWL clock, so the time step is bounded at 1 us.
-* rshunt gives every node 1 TOhm to ground, which the operating point at slow_cold
-* needed besides the fixture's starting state. It adds under 0.01 LSB of droop on Cf
-* over a whole conversion.
 * gmin stays at its default of 1 pS. At 100 pS the integrator drifted by 0.16 mV a
 * microsecond at slow_cold (1.3 nA on Cf), which added 1.6 mV to every step.
 * XSPICE cuts trtol to 1 when a d_cosim is present, which made ten times the time
 * points of the transistor runs. xtrtol puts it back to ngspice's default of 7.
-.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7
 .tran 20n {tstop} 0 1u
 
 .control

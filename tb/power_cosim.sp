@@ -11,8 +11,4 @@ VVDDD vddd 0 dc {vddd}
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
 
 .include $ROOT/tb/conversion.inc
-
-* No rshunt here. Its 1 TOhm on each node near VDDA drew 1.8 nA from VDDA, a fifth of
-* the sleep figure. The bench runs at typ alone, where the point converges without it.
-.options rshunt=1e30
 .end

@@ -40,12 +40,25 @@ leaves nodes between devices that are all off: both plates of Cs, and the inner 
 of the sleeping bias (nk, no1, no2), OTA (tail, pa, pb, pfoot, fa, fb, nfoot, nfoot2)
 and buffer (tail). The fixture holds each of them with .ic where it rests in SLEEP,
 which ngspice applies to the operating point only. The power deck (code 20) still
-failed at typ, on vref, until S1's gates were held as well; removing S1's PMOS also
-let it converge, so the trouble sits around that device, but the model was not taken
-apart. The fixture therefore also holds every switch gate at its SLEEP level, which
-SLEEP drives anyway. With those and rshunt=1e12 (1 TOhm
-from every node to ground), operating points tried alone converged by gmin stepping
-for the co-simulated deck at codes 0, 85 and 127 at typ, 1 and 127 at slow_cold and
-127 at fast_hot, and for the transistor deck at code 85 at all three corners. With the
-gates held, the power deck converged at all three corners as well. rshunt alone did not do it, and without rshunt the transistor deck still
-failed at slow_cold.
+failed at typ, on vref, until S1's gates were held as well. Removing S1's PMOS also let
+it converge, so the trouble sits around that device, but the model was not taken
+apart. The fixture therefore also holds every switch gate at the level that SLEEP
+drives it to.
+
+The match deck also needs rshunt=1e12 (1 TOhm from every node to ground) at
+slow_cold, and only that deck sets it. Elsewhere it did harm: it loads VDDA with 1 TOhm
+at every node (1.8 nA, a fifth of the power bench's sleep figure), and it moved the
+power bench's co-simulated code-20 level by 0.39 mV.
+
+With the final fixture, operating points tried alone converged for the co-simulated
+deck at codes 0, 1 and 127 at each corner and at the supply bench's starting VDDA of
+3.0 V at typ and fast_hot (no rshunt), and for the power deck at typ without rshunt and at each corner with
+it. The match deck at code 85 converged at each corner with rshunt; at slow_cold
+it fails without it.
+
+One transistor match run at typ, started before the switch gates were held, stopped
+at 600 us with 'timestep too small' on vref, just after a rising CLK edge, where S1
+closes onto a bottom plate that has floated since S2 opened. The same deck with the
+gates held ran through, as did three copies with itl4=100, rshunt=1e11, or both, up to
+the point where they were stopped. This failure is not understood; it is the one
+whole-circuit stop seen with the current decks.
