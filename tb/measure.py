@@ -203,16 +203,19 @@ def ramp_figures(wave, code, vddd):
 
 def conversion_figures(wave, code, vddd, target, extra):
     """Transfers counted from reset through extra clocks of hold, the held level and its
-    error, and the smallest gap between overlapping phase gates."""
+    error, and the smallest gap between overlapping phase gates where there are any."""
     threshold = vddd / 2
     _, samples = levels(wave, code + extra, threshold)
     held = samples[-1]
-    return {
+    figures = {
         "steps": count_steps(samples),
         "error_lsb": abs(held - target) / LSB,
         "level_v": held,
-        "gap_ns": phase_gap(wave) * 1e9,
     }
+    # code 0 makes no transfer, so no phase gate overlaps another
+    if code > 0:
+        figures["gap_ns"] = phase_gap(wave) * 1e9
+    return figures
 
 
 def phase_gap(wave, gate=0.5):

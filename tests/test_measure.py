@@ -151,6 +151,14 @@ def test_conversion_gap_of_the_staircase():
     assert figures["steps"] == 6
 
 
+def test_code_zero_has_no_transfer_and_no_gap():
+    wave = conversion(0)
+    figures = measure.conversion_figures(wave, 0, VDDD, 0.400, 5)
+    assert figures["steps"] == 0
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert "gap_ns" not in figures
+
+
 def test_codes_cli_takes_the_code_from_the_run(tmp_path, monkeypatch):
     wave = conversion(3)
     names = list(wave)

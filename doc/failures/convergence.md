@@ -45,20 +45,18 @@ it converge, so the trouble sits around that device, but the model was not taken
 apart. The fixture therefore also holds every switch gate at the level that SLEEP
 drives it to.
 
-The match deck also needs rshunt=1e12 (1 TOhm from every node to ground) at
-slow_cold, and only that deck sets it. Elsewhere it did harm: it loads VDDA with 1 TOhm
-at every node (1.8 nA, a fifth of the power bench's sleep figure), and it moved the
-power bench's co-simulated code-20 level by 0.39 mV.
+For a while the decks also set rshunt=1e12 (1 TOhm from every node to ground), which
+the match deck's operating point at slow_cold needed before the switch gates were held.
+It did harm elsewhere: it loaded VDDA with 1 TOhm at every node (1.8 nA, a fifth of the
+power bench's sleep figure), it moved the power bench's co-simulated code-20 level by
+0.39 mV, and it made two runs stop with 'timestep too small' on vref 8 ns after a
+rising CLK edge, where S1 closes onto a bottom plate that has floated since S2 opened:
+the transistor match deck at typ at 600 us (before the gates were held), and the
+co-simulated code-127 deck at typ at 365 us. The second is repeatable: the same deck
+without rshunt runs through, and itl4 of 40 or 100 does not help. No deck sets rshunt
+now.
 
-With the final fixture, operating points tried alone converged for the co-simulated
-deck at codes 0, 1 and 127 at each corner and at the supply bench's starting VDDA of
-3.0 V at typ and fast_hot (no rshunt), and for the power deck at typ without rshunt and at each corner with
-it. The match deck at code 85 converged at each corner with rshunt; at slow_cold
-it fails without it.
-
-One transistor match run at typ, started before the switch gates were held, stopped
-at 600 us with 'timestep too small' on vref, just after a rising CLK edge, where S1
-closes onto a bottom plate that has floated since S2 opened. The same deck with the
-gates held ran through, as did three copies with itl4=100, rshunt=1e11, or both, up to
-the point where they were stopped. This failure is not understood; it is the one
-whole-circuit stop seen with the current decks.
+With the final fixture and no rshunt, operating points tried alone converged by gmin
+stepping, or directly, for the co-simulated deck at codes 0, 1 and 127 at each corner
+and at the supply bench's starting VDDA of 3.0 V at typ and fast_hot, for the power
+deck at typ and slow_cold, and for the match deck at each corner.
