@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again for two cases found later
-by reading the plan and the specification. Each fault below has a failing case, a
+The plan was reviewed before any circuit existed, again for two cases found later by
+reading the plan and the specification (S1, S2), and a second time once the first
+transistor version had run (R12 to R18). Each fault below has a failing case, a
 severity, the fix taken and the bench or test that covers it. The last column says
 whether that coverage has been run, and how.
 
@@ -42,15 +43,17 @@ whether that coverage has been run, and how.
      - No delay line, logic of 82 cells (13 flip-flops). A slice of the whole circuit
        at slow_cold is timed first.
      - A 25-clock slice at slow_cold took 371 s of CPU (README). It confirmed the fault:
-       a code-127 conversion is close to an hour, over the 25-minute limit, so the
-       whole-circuit benches run by make, not in CI.
+       a code-127 conversion on transistor logic is close to an hour. Followed up by
+       R12.
    * - R4
      - A delay line for dead time leaks more than the whole logic budget.
      - blocks sleep_power
      - Break-before-make through the gate feedback: each phase gate returns through a
        down-shifter, and a phase rises only after the opposite gates are seen low.
-     - Ramp bench prints the smallest gap between overlapping gates: 6.4 ns in its make
-       run at typ. Not run in CI.
+     - The ramp bench prints the smallest gap between overlapping gates, in CI at every
+       corner: 6.4 ns (typ), 7.3 ns (slow_cold), 5.8 ns (fast_hot), co-simulated logic.
+       On transistor logic the match bench now prints it too; its CI waveforms, measured
+       afterwards, give 6.4 ns (typ), 7.3 ns (slow_cold) and 5.8 ns (fast_hot).
    * - R5
      - With VDDA up and VDDD absent, every shifter latch powers up at random, which can
        wake the analog or tie VREF to VSS through S1 and S2.
@@ -91,7 +94,10 @@ whether that coverage has been run, and how.
      - a binding row could pass wrongly
      - Two conversions from SLEEP at 3.0 and 3.6 V, then a sag in hold. The larger
        shift is the figure.
-     - tb/supply.sp prints both levels and both mean steps. Not run in CI.
+     - tb/supply.sp prints both levels and both mean steps, in CI at every corner: the
+       conversions differ by 0.009 to 0.011 LSB and the mean steps by at most 0.001 mV.
+       The step bench's change (0.052 LSB, before the trim-net fix) was not rerun, so
+       the agreement within 0.1 LSB has not been checked on current figures.
    * - R11
      - Headroom checked at 1.67 V, while full trim reaches 1.74 V.
      - margin
@@ -114,3 +120,53 @@ whether that coverage has been run, and how.
      - A kind-analog configuration for ramp_core with DRC and LVS, and the step bench on
        its extraction, held with the buffer's shift to 1 LSB.
      - Layout and extraction not built, listed pending.
+   * - R12
+     - A whole conversion with the logic as 830 PSP transistors takes 31 to 43 minutes,
+       so dnl, ramp_time, supply_shift and the match rows ran only by hand at typ.
+     - blocks CI and every corner of the defining rows
+     - ramp and supply co-simulate the mapped netlist in Icarus through d_cosim, with kit
+       buffers at transistor level on every line at the boundary. match and power keep
+       the transistor logic (R16).
+     - A co-simulated 26-clock slice at slow_cold took 138 s of CPU (README). ramp,
+       supply and match run in CI at all three corners: met in the CI run of commit 88459fe (README).
+   * - R13
+     - The conversion decks stopped with 'timestep too small' during their power-up ramp
+       depending on the code and stop time, so a user could not simulate most codes.
+     - a row can go unmeasured
+     - Conversion decks start with both rails up and EN low. The fixture holds, for the
+       operating point only, the nodes that SLEEP leaves floating and the switch gates.
+     - `make codes` at typ: CODESR13. doc/failures/convergence.md lists the operating
+       points tried alone.
+   * - R14
+     - OUT jumps to about 0.71 V for under 1 us when the buffer wakes.
+     - a stimulus artefact once the current driver follows OUT
+     - The buffer's wake is to be sequenced so that OUT rises monotonically to VRST.
+     - Not built. The co-simulated ramp runs show 0.71 V (typ), 0.78 V (slow_cold) and
+       0.64 V (fast_hot), listed pending.
+   * - R15
+     - buffer_loop's operating point converges only through the transient fallback.
+     - a stability row could pass wrongly
+     - The deck is to find its operating point directly or state why the fallback's is
+       right.
+     - Not built, listed pending.
+   * - R16
+     - With zero-delay co-simulated cells, match_steps at slow_cold can't fail on the
+       logic's timing.
+     - a main-function row could pass wrongly
+     - The match bench keeps the logic as transistors at all three corners.
+     - match in CI on the transistor logic: 85 steps at all three corners, and code 85 within 0.020 LSB at typ, in the CI run of
+       commit 88459fe.
+   * - R17
+     - One CI run holds about 360 CPU minutes once every whole-circuit row runs at three
+       corners.
+     - blocks CI
+     - CI aims at 30 minutes and is held under 60, the longest job under 45.
+     - The README's run-time table. The CI run of commit 88459fe took
+       58 minutes and 311 CPU minutes; its longest job, match at slow_cold, 32.5 minutes.
+   * - R18
+     - The plan named the wrong strays on Cs's top plate; the drawn core could fail
+       match_level or pass its own row with a bad layout.
+     - a binding row could pass wrongly
+     - The three kinds of stray are printed for the drawn core, and match_level runs on
+       its extraction.
+     - Layout not built, listed pending.

@@ -7,7 +7,7 @@ gadwall-ramp codes run: one conversion at the code given, held for five clocks, 
 
 VVDDA vdda 0 dc {vdd}
 VVDDD vddd 0 dc {vddd}
-.include $ROOT/tb/clock_ramp.inc
+.include $ROOT/tb/clock_supply.inc
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 
 .include $ROOT/tb/conversion.inc

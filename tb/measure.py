@@ -227,12 +227,6 @@ def phase_gap(wave, gate=0.5):
     )
 
 
-def match_figures(wave, code, vddd, target):
-    figures = conversion_figures(wave, code, vddd, target, 5)
-    del figures["gap_ns"]
-    return figures
-
-
 def supply_figures(wave, code, vddd, second_after, sag_at):
     """Code-127 levels at VDDA 3.0 V and 3.6 V, and the level after a sag in hold."""
     threshold = vddd / 2
@@ -295,7 +289,7 @@ def main(argv):
         if argv[1] == "ramp":
             figures = ramp_figures(wave, 127, vddd)
         elif argv[1] == "match":
-            figures = match_figures(wave, 85, vddd, 1.250)
+            figures = conversion_figures(wave, 85, vddd, 1.250, 5)
         elif argv[1] == "supply":
             figures = supply_figures(wave, 127, vddd, 1.41e-3, 2.79e-3)
         elif argv[1] == "power":

@@ -74,11 +74,11 @@ def test_count_steps_counts_only_rises():
 
 def test_match_counts_and_error():
     wave = conversion(85)
-    figures = measure.match_figures(wave, 85, VDDD, 1.250)
+    figures = measure.conversion_figures(wave, 85, VDDD, 1.250, 5)
     assert figures["steps"] == 85
     assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
     short = conversion(84)
-    figures = measure.match_figures(short, 84, VDDD, 1.250)
+    figures = measure.conversion_figures(short, 84, VDDD, 1.250, 5)
     assert figures["steps"] == 84
     assert figures["error_lsb"] == pytest.approx(1.0, abs=1e-6)
 

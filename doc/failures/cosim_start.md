@@ -15,6 +15,8 @@ SLEEP as the logic itself puts it 10 ps later. The fixture's starting state (see
 convergence note) does the rest.
 
 A second surprise of the same decks: XSPICE cuts trtol from 7 to 1 whenever an event
-device is present, which made the first slice take 240 s of CPU where it takes 138 s
-at trtol 7. The shared conversion settings set xtrtol=7, which is the transistor
-benches' own setting. The steps agree within 0.03 mV.
+device is present, which made the first slice (26 clocks at slow_cold) take 240 s of
+CPU, against 138 s for the same slice at trtol 7. The shared conversion settings set
+xtrtol=7, which is the transistor benches' own setting. The two slices' waveforms were
+not compared point by point; the co-simulated and transistor views of the power
+bench's conversion, both at trtol 7, agree within 0.0001 LSB (README).
