@@ -135,7 +135,8 @@ whether that coverage has been run, and how.
      - a row can go unmeasured
      - Conversion decks start with both rails up and EN low. The fixture holds, for the
        operating point only, the nodes that SLEEP leaves floating and the switch gates.
-     - `make codes` at typ: CODESR13. doc/failures/convergence.md lists the operating
+     - `make codes` at typ: codes 0, 1, 2, 85 and 127 each made exactly
+       their transfers and held within 0.07 LSB (README). doc/failures/convergence.md lists the operating
        points tried alone.
    * - R14
      - OUT jumps to about 0.71 V for under 1 us when the buffer wakes.

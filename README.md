@@ -95,7 +95,18 @@ same.
 the transfers counted through five clocks of hold and the held level's error against
 0.400 V plus the code in LSB. Schematic, this session's design run:
 
-CODESTABLE
+| Code | Transfers | Held level | Error | Smallest phase gap |
+|---|---|---|---|---|
+| 0 | 0 | 0.40044 V | 0.044 LSB | |
+| 1 | 1 | 0.41043 V | 0.043 LSB | 6.39 ns |
+| 2 | 2 | 0.42042 V | 0.042 LSB | 6.39 ns |
+| 85 | 85 | 1.24980 V | 0.020 LSB | 6.39 ns |
+| 127 | 127 | 1.66933 V | 0.067 LSB | 6.39 ns |
+
+Codes 0 and 1 ran in an earlier copy of the deck whose clock source stopped at 1.4 ms,
+which is the same source over their whole run. Code 0's figures were taken afterwards
+from its waveform by the current tb/measure.py, because the one of that run still asked
+a code-0 conversion for a phase gap and failed.
 
 Design runs with no row, schematic, at typ. They are benches of the sign-off
 configuration, but `signoff run` runs only benches that a row needs, so they run by
@@ -154,7 +165,7 @@ CPU, so a code-127 conversion was close to an hour. Co-simulated, the same kind 
 (code 127, 282 us, 26 clocks of which 20 transfers, schematic, slow_cold) took 240 s,
 and 138 s once XSPICE's trtol of 1 was put back to 7 (doc/failures/cosim_start.md).
 Scaled by the transfers, a code-127 conversion is about 13 minutes of CPU, under the
-15 minutes that the plan allows. Earlier design runs of the ramp deck (then with
+15-minute target for one co-simulated conversion. Earlier design runs of the ramp deck (then with
 rshunt, see the convergence note) took 13.5 to 14.8 minutes of CPU at the three
 corners, and the ramp jobs in CI 15.8 to 16.3 minutes of wall time on a full machine.
 
@@ -179,5 +190,5 @@ the step bench about 10 minutes, and ota_trim and level_shift under a minute eac
 
 ## Tools
 
-ngspice 45, Yosys with read_slang, Python 3 with pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`. `make conversion` also installs matplotlib from PyPI.
+ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog 13, Yosys with
+read_slang, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make conversion` also installs matplotlib from PyPI.
