@@ -2,8 +2,8 @@
 * Breakpoints come from the PWL clock, so the time step is bounded at 1 us.
 * gmin stays at its default of 1 pS. At 100 pS the integrator drifted by 0.16 mV a
 * microsecond at slow_cold (1.3 nA on Cf), which added 1.6 mV to every step.
-* XSPICE cuts trtol to 1 when a d_cosim is present, which made ten times the time
-* points of the transistor runs. xtrtol puts it back to ngspice's default of 7.
+* XSPICE cuts trtol to 1 when a d_cosim is present, which doubled the time points of a
+* co-simulated slice. xtrtol puts it back to ngspice's default of 7.
 .options method=gear reltol=1e-4 xtrtol=7
 .tran 20n {tstop} 0 1u
 
