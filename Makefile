@@ -10,7 +10,7 @@ LOGIC_SP  := build/logic/ramp_ctrl.sp
 LOGIC_VVP := build/logic/ramp_ctrl.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic test signoff bench long conversion codes views phases ota_trim clean
+.PHONY: all logic test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim clean
 
 all: logic
 
@@ -50,6 +50,25 @@ LONG := tb/long_benches.toml
 long: logic
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER)
 
+# mode changes, kept out of CI: the wake run at every corner and after 10 ms of sleep at
+# fast_hot, the supply-order run with both VDDA ramps, and the step bench under mismatch
+wake: logic
+	signoff sim $(LONG) wake --corner typ,slow_cold,fast_hot -j 3 --out build/wake
+	signoff sim $(LONG) wake --corner fast_hot --at sleep=0.01 --out build/wake_10ms
+
+supply_order: logic
+	signoff sim $(LONG) supply_order --corner typ,slow_cold,fast_hot --at ramp=2e-6,1e-3 -j 6 --out build/supply_order
+
+step_mismatch:
+	signoff sim $(LONG) step --corner typ --samples 10 -j 3 --out build/step_mismatch
+
+# block benches at the crossings of process, temperature, supply and passives
+CROSSINGS := ss_cold_3v0 ff_hot_3v0 sf_cold_3v6 fs_cold_3v0 ff_wcs_hot ss_bcs_cold
+
+crossings: logic
+	for c in $(CROSSINGS); do for b in ota_loop buffer_loop startup level_shift ota_trim "trim --samples 2" "codes --at code=1"; do \
+	    signoff sim tb/crossings.toml $$b --corner $$c --out build/crossings/$${c}_$${b%% *} -j 1; done; done
+
 # one co-simulated conversion at typical, plotted to doc/conversion.png
 conversion: logic
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
@@ -75,7 +94,8 @@ phases:
 	$(PYTHON) tb/gen_clock.py 20 1000 > tb/clock_match.inc
 	$(PYTHON) tb/gen_clock.py 20 2860 > tb/clock_supply.inc
 	$(PYTHON) tb/gen_clock.py 20 1007.5 > tb/clock_power.inc
-	$(PYTHON) tb/gen_clock.py 1020 1150 > tb/clock_supply_order.inc
+	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
+	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
 # design runs with no row
 ota_trim:

@@ -75,7 +75,10 @@ whether that coverage has been run, and how.
      - margin now, a stimulus artefact later
      - All three S5 devices close in SLEEP, so int and vg rest at VRST. The buffer wakes
        one clock after the OTA.
-     - Wake run (not built).
+     - `make wake` (code-127 hold, two clocks of EN low, wake, code 127 again,
+       co-simulated) at typ, slow_cold and fast_hot, and after 10 ms of sleep at
+       fast_hot: OUT never above 0.40039 V in RESET, held levels within 0.0002 LSB
+       (README). Run once, outside CI.
    * - R8
      - Trim added 0 to 15 units on one side only, so mid code carried 16 mV of offset.
      - blocks match_level
@@ -141,15 +144,19 @@ whether that coverage has been run, and how.
    * - R14
      - OUT jumps to about 0.71 V for under 1 us when the buffer wakes.
      - a stimulus artefact once the current driver follows OUT
-     - The buffer's wake is to be sequenced so that OUT rises monotonically to VRST.
-     - Not built. The co-simulated ramp runs show 0.71 V (typ), 0.78 V (slow_cold) and
-       0.64 V (fast_hot), listed pending.
+     - The buffer is biased one clock before it is released, with OUT held at VSS and
+       n1 tied to the mirror's diode, and its tail is halved so that XM5 conducts through
+       the rising slew (doc/failures/buffer_wake.md).
+     - The wake run at every corner (R7): highest OUT in RESET 0.024, 0.039 and 0.013 LSB
+       above VRST. In CI, the own rows wake_peak (supply bench, three corners) and
+       wake_peak_power (power bench, typ) hold it to 1 LSB.
    * - R15
      - buffer_loop's operating point converges only through the transient fallback.
      - a stability row could pass wrongly
-     - The deck is to find its operating point directly or state why the fallback's is
-       right.
-     - Not built, listed pending.
+     - The deck guesses every node of the bias and the buffer with .nodeset
+       (doc/failures/buffer_loop_op.md).
+     - No fallback at typ, slow_cold, fast_hot and the six crossings of tb/crossings.toml
+       (signoff sim, this session). CI shows whether signoff's note is gone.
    * - R16
      - With zero-delay co-simulated cells, match_steps at slow_cold can't fail on the
        logic's timing.

@@ -1,9 +1,9 @@
 * buffer: two-stage Miller, PMOS input, unity gain into 2 pF
-.subckt buffer VDDA VSS INP INN OUT IBIAS SLEEP SLEEPB
+.subckt buffer VDDA VSS INP INN OUT IBIAS SLEEP SLEEPB PRESET
 
 * reference and tail
 XMD IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2       ; takes the 1 uA sink, moderate inversion
-XMT tail IBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4       ; 2 uA, wide for a low VSDsat at 1.74 V input
+XMT tail IBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2        ; 1 uA, at XMD's density for a low VSDsat at 1.74 V input
 
 * input pair, bulk on tail
 XM1 n3 INN tail tail sg13_hv_pmos w=40u l=1u ng=8           ; weak inversion for headroom and gm
@@ -14,7 +14,7 @@ XM3 n3 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 XM4 n1 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 
 * second stage
-XM5 OUT n1 VSS VSS sg13_hv_nmos w=30u l=2u ng=6             ; 3 x XM3 at equal density, zero systematic offset
+XM5 OUT n1 VSS VSS sg13_hv_nmos w=60u l=2u ng=12            ; 6 x XM3 for 6 x its current, zero systematic offset
 XM6 OUT IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=6        ; 3 uA
 
 * compensation
@@ -25,5 +25,12 @@ CCCP OUT VSS 80f                                            ; wire-load estimate
 * sleep
 XSD IBIAS SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 XS1 n1 SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSO OUT SLEEP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1         ; holds OUT at VSS in sleep
+
+* Wake preset. The bias comes up with the OTA while PRESET still holds OUT at VSS and
+* ties n1 to the mirror's diode, so n1 starts the wake at its working level. Released
+* from n1 = 0, the wake ended with n1 climbing 0.5 V through XCC and OUT overshot VRST
+* by 0.3 V. The 1 uA tail keeps the slew below what XM6 can feed into XCC and the load,
+* so XM5 never turns off on the way up.
+XSO OUT PRESET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSP n1 PRESET n3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 .ends buffer

@@ -12,7 +12,7 @@ XCORE VDDA VDDD VSS VREF VRST int iota
 
 XBIAS VDDA VSS sleep_hv sleepb_hv iota ibuf bias
 
-XBUF VDDA VSS int OUT OUT ibuf sleepbuf_hv sleepbufb_hv buffer
+XBUF VDDA VSS int OUT OUT ibuf sleep_hv sleepb_hv sleepbuf_hv buffer
 
 * top wiring, estimated
 CW_INT  int  VSS 10f

@@ -15,16 +15,24 @@ XLA iota iota vdda vdda sg13_hv_pmos w=2u l=1u ng=1
 .param lvl=0.40
 VIN inp_s 0 dc {lvl}
 RIN inp_s inp 1k
-XDUT vdda_b 0 inp inn out ibuf sleep sleepb buffer
+XDUT vdda_b 0 inp inn out ibuf sleep sleepb 0 buffer
 VINJ inn out dc 0 ac 1
 XCL out 0 cap_cmim w=36.5u l=36.5u
 
 * replica of the buffer tail XMT for its VSDsat, same size and gate
 VREP vdda drep 0
-XREP drep ibuf vdda vdda sg13_hv_pmos w=16u l=2u ng=4
+XREP drep ibuf vdda vdda sg13_hv_pmos w=8u l=2u ng=2
 
-* the bias has a zero-current state and the loop a latched one, so the operating point starts near the right one
-.nodeset v(xbias.nb)=0.6 v(xbias.pb)={vdd-0.9} v(xbias.st)=0 v(xbias.ncas)=1.4 v(out)={lvl} v(inn)={lvl} v(xdut.tail)={lvl+0.7} v(xdut.n1)=0.5 v(xdut.n3)=0.5
+* The bias has a zero-current state and the loop a latched one, so Newton starts from a
+* guess at every node of the bias and the buffer. With it the point converges directly at
+* the three corners and the six crossings of tb/crossings.toml. With the guess on the
+* bias's nb, pb and ncas alone, slow_cold (and later fs at -20 C, and ss with bcs
+* passives) fell back to ngspice's transient operating point.
+.nodeset v(xbias.nb)=0.62 v(xbias.nk)=0.62 v(xbias.no1)=0.62 v(xbias.no2)=0.62 v(xbias.nx)=0.62
++ v(xbias.pb)={vdd-0.9} v(xbias.st)=0 v(xbias.ncas)=1.45
++ v(xbias.ns)=0.06 v(xbias.r1)=0.04 v(xbias.r2)=0.02 v(ibuf)={vdd-0.8} v(iota)={vdd-0.9}
++ v(out)={lvl} v(inn)={lvl} v(xdut.tail)={lvl+0.68} v(xdut.n1)=0.6 v(xdut.n3)=0.6 v(xdut.nz)=0.6
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

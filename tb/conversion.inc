@@ -1,4 +1,24 @@
-* Conversion run, shared by the whole-circuit benches
+* Conversion run from a defined start, shared by the whole-circuit benches
+
+* starting state
+* The run starts with both rails up and EN low. SLEEP leaves both plates of Cs and the
+* inner nodes of the sleeping bias, OTA and buffer between devices that are all off,
+* and without these the operating point failed at one corner or another depending on
+* the code (gmin and source stepping both gave up). Each is held, for the operating
+* point only, where it rests in SLEEP. So are the switch gates, which SLEEP drives: at
+* code 20 the point still failed on vref until S1's gates were held.
+.ic v(xdut.xcore.cs_top)=0.4 v(xdut.xcore.cs_bot)=0.32 v(xdut.xcore.vg)=0.4 v(xdut.int)=0.4
+.ic v(xdut.xbias.nk)=0 v(xdut.xbias.no1)=0 v(xdut.xbias.no2)=0
+.ic v(xdut.xcore.xota.tail)={vdd} v(xdut.xcore.xota.pa)={vdd} v(xdut.xcore.xota.pb)={vdd}
++ v(xdut.xcore.xota.pfoot)={vdd}
+.ic v(xdut.xcore.xota.fa)=0 v(xdut.xcore.xota.fb)=0 v(xdut.xcore.xota.nfoot)=0
++ v(xdut.xcore.xota.nfoot2)=0
+.ic v(xdut.xbuf.tail)={vdd}
+.ic v(xdut.xcore.xsw.g1)=0 v(xdut.xcore.xsw.g1e)=0 v(xdut.xcore.xsw.g2)=0 v(xdut.xcore.xsw.g2e)=0
+.ic v(xdut.xcore.xsw.g1b)={vdd} v(xdut.xcore.xsw.g1eb)={vdd} v(xdut.xcore.xsw.g2eb)={vdd}
+.ic v(xdut.xcore.xsw.g5s)={vdd} v(xdut.xcore.xsw.g5sb)=0 v(xdut.xcore.xsw.g5h)={vdd}
+
+* run options
 * Breakpoints come from the PWL clock, so the time step is bounded at 1 us.
 * gmin stays at its default of 1 pS. At 100 pS the integrator drifted by 0.16 mV a
 * microsecond at slow_cold (1.3 nA on Cf), which added 1.6 mV to every step.

@@ -183,6 +183,26 @@ def smallest_gap(time, first, second, threshold):
     return min(gaps)
 
 
+def wake_peak(wave, threshold, after=0.0, before=None):
+    """Highest OUT while the reset line is high, over every RESET between after and before."""
+    time, out, reset = signal(wave, "time"), signal(wave, "v(out)"), signal(wave, "v(xdut.rst)")
+    end = time[-1] if before is None else before
+    rises = [t for t in crossings(time, reset, threshold) if after <= t < end]
+    if not rises:
+        raise MeasureError("no RESET in the window")
+    falls = crossings(time, reset, threshold, rising=False)
+    peak = None
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        fall = later[0] if later else time[-1]
+        window = [v for t, v in zip(time, out) if rise <= t <= fall]
+        if window:
+            peak = max(window) if peak is None else max(peak, max(window))
+    if peak is None:
+        raise MeasureError("no sample of OUT while the reset line is high")
+    return peak
+
+
 # benches
 
 def ramp_figures(wave, code, vddd):
@@ -198,6 +218,7 @@ def ramp_figures(wave, code, vddd):
         "mean_step_mv": mean * 1e3,
         "level_127_v": final,
         "gap_ns": phase_gap(wave) * 1e9,
+        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
     }
 
 
@@ -211,6 +232,7 @@ def conversion_figures(wave, code, vddd, target, extra):
         "steps": count_steps(samples),
         "error_lsb": abs(held - target) / LSB,
         "level_v": held,
+        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
     }
     # code 0 makes no transfer, so no phase gate overlaps another
     if code > 0:
@@ -244,6 +266,27 @@ def supply_figures(wave, code, vddd, second_after, sag_at):
         "level_3v6_v": high[-1],
         "step_3v0_mv": (low[-1] - low[0]) / code * 1e3,
         "step_3v6_mv": (high[-1] - high[0]) / code * 1e3,
+        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
+    }
+
+
+def wake_figures(wave, code, vddd, extra):
+    """Held levels before and after EN's low pulse, and the highest OUT in the RESET that
+    follows it."""
+    threshold = vddd / 2
+    time = signal(wave, "time")
+    rises = crossings(time, signal(wave, "v(en)"), threshold)
+    if len(rises) < 2:
+        raise MeasureError("EN does not rise twice")
+    _, before = levels(wave, code + extra, threshold)
+    _, after = levels(wave, code + extra, threshold, after=rises[1])
+    return {
+        "wake_peak_lsb": abs(wake_peak(wave, threshold, after=rises[1]) - VRST) / LSB,
+        "first_wake_peak_lsb": abs(wake_peak(wave, threshold, before=rises[1]) - VRST) / LSB,
+        "level_before_v": before[-1],
+        "level_after_v": after[-1],
+        "level_change_lsb": abs(after[-1] - before[-1]) / LSB,
+        "steps_after": count_steps(after),
     }
 
 
@@ -265,8 +308,10 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
         "conversion_uw": watts(first, last) * 1e6,
         "sleep_nw": watts(*sleep_window) * 1e9,
         "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
+        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
     }
     held = conversion_figures(wave, code, vddd, VRST + code * LSB, 2)
+    held.pop("wake_peak_lsb")
     figures.update({f"first_{name}": value for name, value in held.items()})
     return figures
 
@@ -281,7 +326,7 @@ def environment(name):
 
 def main(argv):
     if len(argv) < 2:
-        sys.exit("usage: measure.py ramp|match|supply|power|codes")
+        sys.exit("usage: measure.py ramp|match|supply|power|wake|codes")
     try:
         folder = environment("SIGNOFF_DIR")
         vddd = float(environment("SIGNOFF_VDDD"))
@@ -295,6 +340,8 @@ def main(argv):
         elif argv[1] == "power":
             vdd = float(environment("SIGNOFF_VDD"))
             figures = power_figures(wave, 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)
+        elif argv[1] == "wake":
+            figures = wake_figures(wave, 127, vddd, 2)
         elif argv[1] == "codes":
             code = int(round(float(environment("SIGNOFF_CODE"))))
             figures = conversion_figures(wave, code, vddd, VRST + code * LSB, 5)

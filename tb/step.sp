@@ -3,19 +3,40 @@ gadwall-ramp step bench: RESET then 16 transfers at 1 MHz, at VDDA 3.0, 3.3 and 
 .include $ROOT/tb/step_phases.inc
 .include $ROOT/tb/core_fixture.inc
 
-.options method=gear reltol=1e-4
-.csparam zero_at = {first_step - 0.1u}
-.csparam top_at = {first_step + 16u - 0.1u}
+* starting state
+* The run starts with both rails and both references up and the core asleep. Nodes that
+* SLEEP leaves between devices that are all off, and the switch gates, are held where
+* they rest in SLEEP for the operating point only. With the fixture's power-up ramp, 3 of
+* 10 mismatch samples stopped with 'timestep too small' on vref or ph1 at 1.6 to 2.4 us.
+.ic v(xcore.cs_top)=0.4 v(xcore.cs_bot)=0.32 v(xcore.vg)=0.4 v(int)=0.4
+.ic v(xbias.nk)=0 v(xbias.no1)=0 v(xbias.no2)=0
+.ic v(xcore.xota.tail)={vdd} v(xcore.xota.pa)={vdd} v(xcore.xota.pb)={vdd} v(xcore.xota.pfoot)={vdd}
+.ic v(xcore.xota.fa)=0 v(xcore.xota.fb)=0 v(xcore.xota.nfoot)=0 v(xcore.xota.nfoot2)=0
+.ic v(xbuf.tail)={vdd}
+.ic v(xcore.xsw.g1)=0 v(xcore.xsw.g1e)=0 v(xcore.xsw.g2)=0 v(xcore.xsw.g2e)=0
+.ic v(xcore.xsw.g1b)={vdd} v(xcore.xsw.g1eb)={vdd} v(xcore.xsw.g2eb)={vdd}
+.ic v(xcore.xsw.g5s)={vdd} v(xcore.xsw.g5sb)=0 v(xcore.xsw.g5h)={vdd}
 
+.options method=gear reltol=1e-4
 * One step is (Cs/Cf)(VREF + Vos), 10.0 mV for Vos = 0. Each supply's mean step is
 * also given as its error scaled to 127 steps, in LSB, so the change from 3.0 to
-* 3.6 V reads directly as a share of the supply shift.
+* 3.6 V reads directly as a share of the supply shift. The top level is read 10 us into
+* the hold, because at 1 MHz the buffer has not settled 0.1 us before the next step.
+.csparam zero_at = {first_step - 0.1u}
+.csparam top_at = {hold_start + 9.9u}
+.csparam stop_at = {hold_start + 10u}
+.csparam vddd_level = {vddd}
+
 .control
 set num_threads=1
 save v(out)
+* rails and references at their final levels from the start
+alter @vvddd[pwl] = [ 0 $&vddd_level 1 $&vddd_level ]
+alter @vref[pwl] = [ 0 0.32 1 0.32 ]
+alter @vrst[pwl] = [ 0 0.4 1 0.4 ]
 foreach supply 3.0 3.3 3.6
-  alter @vvdda[pwl] = [ 0 0 5u $supply ]
-  tran 20n 67u 0 1u
+  alter @vvdda[pwl] = [ 0 $supply 1 $supply ]
+  tran 20n $&stop_at 0 1u
   meas tran zero find v(out) at=$&zero_at
   meas tran top find v(out) at=$&top_at
   let step = (top - zero) / 16

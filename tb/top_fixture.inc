@@ -6,10 +6,10 @@
 .include $ROOT/ip/gadwall_ramp.sp
 
 * references, with 2 pF at each pin
-VREF  vref_s 0 dc 0.32
+VREF  vref_s 0 pwl(0 0.32)
 RREF  vref_s vref 1k
 CREF  vref 0 2p
-VRST  vrst_s 0 dc 0.4
+VRST  vrst_s 0 pwl(0 0.4)
 RRST  vrst_s vrst 1k
 CRST  vrst 0 2p
 
@@ -49,21 +49,3 @@ XDUT vdda vddd 0 clk en code0 code1 code2 code3 code4 code5 code6
 * loads
 XLOAD out 0 cap_cmim w=36.5u l=36.5u
 CDONE done 0 10f
-
-* Starting state
-* The run starts with both rails up and EN low. SLEEP leaves both plates of Cs and the
-* inner nodes of the sleeping bias, OTA and buffer between devices that are all off,
-* and without these the operating point failed at one corner or another depending on
-* the code (gmin and source stepping both gave up). Each is held, for the operating
-* point only, where it rests in SLEEP. So are the switch gates, which SLEEP drives: at
-* code 20 the point still failed on vref until S1's gates were held.
-.ic v(xdut.xcore.cs_top)=0.4 v(xdut.xcore.cs_bot)=0.32 v(xdut.xcore.vg)=0.4 v(xdut.int)=0.4
-.ic v(xdut.xbias.nk)=0 v(xdut.xbias.no1)=0 v(xdut.xbias.no2)=0
-.ic v(xdut.xcore.xota.tail)={vdd} v(xdut.xcore.xota.pa)={vdd} v(xdut.xcore.xota.pb)={vdd}
-+ v(xdut.xcore.xota.pfoot)={vdd}
-.ic v(xdut.xcore.xota.fa)=0 v(xdut.xcore.xota.fb)=0 v(xdut.xcore.xota.nfoot)=0
-+ v(xdut.xcore.xota.nfoot2)=0
-.ic v(xdut.xbuf.tail)={vdd}
-.ic v(xdut.xcore.xsw.g1)=0 v(xdut.xcore.xsw.g1e)=0 v(xdut.xcore.xsw.g2)=0 v(xdut.xcore.xsw.g2e)=0
-.ic v(xdut.xcore.xsw.g1b)={vdd} v(xdut.xcore.xsw.g1eb)={vdd} v(xdut.xcore.xsw.g2eb)={vdd}
-.ic v(xdut.xcore.xsw.g5s)={vdd} v(xdut.xcore.xsw.g5sb)=0 v(xdut.xcore.xsw.g5h)={vdd}

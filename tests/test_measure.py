@@ -235,3 +235,64 @@ def test_cli_fails_without_the_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     assert measure.main(["measure.py", "ramp"]) == 1
+
+
+# wake
+
+def with_glitch(wave, at_cycle, height):
+    """OUT raised by height over one clock, starting at the given clock."""
+    glitched = dict(wave)
+    glitched["v(out)"] = [
+        v + height if at_cycle * PERIOD <= t < (at_cycle + 1) * PERIOD else v
+        for t, v in zip(wave["time"], wave["v(out)"])
+    ]
+    return glitched
+
+
+def test_wake_peak_of_a_clean_reset_is_vrst():
+    wave = conversion(5)
+    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.400, abs=1e-12)
+
+
+def test_wake_peak_finds_a_glitch_in_reset():
+    wave = with_glitch(conversion(5), 4, 0.31)
+    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.710, abs=1e-9)
+
+
+def test_wake_peak_ignores_the_ramp_after_reset():
+    # 20 steps take OUT to 0.60 V, far above a 0.05 V glitch in reset
+    wave = with_glitch(conversion(20), 4, 0.05)
+    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.450, abs=1e-9)
+
+
+def test_wake_peak_without_reset_fails():
+    wave = conversion(5)
+    wave["v(xdut.rst)"] = [0.0] * len(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_peak(wave, VDDD / 2)
+
+
+def two_conversions(code, second_glitch):
+    """A conversion, EN low, and a second conversion whose RESET carries a glitch."""
+    first = conversion(code)
+    second = with_glitch(conversion(code), 4, second_glitch)
+    offset = first["time"][-1] + PERIOD
+    wave = {name: list(values) for name, values in first.items()}
+    wave["time"] += [t + offset for t in second["time"]]
+    for name in first:
+        if name != "time":
+            wave[name] += second[name]
+    # EN rises a clock before each conversion's RESET
+    rises = (2 * PERIOD + 0.3 * PERIOD, offset + 2 * PERIOD + 0.3 * PERIOD)
+    wave["v(en)"] = [VDDD if rises[0] <= t < offset or t >= rises[1] else 0.0 for t in wave["time"]]
+    return wave
+
+
+def test_wake_figures_take_the_second_reset_alone():
+    wave = two_conversions(5, 0.025)
+    figures = measure.wake_figures(wave, 5, VDDD, 2)
+    assert figures["wake_peak_lsb"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["first_wake_peak_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["level_before_v"] == pytest.approx(0.450, abs=1e-9)
+    assert figures["level_after_v"] == pytest.approx(0.450, abs=1e-9)
+    assert figures["steps_after"] == 5

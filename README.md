@@ -114,8 +114,8 @@ configuration, but `signoff run` runs only benches that a row needs, so they run
 
 | Run | Figure |
 |---|---|
-| step (tb/step.sp, run before the trim-net fix in doc/failures): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.031, 10.035, 10.035 mV |
-| step: change from 3.0 to 3.6 V, scaled to 127 steps | 0.052 LSB |
+| step (tb/step.sp): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.033, 10.037, 10.042 mV |
+| step: change from 3.0 to 3.6 V, scaled to 127 steps | 0.118 LSB |
 | ota_trim: offset at TRIM 1000, and at 0000 and 1111 | 0.05 mV, -18.9 mV, +16.6 mV |
 | ota_trim: change of the code-1000 offset from VDDA 3.0 to 3.6 V | 0.012 mV |
 | level_shift: delay up and down, static VDDA current | 0.69 ns, 4.6 ns, 1.3 pA |
@@ -125,6 +125,107 @@ configuration, but `signoff run` runs only benches that a row needs, so they run
 The plot is from `make conversion` (schematic, typ): OUT over the whole code-127
 conversion, DONE and the reset line, and the four switch gates at the third transfer's
 falling CLK edge and the rising edge after it.
+
+## Mode changes
+
+These runs are kept out of CI (tb/long_benches.toml and tb/crossings.toml) and run by
+make targets. Every figure is from the schematic, run on this machine on 2026-12-24.
+
+### Wake
+
+The buffer used to wake with its first stage at VSS, and OUT overshot VRST by about
+0.3 V for a microsecond in every RESET (0.71 V at typ, 0.78 V at slow_cold, 0.64 V at
+fast_hot in the ramp runs). It is now biased one clock before it is released, with OUT
+held at VSS and its first stage preset to its working level (doc/failures/buffer_wake.md).
+`make wake` converts code 127, holds, takes EN low for two clocks, wakes and converts
+code 127 again, with the logic co-simulated. The highest OUT while the reset line is
+high is given against VRST (0.400 V).
+
+| Run | Highest OUT in RESET after the hold | Same, first conversion | Held level before and after | Transfers after |
+|---|---|---|---|---|
+| typ | 0.40024 V (0.024 LSB) | 0.024 LSB | 1.6693 V, 1.6693 V | 127 |
+| slow_cold | 0.40039 V (0.039 LSB) | 0.039 LSB | 1.6695 V, 1.6695 V | 127 |
+| fast_hot | 0.40013 V (0.013 LSB) | 0.013 LSB | 1.6692 V, 1.6692 V | 127 |
+| fast_hot, 10 ms of sleep | 0.40013 V (0.013 LSB) | 0.013 LSB | 1.6692 V, 1.6692 V | 127 |
+
+OUT rises to VRST without overshoot, so the highest value in RESET is the settled zero
+level. The two held levels differ by at most 0.0002 LSB. Each run took 29 to 30 minutes of
+wall time with seven other jobs on the machine, and the 10 ms run 44 minutes. In CI the
+rows wake_peak (the supply bench, whose second conversion wakes after a code-127 hold,
+at every corner) and wake_peak_power (the power bench, typ) hold the same figure to
+1 LSB.
+
+### Supply order
+
+SUPPLY_ORDER_TEXT
+
+### The step under mismatch
+
+The supply shift rests on S3 and S4 cancelling each other's charge. `make step_mismatch`
+runs the step bench (16 transfers at 1 MHz after RESET, at VDDA 3.0, 3.3 and 3.6 V, from
+a start with the rails up) on 10 fixed-seed mismatch samples at typ. The change of the
+mean step from 3.0 to 3.6 V is scaled to 127 steps, so it reads as a share of the
+supply shift. tb/long_benches.toml prints it against the supply shift's 1 LSB as the
+stretch row step_mismatch, which gates nothing.
+
+| Sample | Step at 3.0 V | 3.3 V | 3.6 V | Change, scaled to 127 steps |
+|---|---|---|---|---|
+| 1 | 9.945 mV | 9.952 mV | 9.959 mV | 0.170 LSB |
+| 2 | 10.161 mV | 10.165 mV | 10.170 mV | 0.117 LSB |
+| 3 | 9.923 mV | 9.926 mV | 9.929 mV | 0.081 LSB |
+| 4 | 10.053 mV | 10.057 mV | 10.062 mV | 0.114 LSB |
+| 5 | 10.059 mV | 10.064 mV | 10.070 mV | 0.141 LSB |
+| 6 | 10.099 mV | 10.105 mV | 10.110 mV | 0.138 LSB |
+| 7 | 10.025 mV | 10.030 mV | 10.035 mV | 0.122 LSB |
+| 8 | 10.161 mV | 10.166 mV | 10.172 mV | 0.144 LSB |
+| 9 | 9.930 mV | 9.935 mV | 9.939 mV | 0.116 LSB |
+| 10 | 9.939 mV | 9.943 mV | 9.946 mV | 0.084 LSB |
+
+The worst sample moves code 127 by 0.17 LSB from 3.0 to 3.6 V, against 0.12 LSB for the
+nominal devices. Mismatch spreads the step itself over 9.92 to 10.17 mV, which is a gain
+error that trim does not remove. In every sample the step grows with VDDA. The first run of this bench from the fixture's power-up ramp stopped
+with 'timestep too small' in 3 of the 10 samples, so the bench now starts with the rails
+up, like the conversion benches. The bench reads the top level 10 us into the hold. An
+earlier reading 0.1 us before the next 1 MHz step caught the slower buffer still settling
+(doc/failures/buffer_wake.md). The zero level is still read 0.4 us after S5 opens.
+Run with the old buffer, that level was 0.19 mV higher, and the change 0.097 LSB against
+0.118 LSB.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at six corners of tb/crossings.toml
+outside the locked three: ss at -20 C and 3.0 V (passives typical), ff at 70 C and
+3.0 V, the sf and fs skews at -20 C (sf at 3.6 V, fs at 3.0 V, both with VDDD at
+1.08 V), and passives against devices (ff at 70 C and 3.6 V with wcs resistors and
+capacitors, ss at -20 C and 3.0 V with bcs). That file does not include the locked
+limits, so signoff judges nothing there and each figure below was compared with its row
+by reading it. Schematic, runs of 2026-12-24 (buffer_loop rerun after its nodeset fix).
+
+| Crossing | ota_loop pm | buffer_loop pm | startup | level shifter, slowest edge, sleep shifter | ota_trim, codes 0000 and 1111 | trim, worst of 2 samples, trimmed and untrimmed | codes at code 1 |
+|---|---|---|---|---|---|---|---|
+| ss, -20 C, 3.0 V | 86.3 deg | 83.2 deg | 0.48 us | 5.2 ns, 14.4 ns | -16.9, +14.9 mV | 0.20, 0.67 LSB | |
+| ff, 70 C, 3.0 V | 86.7 deg | 83.6 deg | 0.49 us | 5.5 ns, 16.3 ns | -20.8, +18.2 mV | 0.11, 0.66 LSB | |
+| sf, -20 C, 3.6 V | 86.2 deg | 83.2 deg | | 4.1 ns, 11.0 ns | -16.3, +14.4 mV | | 1 transfer, gap 5.5 ns |
+| fs, -20 C, 3.0 V | 86.3 deg | 83.4 deg | | 4.6 ns, 12.9 ns | -16.8, +14.8 mV | | 1 transfer, gap 6.5 ns |
+| ff, wcs passives, 70 C, 3.6 V | 86.9 deg | 84.2 deg | 0.51 us | 4.3 ns, 13.8 ns | -20.8, +18.2 mV | 0.16, 0.67 LSB | |
+| ss, bcs passives, -20 C, 3.0 V | 86.0 deg | 82.5 deg | 0.45 us | 5.2 ns, 13.6 ns | -16.9, +14.9 mV | 0.19, 0.67 LSB | |
+
+Every figure meets its row (phase margins at least 60 degrees, start-up within 15 us,
+trimmed zero within 1 LSB) or, for the design runs, what the design needs: the shifters'
+edges are under 1% of the 5 us half clock and the sleep shifter rests asleep without
+VDDD, the trim sweep is monotonic with steps of 2.0 to 2.6 mV and both ends beyond the
+6.8 mV of the worst untrimmed sample, and code 1 makes exactly one transfer with the
+phase gates apart. No case failed, and none was mended. Three notes:
+- The switch gating (the sleep gates and the gate feedback) is not in the level-shifter
+  bench, so the skews ran the codes bench at code 1, a 160 us co-simulated conversion.
+  Its phase gap leaves out the logic's own gate delays, because the co-simulated cells
+  carry none.
+- `signoff sim` draws no fewer than two mismatch samples, so the trim bench ran seeds 1
+  and 2. In three of those eight samples, one to three runs of the search stopped with
+  'timestep too small' on vref during the power-up ramp, and tb/trim_search.py repeated
+  them with another maximum step, as it does in CI.
+- At 70 C the level shifters draw 7.4 to 9.2 nA from VDDD in the bench's three cells,
+  against under 0.1 nA cold. sleep_power is a row at typ only.
 
 ## Commands
 
@@ -146,8 +247,11 @@ pending list. CI (`.ci/run`) builds the logic, runs `make test` and then the sig
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
 configuration at one corner, `make codes CODES=0,1,127` converts a list of codes at
 typ, `make views` runs the power bench's conversion with both views of the logic, and
-`make long BENCH=supply_order CORNER=typ` runs the supply-order run, which is kept out
-of CI (tb/long_benches.toml).
+`make long BENCH=supply_order CORNER=typ` runs one bench of tb/long_benches.toml at one
+corner. The runs of the section on mode changes are `make wake`, `make supply_order`,
+`make step_mismatch` and `make crossings`. The first three run their corners or samples
+in parallel on up to six cores, and wake and supply_order take about half an hour each.
+crossings runs one bench at a time, in about 20 minutes.
 
 ## Run time
 

@@ -30,7 +30,7 @@ figures given are from schematic simulation (see the README for the runs).
 | State | Length | Switches | Bias, OTA | Buffer | DONE |
 |---|---|---|---|---|---|
 | SLEEP (EN low) | until EN rises | S5 closed, all others open | off | off, OUT at VSS | 0 |
-| RESET | 3 clocks | S5 series closed, ph1 | on | on from the second clock | 0 |
+| RESET | 3 clocks | S5 series closed, ph1 | on | biased with OUT held at VSS for the first clock, then on | 0 |
 | STEP | CODE clocks | ph1 while CLK is high, ph2 while low | on | on | 0 |
 | HOLD | until EN falls | ph1 | on | on | 1 |
 
@@ -40,6 +40,10 @@ after EN rises. CODE is taken at that edge, the first of RESET. Because the user
 see that edge (DONE is low in both SLEEP and RESET), CODE must be held from before EN
 rises until DONE goes high. A CODE change that meets the capture edge can be taken as
 any mix of old and new bits.
+
+In the first RESET clock the buffer is biased while OUT is still held at VSS and its
+first stage is preset to its working point. It is released on the second RESET edge,
+and OUT rises to VRST without overshoot in about 2 us (see the wake run in the README).
 
 From the first RESET edge, code 127 takes 3 + 127 clocks, 1.300 ms at 100 kHz, plus the
 last step's settling.
