@@ -61,8 +61,10 @@ whether that coverage has been run, and how.
      - The sleep shifters come up asleep (capacitive preset), and sleep forces every
        switch into its SLEEP position in the VDDA domain.
      - tb/level_shift.sp prints sleep_out_v after a VDDA ramp with VDDD at 0 V; run at
-       typ, slow_cold, fast_hot and the sf and fs crossings, all asleep. The supply-order
-       run is not built.
+       typ, slow_cold, fast_hot and the sf and fs crossings, all asleep. `make
+       supply_order` at the three corners with 2 us and 1 ms VDDA ramps: VDDA at most
+       1.43 nA without VDDD, S1 to S4 open, S5 closed, OUT at VSS, then code 3 within
+       0.052 LSB (README). Run once, outside CI, with the logic co-simulated.
    * - R6
      - EN seen only through the synchroniser: with CLK stopped after EN falls the part
        stays awake, and at power-up the state is unknown.

@@ -157,7 +157,30 @@ at every corner) and wake_peak_power (the power bench, typ) hold the same figure
 
 ### Supply order
 
-SUPPLY_ORDER_TEXT
+`make supply_order` brings VDDA up in 2 us or in 1 ms with VDDD at 0 V, keeps VDDD at 0 V
+until 2 ms, then brings it up in 2 us and converts code 3. VREF and VRST follow VDDA 4 to
+6 us after it is up. The logic is co-simulated, and its lines reach the shifters through
+kit buffers powered from VDDD. The figures without VDDD are taken over the last 100 us
+before it comes up.
+
+| Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error |
+|---|---|---|---|---|---|
+| typ, 2 us | 21 pA | 1.5 nV | 3.30 V | 2.3 nV | 0.43042 V, 0.042 LSB |
+| typ, 1 ms | 21 pA | 1.5 nV | 3.30 V | 1.3 nV | 0.43042 V, 0.042 LSB |
+| slow_cold, 2 us | 0.45 pA | 9.6 pV | 3.00 V | below 0 V | 0.43034 V, 0.034 LSB |
+| slow_cold, 1 ms | 0.59 pA | 9.6 pV | 3.00 V | below 0 V | 0.43034 V, 0.034 LSB |
+| fast_hot, 2 us | 1.42 nA | 88 nV | 3.60 V | 0.16 uV | 0.43052 V, 0.052 LSB |
+| fast_hot, 1 ms | 1.43 nA | 89 nV | 3.60 V | 0.16 uV | 0.43052 V, 0.052 LSB |
+
+Without VDDD the part stays asleep: VDDA draws at most 1.43 nA (30 nA is the review's
+bound), every phase switch is open, S5 holds int and vg at VRST, and OUT sits at VSS.
+After VDDD comes up the conversion makes code 3 within 0.052 LSB, and OUT's highest value
+in RESET is 0.40012 to 0.40023 V. With the logic as transistors the same run stopped with
+'timestep too small' as VDDD passed 0.1 to 0.4 V, whatever the solver settings, and with a
+0.2 us maximum step it still stopped at slow_cold with both ramps and at typ with the
+1 ms ramp (doc/failures/supply_order_stop.md). Its finished run at typ (2 us ramp) gave
+the same figures, and kept the sleep line above 3.29 V and S1's gate below 1 mV through
+the VDDD ramp. Each co-simulated run took 1.5 to 3 minutes of wall time, five at once.
 
 ### The step under mismatch
 

@@ -20,5 +20,14 @@ cut to stop at 2.00035 ms passed the point where the full run stopped.
 3. At typ, rshunt=1e12, gmin=1e-9, itl4=100 or trapezoidal integration: all stopped at
    2.0003 ms (clk or vref).
 4. The maximum time step cut from 1 us to 0.2 us: finished at typ with the 2 us ramp, 21 pA from VDDA
-   without VDDD, code 3 held at 0.43042 V. This is what the deck keeps. It costs about
-   19 minutes of CPU a run.
+   without VDDD, code 3 held at 0.43042 V, in about 11 minutes of CPU. The same cut
+   still stopped at slow_cold with both VDDA ramps and at typ with the 1 ms ramp, and a
+   0.1 us cut stopped at typ at 2.00051 ms (clk).
+
+**Fix.** The run judges the VDDA domain without VDDD and the conversion after it, not
+the logic, so it now co-simulates the logic like the other conversion runs. The logic's
+lines still reach the shifters through kit buffers at transistor level powered from
+VDDD. All six cases (three corners, two VDDA ramps) finish in 1.5 to 3 minutes. The
+transistor run at typ that finished gave the same figures without VDDD and for code 3.
+The deck also ran every analysis twice: in batch mode ngspice ran the netlist's .tran
+again after the control block's run. It now runs one tran from the control block.
