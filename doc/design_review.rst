@@ -151,14 +151,16 @@ whether that coverage has been run, and how.
        the rising slew (doc/failures/buffer_wake.md).
      - The wake run at every corner (R7): highest OUT in RESET 0.024, 0.039 and 0.013 LSB
        above VRST. In CI, the own rows wake_peak (supply bench, three corners) and
-       wake_peak_power (power bench, typ) hold it to 1 LSB.
+       wake_peak_power (power bench, typ) hold it to 1 LSB: 0.024 LSB in the power bench
+       and 0.042 and 0.013 LSB in the supply bench at slow_cold and fast_hot in the CI
+       run of commit 549bcef, whose supply run at typ stopped in the solver (README).
    * - R15
      - buffer_loop's operating point converges only through the transient fallback.
      - a stability row could pass wrongly
      - The deck guesses every node of the bias and the buffer with .nodeset
        (doc/failures/buffer_loop_op.md).
      - No fallback at typ, slow_cold, fast_hot and the six crossings of tb/crossings.toml
-       (signoff sim, this session). CI shows whether signoff's note is gone.
+       (signoff sim), and no fallback note in the CI run of commit 549bcef.
    * - R16
      - With zero-delay co-simulated cells, match_steps at slow_cold can't fail on the
        logic's timing.
@@ -173,6 +175,7 @@ whether that coverage has been run, and how.
      - CI aims at 30 minutes and is held under 60, the longest job under 45.
      - The README's run-time table. The CI run of commit 88459fe took
        58 minutes and 311 CPU minutes; its longest job, match at slow_cold, 32.5 minutes.
+       The CI run of commit 549bcef took 64 minutes and 317 CPU minutes, over the aim.
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.

@@ -25,7 +25,7 @@
 * XSPICE cuts trtol to 1 when a d_cosim is present, which doubled the time points of a
 * co-simulated slice. xtrtol puts it back to ngspice's default of 7.
 .options method=gear reltol=1e-4 xtrtol=7
-.tran 20n {tstop} 0 1u
+.tran 20n {tstop} 0 {tmax}
 
 .control
 set num_threads=1

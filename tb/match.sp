@@ -1,6 +1,7 @@
 gadwall-ramp match bench: one conversion at code 85, held for five clocks, logic as transistors
 .param code = 85
 .param trim = 8
+.param tmax = 1u
 .param tstop = 1.0m
 .include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/tb/top_fixture.inc

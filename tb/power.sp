@@ -1,6 +1,7 @@
 gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then EN and CLK stopped together (CLK low), logic as transistors
 .param code = 20
 .param trim = 8
+.param tmax = 1u
 .param tstop = 1.07m
 .include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/tb/top_fixture.inc

@@ -1,6 +1,7 @@
 gadwall-ramp ramp bench: one conversion at code 127, logic co-simulated
 .param code = 127
 .param trim = 8
+.param tmax = 1u
 .param tstop = 1.40m
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc

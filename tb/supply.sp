@@ -1,6 +1,7 @@
 gadwall-ramp supply bench: code 127 from sleep at VDDA 3.0 V and 3.6 V, then a sag in hold, logic co-simulated
 .param code = 127
 .param trim = 8
+.param tmax = 1u
 .param tstop = 2.86m
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc

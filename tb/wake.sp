@@ -2,6 +2,7 @@ gadwall-ramp wake run: code 127, EN low for two clocks (or param sleep), wake an
 .param code = 127
 .param trim = 8
 .param sleep = 20u
+.param tmax = 1u
 .param tstop = {1.402e-3 + sleep + 1.42e-3}
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc

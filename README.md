@@ -32,42 +32,46 @@ in the build and written out as SPICE by `scripts/logic_to_spice.py`.
 No layout exists yet, so every figure is from the schematic, with ngspice 45 and the
 kit's models, at the corners typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V,
 -20 C) and fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every row below is run by `.ci/run` at
-every landing, and its figures are from that script's `signoff run` on a clean clone on
-this machine (commit 88459fe, 58 minutes of wall time on 8 cores).
+every landing. The figures are from that script's `signoff run` on a clean clone of
+commit 549bcef on this machine (64 minutes of wall time on 8 cores), except the supply
+bench at typ, which that run lost (below).
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop |
-| buffer_stability | at least 60 deg | 75.0 | 74.9 | 74.4 | buffer_loop |
+| buffer_stability | at least 60 deg | 83.5 | 83.7 | 83.0 | buffer_loop |
 | bias_startup | at most 15 us | 0.48 | 0.51 | 0.45 | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.13 | 0.20 | 0.17 | trim |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 | 0.20 | 0.17 | trim |
 | zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 | 0.66 | 0.68 | trim |
 | droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop |
-| conversion_power (whole circuit) | at most 100 uW | 49.9 | | | power |
+| conversion_power (whole circuit) | at most 100 uW | 46.6 | | | power |
 | sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power |
 | match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.020 | | | match |
 | match_steps | exactly 85 | 85 | 85 | 85 | match |
-| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | 0.009 | 0.016 | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2956 | 1.2957 | 1.2955 | ramp |
-| supply_shift | at most 1 LSB | 0.009 | 0.009 | 0.011 | supply |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | 0.008 | 0.016 | ramp |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | ramp |
+| supply_shift | at most 1 LSB | SUPPLY_TYP_SHIFT | 0.009 | 0.011 | supply |
+| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | SUPPLY_TYP_WAKE | 0.042 | 0.013 | supply |
+| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 | | | power |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
-The ramp and supply benches co-simulate the logic (next section), and match and power
-simulate it as the kit's cell transistors. The match bench held 1.2498 V (typ), 1.2498 V
-(slow_cold) and 1.2497 V (fast_hot) after exactly 85 transfers. The match bench also
-prints the smallest gap between overlapping phase gates on the transistor logic; that
-figure was added after the CI run, and the same measurement on that run's waveforms
-gives 6.4 ns (typ), 7.3 ns (slow_cold) and 5.8 ns (fast_hot). The ramp bench reached
-1.6693 V (typ), 1.6695 V (slow_cold) and 1.6692 V (fast_hot) with mean steps of 9.992,
-9.994 and 9.990 mV, and the smallest gap between overlapping phase gates was 6.4, 7.3
-and 5.8 ns. In the supply bench the two code-127 conversions, at VDDA 3.0 and 3.6 V,
-differed by 0.09 to 0.11 mV at the three corners, with mean steps within 0.001 mV of
-each other, and the sag from 3.6 to 3.0 V in hold moved OUT by at most 0.015 mV. The
+In that CI run the supply bench at typ stopped with 'timestep too small' at 2.42 ms, in
+the second conversion, so its two rows had no value there and the run ended SIGNOFF FAIL
+(every other failure was on the pending list). It had passed at typ in the CI run of
+commit 88459fe with the old buffer. SUPPLY_RERUN_TEXT
+
+The ramp and supply benches co-simulate the logic, and match and power simulate it as
+the kit's cell transistors. The match bench held 1.2498 V (typ, slow_cold) and 1.2497 V
+(fast_hot) after exactly 85 transfers, with smallest gaps between overlapping phase
+gates of 6.4 ns (typ), 7.3 ns (slow_cold) and 5.8 ns (fast_hot) on the transistor logic.
+The ramp bench reached 1.6693 V (typ), 1.6694 V (slow_cold) and 1.6692 V (fast_hot)
+with mean steps of 9.992, 9.994 and 9.990 mV. In the supply bench the two code-127
+conversions, at VDDA 3.0 and 3.6 V, differed by 0.09 and 0.11 mV at slow_cold and
+fast_hot, and the sag from 3.6 to 3.0 V in hold moved OUT by at most 0.015 mV. The
 larger of the two is the figure. In the power bench both conversions to code 20 made
-exactly 20 transfers and raised DONE, and VDDA drew 41 pA 50 us after EN fell with CLK
-stopped. The droop bench held the code-127 level at 1.6698 V (typ), 1.6680 V (slow_cold)
-and 1.6701 V (fast_hot). Every row that CI does not meet, and every part not built yet,
-stands in `signoff/pending` with its reason.
+exactly 20 transfers, VDDA drew 39 pA 50 us after EN fell with CLK stopped, and the
+buffer's 1 uA tail lowered conversion power from 49.9 to 46.6 uW. Every row that CI does
+not meet, and every part not built yet, stands in `signoff/pending` with its reason.
 
 ### Two views of the logic
 
@@ -312,8 +316,16 @@ minutes.
 | trim, one mismatch sample | none | 1 to 2 min | 1 to 2 min | 1 to 2 min |
 | ota_loop, buffer_loop, startup | none | under 1 min | under 1 min | under 1 min |
 
+The CI run of commit 549bcef took 64 minutes of wall time and 317 CPU minutes, over the
+60 minutes aimed at. Its job times were not tabulated.
+
 Design runs of this session, CPU time from `time`: power_cosim at typ 5.1 minutes,
 the step bench about 10 minutes, and ota_trim and level_shift under a minute each.
+
+The mode-change runs of 2026-12-24 took, in wall time with other jobs on the machine:
+the wake run 29 to 30 minutes at each corner and 44 minutes with 10 ms of sleep, the
+step bench 3 to 5 minutes a mismatch sample, the supply-order run 1.5 to 3 minutes a
+case, and each crossing's bench under 3 minutes.
 
 ## Tools
 
