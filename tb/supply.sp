@@ -1,7 +1,8 @@
 gadwall-ramp supply bench: code 127 from sleep at VDDA 3.0 V and 3.6 V, then a sag in hold, logic co-simulated
 .param code = 127
 .param trim = 8
-.param tmax = 1u
+* At 1 us the CI run of 549bcef stopped at typ with 'timestep too small' at 2.42 ms.
+.param tmax = 0.5u
 .param tstop = 2.86m
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc

@@ -50,15 +50,19 @@ bench at typ, which that run lost (below).
 | match_steps | exactly 85 | 85 | 85 | 85 | match |
 | dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | 0.008 | 0.016 | ramp |
 | ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | ramp |
-| supply_shift | at most 1 LSB | SUPPLY_TYP_SHIFT | 0.009 | 0.011 | supply |
-| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | SUPPLY_TYP_WAKE | 0.042 | 0.013 | supply |
+| supply_shift | at most 1 LSB | 0.009 | 0.009 | 0.011 | supply |
+| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 | 0.042 | 0.013 | supply |
 | wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 | | | power |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
 In that CI run the supply bench at typ stopped with 'timestep too small' at 2.42 ms, in
 the second conversion, so its two rows had no value there and the run ended SIGNOFF FAIL
 (every other failure was on the pending list). It had passed at typ in the CI run of
-commit 88459fe with the old buffer. SUPPLY_RERUN_TEXT
+commit 88459fe with the old buffer. The supply bench now takes a maximum step of 0.5 us
+(1 us before), and rerun alone at the three corners (signoff sim, schematic) it finished
+everywhere: shift 0.0094, 0.0094 and 0.0108 LSB and wake peak 0.025, 0.042 and 0.013 LSB
+at typ, slow_cold and fast_hot. The typ figures in the table are from that rerun. CI
+was not run again on this change.
 
 The ramp and supply benches co-simulate the logic, and match and power simulate it as
 the kit's cell transistors. The match bench held 1.2498 V (typ, slow_cold) and 1.2497 V
