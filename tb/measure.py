@@ -203,6 +203,11 @@ def wake_peak(wave, threshold, after=0.0, before=None):
     return peak
 
 
+def wake_peak_lsb(wave, threshold, after=0.0, before=None):
+    """wake_peak against VRST, in LSB, as a magnitude."""
+    return abs(wake_peak(wave, threshold, after, before) - VRST) / LSB
+
+
 # benches
 
 def ramp_figures(wave, code, vddd):
@@ -218,7 +223,7 @@ def ramp_figures(wave, code, vddd):
         "mean_step_mv": mean * 1e3,
         "level_127_v": final,
         "gap_ns": phase_gap(wave) * 1e9,
-        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
+        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
     }
 
 
@@ -232,7 +237,7 @@ def conversion_figures(wave, code, vddd, target, extra):
         "steps": count_steps(samples),
         "error_lsb": abs(held - target) / LSB,
         "level_v": held,
-        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
+        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
     }
     # code 0 makes no transfer, so no phase gate overlaps another
     if code > 0:
@@ -266,7 +271,7 @@ def supply_figures(wave, code, vddd, second_after, sag_at):
         "level_3v6_v": high[-1],
         "step_3v0_mv": (low[-1] - low[0]) / code * 1e3,
         "step_3v6_mv": (high[-1] - high[0]) / code * 1e3,
-        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
+        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
     }
 
 
@@ -281,8 +286,8 @@ def wake_figures(wave, code, vddd, extra):
     _, before = levels(wave, code + extra, threshold)
     _, after = levels(wave, code + extra, threshold, after=rises[1])
     return {
-        "wake_peak_lsb": abs(wake_peak(wave, threshold, after=rises[1]) - VRST) / LSB,
-        "first_wake_peak_lsb": abs(wake_peak(wave, threshold, before=rises[1]) - VRST) / LSB,
+        "wake_peak_lsb": wake_peak_lsb(wave, threshold, after=rises[1]),
+        "first_wake_peak_lsb": wake_peak_lsb(wave, threshold, before=rises[1]),
         "level_before_v": before[-1],
         "level_after_v": after[-1],
         "level_change_lsb": abs(after[-1] - before[-1]) / LSB,
@@ -308,10 +313,10 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
         "conversion_uw": watts(first, last) * 1e6,
         "sleep_nw": watts(*sleep_window) * 1e9,
         "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
-        "wake_peak_lsb": abs(wake_peak(wave, threshold) - VRST) / LSB,
     }
     held = conversion_figures(wave, code, vddd, VRST + code * LSB, 2)
-    held.pop("wake_peak_lsb")
+    # taken over every RESET of the run, so it covers both conversions
+    figures["wake_peak_lsb"] = held.pop("wake_peak_lsb")
     figures.update({f"first_{name}": value for name, value in held.items()})
     return figures
 
