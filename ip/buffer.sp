@@ -31,6 +31,6 @@ XS1 n1 SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * from n1 = 0, the wake ended with n1 climbing 0.5 V through XCC and OUT overshot VRST
 * by 0.3 V. The 1 uA tail keeps the slew below what XM6 can feed into XCC and the load,
 * so XM5 never turns off on the way up.
-XSO OUT PRESET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSP n1 PRESET n3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSO OUT PRESET VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1         ; holds OUT at VSS against XM6 in the preset clock
+XSP n1 PRESET n3 VSS sg13_hv_nmos w=1u l=0.45u ng=1          ; minimum switch, no DC current once n1 equals n3
 .ends buffer

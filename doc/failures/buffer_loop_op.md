@@ -13,6 +13,6 @@ then fell back at fs, -20 C, 3.0 V and at ss with bcs passives.
 
 **Fix.** The deck guesses every node of the bias and the buffer (the mirror outputs,
 the resistor taps, IBUF, IOTA and the compensation node as well). Newton then converges
-directly at typ, slow_cold, fast_hot and the six crossings of tb/crossings.toml. The
-phase margins are those that the fallback's points gave, within 0.01 degree, at
+directly at typ, slow_cold, fast_hot and the six crossings of tb/crossings.toml. In `signoff sim` runs of the
+schematic the phase margins are those that the fallback's points gave, within 0.01 degree, at
 slow_cold (83.74 degrees) and at ss with bcs passives (82.51 degrees).

@@ -2,8 +2,8 @@
 
 **Seen in** the power bench at typ and the co-simulated ramp runs: in every RESET, one
 clock after the OTA woke, OUT rose from VSS to 0.71 V (typ), 0.78 V (slow_cold) or
-0.64 V (fast_hot) and came back to 0.40 V within about 1 us. A bench of the buffer and
-bias alone (INP at 0.40 V through 1 kOhm, 2 pF load, the buffer's sleep released with
+0.64 V (fast_hot) and came back to 0.40 V within about 1 us. A scratch bench of the buffer
+and bias alone (schematic) (INP at 0.40 V through 1 kOhm, 2 pF load, the buffer's sleep released with
 the bias already up) showed the same 0.714 V at typ.
 
 **Cause.** In sleep the buffer held its first-stage output n1 at VSS. On waking, the
