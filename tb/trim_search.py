@@ -28,16 +28,24 @@ class SimulationError(Exception):
 def binary_search(out_at, bits=4):
     """Trim code whose RESET level lies closest to VRST.
 
-    out_at(code) returns OUT in RESET at that code; raising the code raises OUT.
+    out_at(code) returns OUT in RESET at that code; raising the code raises OUT. Each
+    code is simulated once: a level the search has already taken is reused.
     """
+    levels = {}
+
+    def level_at(code):
+        if code not in levels:
+            levels[code] = out_at(code)
+        return levels[code]
+
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if out_at(trial) < VRST:
+        if level_at(trial) < VRST:
             code = trial
-    below = out_at(code)
+    below = level_at(code)
     if code + 1 < (1 << bits):
-        above = out_at(code + 1)
+        above = level_at(code + 1)
         if abs(above - VRST) < abs(below - VRST):
             return code + 1, above
     return code, below
@@ -140,8 +148,11 @@ def main():
         spice.command(f"option temp={temp}", f"alter @vvdda[pwl] = [ 0 0 5u {vdd} ]")
         spice.set_code(code, vddd)
         trimmed = spice.level(ZERO_STOP, ZERO_AT)
-        spice.set_code(MID_CODE, vddd)
-        untrimmed = spice.level(ZERO_STOP, ZERO_AT)
+        if code == MID_CODE:
+            untrimmed = trimmed
+        else:
+            spice.set_code(MID_CODE, vddd)
+            untrimmed = spice.level(ZERO_STOP, ZERO_AT)
     except SimulationError as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

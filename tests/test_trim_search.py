@@ -38,6 +38,20 @@ def test_search_asks_each_code_it_uses():
     assert len(asked) <= 6
 
 
+@pytest.mark.parametrize("offset_mv", [-13.0, -5.0, -1.1, 0.0, 3.0, 14.0, 40.0, -40.0])
+def test_search_asks_no_code_twice(offset_mv):
+    asked = []
+
+    def out_at(code):
+        asked.append(code)
+        return linear(offset_mv)(code)
+
+    code, level = trim_search.binary_search(out_at)
+    assert len(asked) == len(set(asked))
+    assert len(asked) <= 5
+    assert level == pytest.approx(linear(offset_mv)(code))
+
+
 def test_parse_value():
     text = "junk\nlevel               =  3.957857e-01\n"
     assert trim_search.parse_value(text, "level") == pytest.approx(0.3957857)
