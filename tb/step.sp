@@ -4,18 +4,10 @@ gadwall-ramp step bench: RESET then 16 transfers at 1 MHz, at VDDA 3.0, 3.3 and 
 .include $ROOT/tb/core_fixture.inc
 
 * starting state
-* The run starts with both rails and both references up and the core asleep. Nodes that
-* SLEEP leaves between devices that are all off, and the switch gates, are held where
-* they rest in SLEEP for the operating point only. With the fixture's power-up ramp, 3 of
-* 10 mismatch samples stopped with 'timestep too small' on vref or ph1 at 1.6 to 2.4 us.
-.ic v(xcore.cs_top)=0.4 v(xcore.cs_bot)=0.32 v(xcore.vg)=0.4 v(int)=0.4
-.ic v(xbias.nk)=0 v(xbias.no1)=0 v(xbias.no2)=0
-.ic v(xcore.xota.tail)={vdd} v(xcore.xota.pa)={vdd} v(xcore.xota.pb)={vdd} v(xcore.xota.pfoot)={vdd}
-.ic v(xcore.xota.fa)=0 v(xcore.xota.fb)=0 v(xcore.xota.nfoot)=0 v(xcore.xota.nfoot2)=0
-.ic v(xbuf.tail)={vdd}
-.ic v(xcore.xsw.g1)=0 v(xcore.xsw.g1e)=0 v(xcore.xsw.g2)=0 v(xcore.xsw.g2e)=0
-.ic v(xcore.xsw.g1b)={vdd} v(xcore.xsw.g1eb)={vdd} v(xcore.xsw.g2eb)={vdd}
-.ic v(xcore.xsw.g5s)={vdd} v(xcore.xsw.g5sb)=0 v(xcore.xsw.g5h)={vdd}
+* The run starts with both rails and both references up and the core asleep. With the
+* fixture's power-up ramp, 3 of 10 mismatch samples stopped with 'timestep too small' on
+* vref or ph1 at 1.6 to 2.4 us.
+.include $ROOT/tb/core_start.inc
 
 .options method=gear reltol=1e-4
 * One step is (Cs/Cf)(VREF + Vos), 10.0 mV for Vos = 0. Each supply's mean step is

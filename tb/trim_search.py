@@ -85,9 +85,10 @@ class Ngspice:
         return text
 
     def level(self, stop, at):
-        # ngspice at times stops on the kit's PSP models with 'timestep too small' during
-        # the power-up ramp. Such a run is repeated with another maximum step, on the same
-        # mismatch sample, up to four tries; a fourth stop fails the bench.
+        # ngspice at times stopped on the kit's PSP models with 'timestep too small' during
+        # the power-up ramp that the runs once began with. A stopped run is repeated with
+        # another maximum step, on the same mismatch sample, up to four tries; a fourth
+        # stop fails the bench.
         for attempt, step in enumerate(MAX_STEPS):
             try:
                 text = self.command(f"tran 20n {stop} 0 {step}", f"meas tran level find v(out) at={at}",
@@ -111,6 +112,7 @@ class Ngspice:
 
 def write_deck(folder, root):
     fixture = open(os.path.join(root, "tb", "core_fixture.inc")).read().replace("$ROOT", root)
+    start = open(os.path.join(root, "tb", "core_start.inc")).read()
     phases = open(os.path.join(root, "tb", "trim_phases.inc")).read()
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
@@ -120,6 +122,7 @@ def write_deck(folder, root):
         handle.write(f".param trim = {MID_CODE}\n")
         handle.write(phases)
         handle.write(fixture)
+        handle.write(start)
         handle.write(".options method=gear reltol=1e-4\n.end\n")
     return deck
 
@@ -135,8 +138,13 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     spice = Ngspice(write_deck(folder, root), folder)
     try:
+        # Each run starts with the rails and references up and the core asleep (the
+        # fixture's starting state), not from a power-up ramp.
+        spice.command(f"alter @vvddd[pwl] = [ 0 {vddd} 1 {vddd} ]",
+                      "alter @vref[pwl] = [ 0 0.32 1 0.32 ]", "alter @vrst[pwl] = [ 0 0.4 1 0.4 ]")
+
         # search in RESET at 27 C and 3.3 V
-        spice.command("option temp=27", "alter @vvdda[pwl] = [ 0 0 5u 3.3 ]")
+        spice.command("option temp=27", "alter @vvdda[pwl] = [ 0 3.3 1 3.3 ]")
 
         def out_at(code):
             spice.set_code(code, vddd)
@@ -145,7 +153,7 @@ def main():
         code, reset_level = binary_search(out_at)
 
         # code 0 after S5 opens, at the corner
-        spice.command(f"option temp={temp}", f"alter @vvdda[pwl] = [ 0 0 5u {vdd} ]")
+        spice.command(f"option temp={temp}", f"alter @vvdda[pwl] = [ 0 {vdd} 1 {vdd} ]")
         spice.set_code(code, vddd)
         trimmed = spice.level(ZERO_STOP, ZERO_AT)
         if code == MID_CODE:
