@@ -254,7 +254,8 @@ phase gates apart. No case failed, and none was mended. Three notes:
 - `signoff sim` draws no fewer than two mismatch samples, so the trim bench ran seeds 1
   and 2. In three of those eight samples, one to three runs of the search stopped with
   'timestep too small' on vref during the power-up ramp, and tb/trim_search.py repeated
-  them with another maximum step, as it does in CI.
+  them with another maximum step, as it does in CI. The search then started from a
+  power-up ramp; it now starts with the rails up, from the step bench's defined state.
 - At 70 C the level shifters draw 7.4 to 9.2 nA from VDDD in the bench's three cells,
   against under 0.1 nA cold. sleep_power is a row at typ only.
 

@@ -18,3 +18,13 @@ slice, with the 22-flop controller and before the S5 fix, took about three times
 long in wall time; its CPU time was not recorded. Looser integration tolerances made
 ngspice stop (see the convergence note). The whole-circuit benches therefore run by
 make, outside CI, and their rows stand in the pending list.
+
+**Later.** The benches went into CI once the logic was co-simulated where the rows judge
+the analog path (doc/failures/cosim_start.md). The CI run of commit 549bcef still took
+64 minutes against the 60 aimed at. signoff starts its jobs in the order of the rows of
+the locked limits file, up to 8 at once, so the longest chain was the trim bench's 30
+mismatch samples on the two slots that ramp and supply leave, then droop, then match at
+slow_cold and fast_hot (36 minutes each). The trim search now simulates each trim code
+once and starts from the fixture's defined state (42 s a sample at typ instead of 69 s,
+same figures), and the match bench runs on KLU at a relative tolerance of 3e-4 (its
+deck gives the figures it moved), which halves it.
