@@ -152,22 +152,23 @@ whether that coverage has been run, and how.
      - The wake run at every corner (R7): highest OUT in RESET 0.024, 0.039 and 0.013 LSB
        above VRST. In CI, the own rows wake_peak (supply bench, three corners) and
        wake_peak_power (power bench, typ) hold it to 1 LSB: 0.024 LSB in the power bench
-       and 0.042 and 0.013 LSB in the supply bench at slow_cold and fast_hot in the CI
-       run of commit 549bcef, whose supply run at typ stopped in the solver (README).
+       and 0.025, 0.042 and 0.013 LSB in the supply bench at typ, slow_cold and fast_hot
+       in the CI run of commit d322615 (README).
    * - R15
      - buffer_loop's operating point converges only through the transient fallback.
      - a stability row could pass wrongly
      - The deck guesses every node of the bias and the buffer with .nodeset
        (doc/failures/buffer_loop_op.md).
      - No fallback at typ, slow_cold, fast_hot and the six crossings of tb/crossings.toml
-       (signoff sim), and no fallback note in the CI run of commit 549bcef.
+       (signoff sim), and no fallback note in the CI runs of commits 549bcef and d322615.
    * - R16
      - With zero-delay co-simulated cells, match_steps at slow_cold can't fail on the
        logic's timing.
      - a main-function row could pass wrongly
      - The match bench keeps the logic as transistors at all three corners.
-     - match in CI on the transistor logic: 85 steps at all three corners, and code 85 within 0.020 LSB at typ, in the CI run of
-       commit 88459fe.
+     - match in CI on the transistor logic: 85 steps at all three corners, and code 85
+       within 0.022 LSB at typ, in the CI run of commit d322615 (KLU at a relative
+       tolerance of 3e-4; 0.020 LSB at 1e-4 in that of commit 88459fe).
    * - R17
      - One CI run holds about 360 CPU minutes once every whole-circuit row runs at three
        corners.
@@ -176,6 +177,9 @@ whether that coverage has been run, and how.
      - The README's run-time table. The CI run of commit 88459fe took
        58 minutes and 311 CPU minutes; its longest job, match at slow_cold, 32.5 minutes.
        The CI run of commit 549bcef took 64 minutes and 317 CPU minutes, over the aim.
+       With a shorter trim search and the match bench on KLU at 3e-4, the CI run of
+       commit d322615 took 35.3 minutes; its longest job, supply at slow_cold, 25.7
+       minutes. Met under 60 minutes, not at the 30-minute aim.
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.

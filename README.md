@@ -33,8 +33,8 @@ No layout exists yet, so every figure is from the schematic, with ngspice 45 and
 kit's models, at the corners typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V,
 -20 C) and fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every row below is run by `.ci/run` at
 every landing. The figures are from that script's `signoff run` on a clean clone of
-commit 549bcef on this machine (64 minutes of wall time on 8 cores), except the supply
-bench at typ, which that run lost (below).
+commit d322615 on this machine (35 minutes of wall time on 8 cores), which ended SIGNOFF
+OPEN: every row that failed is on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ bench at typ, which that run lost (below).
 | droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop |
 | conversion_power (whole circuit) | at most 100 uW | 46.6 | | | power |
 | sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.020 | | | match |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 | | | match |
 | match_steps | exactly 85 | 85 | 85 | 85 | match |
 | dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | 0.008 | 0.016 | ramp |
 | ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | ramp |
@@ -55,23 +55,19 @@ bench at typ, which that run lost (below).
 | wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 | | | power |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
-In that CI run the supply bench at typ stopped with 'timestep too small' at 2.42 ms, in
-the second conversion, so its two rows had no value there and the run ended SIGNOFF FAIL
-(every other failure was on the pending list). It had passed at typ in the CI run of
-commit 88459fe with the old buffer. The supply bench now takes a maximum step of 0.5 us
-(1 us before), and rerun alone at the three corners (signoff sim, schematic) it finished
-everywhere: shift 0.0094, 0.0094 and 0.0108 LSB and wake peak 0.025, 0.042 and 0.013 LSB
-at typ, slow_cold and fast_hot. The typ figures in the table are from that rerun. CI
-was not run again on this change.
+The CI run of commit 549bcef had lost the supply bench at typ ('timestep too small' at
+2.42 ms). The supply bench now takes a maximum step of 0.5 us (1 us before), and in the
+run above it finished at every corner.
 
 The ramp and supply benches co-simulate the logic, and match and power simulate it as
 the kit's cell transistors. The match bench held 1.2498 V (typ, slow_cold) and 1.2497 V
 (fast_hot) after exactly 85 transfers, with smallest gaps between overlapping phase
-gates of 6.4 ns (typ), 7.3 ns (slow_cold) and 5.8 ns (fast_hot) on the transistor logic.
+gates of 6.3 ns (typ), 7.2 ns (slow_cold) and 5.8 ns (fast_hot) on the transistor logic.
+It runs at a looser tolerance than the other benches (Run time, below).
 The ramp bench reached 1.6693 V (typ), 1.6694 V (slow_cold) and 1.6692 V (fast_hot)
 with mean steps of 9.992, 9.994 and 9.990 mV. In the supply bench the two code-127
-conversions, at VDDA 3.0 and 3.6 V, differed by 0.09 and 0.11 mV at slow_cold and
-fast_hot, and the sag from 3.6 to 3.0 V in hold moved OUT by at most 0.015 mV. The
+conversions, at VDDA 3.0 and 3.6 V, differed by 0.09, 0.09 and 0.11 mV at typ,
+slow_cold and fast_hot, and the sag from 3.6 to 3.0 V in hold moved OUT by at most 0.016 mV. The
 larger of the two is the figure. In the power bench both conversions to code 20 made
 exactly 20 transfers, VDDA drew 39 pA 50 us after EN fell with CLK stopped, and the
 buffer's 1 uA tail lowered conversion power from 49.9 to 46.6 uW. Every row that CI does
@@ -305,24 +301,43 @@ Scaled by the transfers, a code-127 conversion is about 13 minutes of CPU, under
 rshunt, see the convergence note) took 13.5 to 14.8 minutes of CPU at the three
 corners, and the ramp jobs in CI 15.8 to 16.3 minutes of wall time on a full machine.
 
+signoff starts the jobs of a configuration in the order of the rows of the locked limits
+file, up to 8 at once (a configuration's own rows do not move them): ramp and supply
+at three corners, the trim bench's 30 mismatch samples on the two slots left, then
+droop, power and match as slots free, and the block benches last. In the CI run of
+commit 549bcef (64 minutes) the longest chain was trim (about 17 minutes on its two slots),
+droop (about 12.5 minutes) and match at slow_cold and fast_hot (34 to 36 minutes each). Two
+changes shortened it, neither moving a figure of its row:
+- The trim search simulates each trim code once (the binary search reuses the levels it
+  has taken, and the untrimmed run is skipped when the code found is the mid code), and
+  starts from the step bench's defined state (tb/core_start.inc) instead of a power-up
+  ramp: at typ, 42 s a sample instead of 69 s, same figures on two samples.
+- The match bench runs on KLU at a relative tolerance of 3e-4, the others on ngspice's
+  sparse solver at 1e-4: 16 to 17 minutes a corner instead of 34 to 36. Its deck gives
+  what that moved on runs at all three corners: steps, held levels and phase gaps as
+  before, and a wake peak of up to 0.18 LSB that is integration error (the wake rows
+  are judged on the supply and power benches). At 2e-4 the slow_cold run stopped with
+  'timestep too small'. KLU alone at 1e-4 took 2,007 s at slow_cold in a design run, against
+  36.4 minutes for the sparse solver in CI.
+
 Each job below is one ngspice thread. The times are wall times of the jobs in the CI run
-named above, in which signoff ran up to 8 jobs at once on 8 cores (for part of it two
-to four design runs of this session shared the machine), so they are close to, and
-not below, each job's CPU time. The whole CI run took 58 minutes, and its jobs 311 CPU
-minutes.
+of commit d322615 (from the times of each run's command and log files), in which signoff ran up to 8
+jobs at once on 8 cores with nothing else on the machine, so they are close to each
+job's CPU time. The whole CI run took 35.3 minutes (2,118 s), of which the sign-off
+2,112 s; its last job, match at fast_hot, ended 35.2 minutes after the first began.
 
-| Bench | Logic | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| match (code 85 and five clocks of hold) | transistors | 31.7 min | 32.5 min | 31.9 min |
-| supply (two code-127 conversions and a sag) | co-simulated | 27.9 min | 29.7 min | 29.1 min |
-| power (code 20 twice, sleep, stop) | transistors | 18.2 min | | |
-| ramp (code 127) | co-simulated | 15.9 min | 15.8 min | 16.3 min |
-| droop (bench phases) | none | 9.7 min | 10.4 min | 9.8 min |
-| trim, one mismatch sample | none | 1 to 2 min | 1 to 2 min | 1 to 2 min |
-| ota_loop, buffer_loop, startup | none | under 1 min | under 1 min | under 1 min |
+| Bench | Logic | typ | slow_cold | fast_hot | Started after |
+|---|---|---|---|---|---|
+| supply (two code-127 conversions and a sag) | co-simulated | 25.0 min | 25.7 min | 25.2 min | 0 min |
+| ramp (code 127) | co-simulated | 12.5 min | 13.0 min | 13.1 min | 0 min |
+| trim, 10 mismatch samples a corner | none | 30 samples in 7.3 min on two slots | | | 0 min |
+| droop (bench phases) | none | 9.5 min | 10.4 min | 9.6 min | 7.3 to 12.5 min |
+| power (code 20 twice, sleep, stop) | transistors | 16.0 min | | | 13.0 min |
+| match (code 85 and five clocks of hold) | transistors | 17.2 min | 17.3 min | 17.4 min | 13.1 to 17.7 min |
+| ota_loop, buffer_loop, startup | none | 3 s or less | 3 s or less | 3 s or less | 22 min |
 
-The CI run of commit 549bcef took 64 minutes of wall time and 317 CPU minutes, over the
-60 minutes aimed at. Its job times were not tabulated.
+The CI run of commit 88459fe had taken 58 minutes (match 31.7 to 32.5 minutes a corner)
+and that of commit 549bcef 64 minutes.
 
 Design runs of this session, CPU time from `time`: power_cosim at typ 5.1 minutes,
 the step bench about 10 minutes, and ota_trim and level_shift under a minute each.
