@@ -17,15 +17,10 @@ gadwall-ramp step bench: RESET then 16 transfers at 1 MHz, at VDDA 3.0, 3.3 and 
 .csparam zero_at = {first_step - 0.1u}
 .csparam top_at = {hold_start + 9.9u}
 .csparam stop_at = {hold_start + 10u}
-.csparam vddd_level = {vddd}
 
 .control
 set num_threads=1
 save v(out)
-* rails and references at their final levels from the start
-alter @vvddd[pwl] = [ 0 $&vddd_level 1 $&vddd_level ]
-alter @vref[pwl] = [ 0 0.32 1 0.32 ]
-alter @vrst[pwl] = [ 0 0.4 1 0.4 ]
 foreach supply 3.0 3.3 3.6
   alter @vvdda[pwl] = [ 0 $supply 1 $supply ]
   tran 20n $&stop_at 0 1u

@@ -139,11 +139,8 @@ def main():
     spice = Ngspice(write_deck(folder, root), folder)
     try:
         # Each run starts with the rails and references up and the core asleep (the
-        # fixture's starting state), not from a power-up ramp.
-        spice.command(f"alter @vvddd[pwl] = [ 0 {vddd} 1 {vddd} ]",
-                      "alter @vref[pwl] = [ 0 0.32 1 0.32 ]", "alter @vrst[pwl] = [ 0 0.4 1 0.4 ]")
-
-        # search in RESET at 27 C and 3.3 V
+        # fixture's starting state, whose include sets VDDD and the references), not from
+        # a power-up ramp. The search runs in RESET at 27 C and 3.3 V.
         spice.command("option temp=27", "alter @vvdda[pwl] = [ 0 3.3 1 3.3 ]")
 
         def out_at(code):
