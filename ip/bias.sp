@@ -9,14 +9,14 @@ XMN1 nb nb VSS VSS sg13_hv_nmos w=10u l=2u ng=1         ; unit, moderate inversi
 XMC2 pb ncas nk VSS sg13_hv_nmos w=5u l=2u ng=1         ; holds XMN2 drain steady against VDDA
 XMN2 nk nb ns VSS sg13_hv_nmos w=80u l=2u ng=8          ; 8 units
 XR1 ns r1 VSS rppd w=0.5u l=82u b=0                     ; 3 x 82 um sets 0.5 uA
-XR2 r1 r2 VSS rppd w=0.5u l=82u b=0
-XR3 r2 VSS VSS rppd w=0.5u l=82u b=0
+XR2 r1 r2 VSS rppd w=0.5u l=82u b=0                     ; as XR1, the three in series
+XR3 r2 VSS VSS rppd w=0.5u l=82u b=0                    ; as XR1
 
 * outputs, the OTA's 4 units (2 uA) and the buffer's 2 units (1 uA)
 XMO1 no1 nb VSS VSS sg13_hv_nmos w=40u l=2u ng=4        ; 2 uA, keeps the loaded OTA settling within 70 ns
 XMO1C IOTA ncas no1 VSS sg13_hv_nmos w=20u l=2u ng=4    ; cascode, same density as XMD
-XMO2 no2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2
+XMO2 no2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2        ; 2 units of XMN1, 1 uA for the buffer
+XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density as XMD
 
 * start-up
 XCST st VDDA cap_cmim w=11.5u l=11.5u                   ; 0.2 pF lifts st with VDDA at power-up
@@ -26,8 +26,8 @@ XMSE nx SLEEPB nb VSS sg13_hv_nmos w=1u l=1u ng=1       ; opens the injection pa
 XMK st nb VSS VSS sg13_hv_nmos w=10u l=2u ng=1          ; pulls st low once current flows
 
 * sleep
-XMSP pb SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
-XMSN nb SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMSC ncas SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSP pb SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; switch only, pb to VDDA in sleep
+XMSN nb SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    ; switch only, nb to VSS in sleep
+XMSC ncas SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  ; switch only, ncas to VSS in sleep
 XMSS st SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1  ; presets st high so wake restarts the loop
 .ends bias

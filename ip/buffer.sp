@@ -7,11 +7,11 @@ XMT tail IBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2        ; 1 uA, at XMD's den
 
 * input pair, bulk on tail
 XM1 n3 INN tail tail sg13_hv_pmos w=40u l=1u ng=8           ; weak inversion for headroom and gm
-XM2 n1 INP tail tail sg13_hv_pmos w=40u l=1u ng=8
+XM2 n1 INP tail tail sg13_hv_pmos w=40u l=1u ng=8           ; matches XM1
 
 * mirror load
-XM3 n3 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
-XM4 n1 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2
+XM3 n3 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2              ; l=2u as XM5, so XM5 is exactly 6 of these
+XM4 n1 n3 VSS VSS sg13_hv_nmos w=10u l=2u ng=2              ; matches XM3
 
 * second stage
 XM5 OUT n1 VSS VSS sg13_hv_nmos w=60u l=2u ng=12            ; 6 x XM3 for 6 x its current, zero systematic offset
@@ -23,8 +23,8 @@ XCC nz OUT cap_cmim w=44.7u l=44.7u                         ; 3 pF, bottom plate
 CCCP OUT VSS 80f                                            ; wire-load estimate, XCC bottom plate to substrate
 
 * sleep
-XSD IBIAS SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
-XS1 n1 SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSD IBIAS SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1   ; switch only, IBIAS to VDDA in sleep
+XS1 n1 SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1         ; switch only, n1 to VSS in sleep so XM5 is off
 
 * Wake preset. The bias comes up with the OTA while PRESET still holds OUT at VSS and
 * ties n1 to the mirror's diode, so n1 starts the wake at its working level. Released

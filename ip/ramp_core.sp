@@ -18,7 +18,7 @@ XOTA VDDA VSS VRST vg INT IOTA SLEEP_HV SLEEPB_HV tr0 tr1 tr2 tr3 tr0b tr1b tr2b
 * 0.17 V, to 0.23 V, out of the OTA's output range, and ngspice stopped in the recovery.
 * 1 pF keeps the kick near 57 mV. The OTA runs on 2 uA so that it still settles a
 * transfer within the 0.46 us of the droop bench's 1 MHz steps.
-XCINT INT VSS cap_cmim w=25.8u l=25.8u
+XCINT INT VSS cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps the transfer kick near 57 mV (above)
 
 * core wiring, estimated
 CW_VG  vg  VSS 4f

@@ -73,20 +73,20 @@ CW_MID  s5mid VSS 1f
 
 * HV logic for the sleep gating, on VDDA
 .subckt hv_inv Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_hv_pmos w=1u l=0.45u   ; about twice the NMOS for equal edges
-XMN Y A VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMP Y A VDDA VDDA sg13_hv_pmos w=1u l=0.45u  ; about twice the NMOS for equal edges
+XMN Y A VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u  ; minimum length, half the PMOS
 .ends hv_inv
 
 .subckt hv_nor2 Y A B VDDA VSS
 XMPA n A VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; stacked pair, doubled
-XMPB Y B n    VDDA sg13_hv_pmos w=2u l=0.45u
-XMNA Y A VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
-XMNB Y B VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMPB Y B n    VDDA sg13_hv_pmos w=2u l=0.45u  ; as XMPA
+XMNA Y A VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u  ; as hv_inv's NMOS
+XMNB Y B VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u  ; as hv_inv's NMOS
 .ends hv_nor2
 
 .subckt hv_nand2 Y A B VDDA VSS
-XMPA Y A VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMPB Y B VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XMPA Y A VDDA VDDA sg13_hv_pmos w=1u l=0.45u  ; as hv_inv's PMOS
+XMPB Y B VDDA VDDA sg13_hv_pmos w=1u l=0.45u  ; as hv_inv's PMOS
 XMNA Y A n   VSS  sg13_hv_nmos w=1u l=0.45u  ; stacked pair, doubled
-XMNB n B VSS VSS  sg13_hv_nmos w=1u l=0.45u
+XMNB n B VSS VSS  sg13_hv_nmos w=1u l=0.45u  ; as XMNA
 .ends hv_nand2
