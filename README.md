@@ -77,18 +77,19 @@ not meet, and every part not built yet, stands in `signoff/pending` with its rea
 
 The power bench's first conversion (code 20, typ) was run with the two commands of
 `make views`, once with the logic as transistors and once co-simulated, from the same
-deck. Schematic. The transistor figures are also those of the CI run above, and the
-co-simulated ones are from a design run of this session (it set rshunt to 1e30 Ohm,
-a conductance of 1e-30 S, which the committed deck leaves out).
+deck. Schematic. The transistor figures are those of the power bench in the CI run of
+commit d322615 above, and the co-simulated ones are from an earlier design run of
+`make views` (it set rshunt to 1e30 Ohm, a conductance of 1e-30 S, which the committed
+deck leaves out).
 
 | Figure | Transistor logic | Co-simulated logic |
 |---|---|---|
 | transfers | 20 | 20 |
-| held level | 0.600323 V | 0.600324 V |
-| held level against 0.600 V | 0.0323 LSB | 0.0324 LSB |
+| held level | 0.600322 V | 0.600324 V |
+| held level against 0.600 V | 0.0322 LSB | 0.0324 LSB |
 | smallest gap between overlapping phase gates | 6.385 ns | 6.393 ns |
 
-The held levels differ by 0.0001 LSB. The gaps differ by 8 ps. At the boundary the
+The held levels differ by about 0.0002 LSB. The gaps differ by 8 ps. At the boundary the
 co-simulated phase lines leave kit buffers (sg13g2_buf_1), where the transistor
 netlist has the mapped gates, so the edges that reach the level shifters are not the
 same.
@@ -97,7 +98,7 @@ same.
 
 `make codes` converts a list of codes at typ with the co-simulated logic and prints
 the transfers counted through five clocks of hold and the held level's error against
-0.400 V plus the code in LSB. Schematic, this session's design run:
+0.400 V plus the code in LSB. Schematic, from an earlier design run of `make codes`:
 
 | Code | Transfers | Held level | Error | Smallest phase gap |
 |---|---|---|---|---|
@@ -112,9 +113,10 @@ which is the same source over their whole run. Code 0's figures were taken after
 from its waveform by the current tb/measure.py, because the one of that run still asked
 a code-0 conversion for a phase gap and failed.
 
-Design runs with no row, schematic, at typ. They are benches of the sign-off
-configuration, but `signoff run` runs only benches that a row needs, so they run by
-`make bench BENCH=step CORNER=typ` (likewise ota_trim and level_shift):
+Design runs with no row, schematic, at typ, each rerun by `signoff sim` on 2026-12-25
+with the figures below. They are benches of the sign-off configuration, but `signoff
+run` runs only benches that a row needs, so they run by `make bench BENCH=step
+CORNER=typ` (likewise ota_trim and level_shift):
 
 | Run | Figure |
 |---|---|
@@ -307,18 +309,20 @@ at three corners, the trim bench's 30 mismatch samples on the two slots left, th
 droop, power and match as slots free, and the block benches last. In the CI run of
 commit 549bcef (64 minutes) the longest chain was trim (about 17 minutes on its two slots),
 droop (about 12.5 minutes) and match at slow_cold and fast_hot (34 to 36 minutes each). Two
-changes shortened it, neither moving a figure of its row:
+changes shortened it:
 - The trim search simulates each trim code once (the binary search reuses the levels it
   has taken, and the untrimmed run is skipped when the code found is the mid code), and
   starts from the step bench's defined state (tb/core_start.inc) instead of a power-up
-  ramp: at typ, 42 s a sample instead of 69 s, same figures on two samples.
+  ramp: at typ, 42 s a sample instead of 69 s, same figures on two samples (signoff sim,
+  schematic, 2026-12-25).
 - The match bench runs on KLU at a relative tolerance of 3e-4, the others on ngspice's
   sparse solver at 1e-4: 16 to 17 minutes a corner instead of 34 to 36. Its deck gives
-  what that moved on runs at all three corners: steps, held levels and phase gaps as
-  before, and a wake peak of up to 0.18 LSB that is integration error (the wake rows
+  what that moved on runs at all three corners: 85 steps as before, code 85 held within
+  0.022, 0.016 and 0.026 LSB, phase gaps within 0.1 ns of before, and a wake peak of up to 0.18 LSB that is integration error (the wake rows
   are judged on the supply and power benches). At 2e-4 the slow_cold run stopped with
-  'timestep too small'. KLU alone at 1e-4 took 2,007 s at slow_cold in a design run, against
-  36.4 minutes for the sparse solver in CI.
+  'timestep too small'. KLU alone at 1e-4 took 2,007 s at slow_cold in a design run of
+  2026-12-25, against 36.4 minutes for the sparse solver in CI. In CI match_level moved
+  from 0.020 LSB (commit 549bcef) to 0.022 LSB at typ.
 
 Each job below is one ngspice thread. The times are wall times of the jobs in the CI run
 of commit d322615 (from the times of each run's command and log files), in which signoff ran up to 8

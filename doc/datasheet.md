@@ -56,7 +56,8 @@ so VDDA draws only leakage and VREF is never tied to VSS.
 
 ## Trim
 
-TRIM adds about 2 mV of OTA offset a code around 1000 (range about -16 to +14 mV at
-typical, from the ota_trim design run). Raising the code raises OUT. The trim moves the
-zero level and, because the OTA's offset also enters every step, the step by up to 5%.
+TRIM adds 2.3 to 2.4 mV of OTA offset a code around 1000 (from -18.9 mV at 0000 to
++16.6 mV at 1111 at typical; ota_trim bench, schematic, signoff sim of 2026-12-25).
+Raising the code raises OUT. The trim moves the zero level and, because the OTA's
+offset also enters every step, the step by up to 6% (18.9 mV against VREF's 320 mV).
 The trim procedure with offsets before and after trim is to follow.

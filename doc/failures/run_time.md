@@ -27,4 +27,7 @@ mismatch samples on the two slots that ramp and supply leave, then droop, then m
 slow_cold and fast_hot (36 minutes each). The trim search now simulates each trim code
 once and starts from the fixture's defined state (42 s a sample at typ instead of 69 s,
 same figures), and the match bench runs on KLU at a relative tolerance of 3e-4 (its
-deck gives the figures it moved), which halves it.
+deck gives the figures it moved), which halves it. At 2e-4 the same bench stopped at
+slow_cold with 'timestep too small' on vref at 0.72 ms; 3e-4 finished at all three
+corners in design runs (signoff sim, schematic, 2026-12-25) and in the CI run of commit
+d322615, which took 35.3 minutes.
