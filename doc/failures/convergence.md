@@ -60,3 +60,23 @@ With the final fixture and no rshunt, operating points tried alone converged by 
 stepping, or directly, for the co-simulated deck at codes 0, 1 and 127 at each corner
 and at the supply bench's starting VDDA of 3.0 V at typ and fast_hot, for the power
 deck at typ and slow_cold, and for the match deck at each corner.
+
+## The block fixture's benches at power-up
+
+The step bench (tb/step.sp), run from the block fixture's power-up ramp on 10 fixed-seed
+mismatch samples at typ, stopped with 'timestep too small' on vref or ph1 at 1.6 to
+2.4 us in 3 of them. The trim search from the same ramp stopped in one to three of its
+runs in three of eight samples at the crossings, and its retry with another maximum
+step carried them. Both now start with the rails and references up and the core
+asleep, from tb/core_start.inc, whose .ic lines hold the sleeping nodes as above. The
+step bench then finished all 10 samples, and the trim search gave the same figures at
+typ on two samples (signoff sim, schematic, 2026-12-25).
+
+## The match bench at a looser tolerance
+
+To fit CI, the match bench was run on KLU at relative tolerances of 2e-4 and 3e-4 at
+slow_cold (schematic, signoff sim, 2026-12-25). At 2e-4 it stopped with 'timestep too
+small' on vref at 0.72001 ms, 10 ns after a rising edge of the clock source; at 3e-4
+it finished at all three corners, and again in the CI run of commit d322615.
+Whether a tolerance passes here is not monotonic, so the bench keeps 3e-4, the setting
+that was run at every corner.
