@@ -25,9 +25,10 @@ whether that coverage has been run, and how.
      - S3 and S4 are the same 0.6/0.45 um NMOS with the same gate swing. The two
        dummies (0.3/0.45 um) sit on the top plate of Cs, on the complements of ph1e
        and ph2e. None on vg or S2.
-     - Step bench at typ: mean steps 10.031, 10.035 and 10.035 mV at VDDA 3.0, 3.3 and
-       3.6 V, a change of 0.052 LSB over 127 steps. Match by make at typ: 0.020 LSB.
-       Supply not run yet (see R3).
+     - Step bench at typ (signoff sim, schematic, 2026-12-25): mean steps 10.033, 10.037
+       and 10.042 mV at VDDA 3.0, 3.3 and 3.6 V, a change of 0.118 LSB over 127 steps.
+       In the CI run of commit d322615 (schematic): match_level 0.022 LSB at typ and
+       supply_shift at most 0.011 LSB at the three corners.
    * - R2
      - A droop run through the logic at 1 MHz with CLK running in hold is about 1,130
        clocks, and its 3 us reset is shorter than the bias start-up.
@@ -35,8 +36,9 @@ whether that coverage has been run, and how.
      - The controller's clock is gated in HOLD. The droop bench drives bias, ramp_core
        and buffer with bench phases through the level shifters, resets at 100 kHz,
        steps at 1 MHz and then holds statically for 1 ms.
-     - tb/droop.sp, row droop, in CI at every corner: at most 0.001 LSB, held level
-       1.6680 to 1.6701 V, about 11 CPU minutes a corner.
+     - tb/droop.sp, row droop, in the CI run of commit d322615 at every corner
+       (schematic): at most 0.001 LSB, held level 1.6679 to 1.6703 V, 9.5 to 10.4
+       minutes a corner.
    * - R3
      - A whole conversion on transistors may not fit the per-job and CI time.
      - blocks CI
@@ -52,8 +54,9 @@ whether that coverage has been run, and how.
        down-shifter, and a phase rises only after the opposite gates are seen low.
      - The ramp bench prints the smallest gap between overlapping gates, in CI at every
        corner: 6.4 ns (typ), 7.3 ns (slow_cold), 5.8 ns (fast_hot), co-simulated logic.
-       On transistor logic the match bench now prints it too; its CI waveforms, measured
-       afterwards, give 6.4 ns (typ), 7.3 ns (slow_cold) and 5.8 ns (fast_hot).
+       On transistor logic the match bench prints it too: 6.3 ns (typ), 7.2 ns
+       (slow_cold) and 5.8 ns (fast_hot). Both from the CI run of commit d322615,
+       schematic.
    * - R5
      - With VDDA up and VDDD absent, every shifter latch powers up at random, which can
        wake the analog or tie VREF to VSS through S1 and S2.
@@ -71,7 +74,7 @@ whether that coverage has been run, and how.
      - breaks a function
      - EN low clears ramp_ctrl asynchronously. Only its release is synchronised.
      - RTL bench (not built). The power bench, in CI at typ, stops CLK low as EN falls:
-       VDDA draws 41 pA 50 us later.
+       VDDA draws 39 pA 50 us later (CI run of commit d322615, schematic).
    * - R7
      - Waking after a code-127 hold dumps Cf's charge onto OUT before the OTA is biased.
      - margin now, a stimulus artefact later
@@ -100,9 +103,13 @@ whether that coverage has been run, and how.
      - Two conversions from SLEEP at 3.0 and 3.6 V, then a sag in hold. The larger
        shift is the figure.
      - tb/supply.sp prints both levels and both mean steps, in CI at every corner: the
-       conversions differ by 0.009 to 0.011 LSB and the mean steps by at most 0.001 mV.
-       The step bench's change (0.052 LSB, before the trim-net fix) was not rerun, so
-       the agreement within 0.1 LSB has not been checked on current figures.
+       conversions differ by 0.009 to 0.011 LSB and the mean steps by at most 0.001 mV
+       (CI run of commit d322615, schematic). At typ its mean steps, 9.993 mV at 3.0 V
+       and 9.992 mV at 3.6 V, are within 0.005 LSB of the step bench's 10.033 and
+       10.042 mV (signoff sim, 2026-12-25). Scaled to 127 steps, though, the step
+       bench's change from 3.0 to 3.6 V is 0.118 LSB against the supply bench's
+       0.010 LSB, the other way round. The step bench runs at 1 MHz with int below
+       0.57 V; why the two differ in their change was not found.
    * - R11
      - Headroom checked at 1.67 V, while full trim reaches 1.74 V.
      - margin

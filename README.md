@@ -211,7 +211,10 @@ stretch row step_mismatch, which gates nothing.
 | 10 | 9.939 mV | 9.943 mV | 9.946 mV | 0.084 LSB |
 
 The worst sample moves code 127 by 0.17 LSB from 3.0 to 3.6 V, against 0.12 LSB for the
-nominal devices. Mismatch spreads the step itself over 9.92 to 10.17 mV, which is a gain
+nominal devices. Full conversions do not bear that scaling out: in the supply bench
+(CI run of commit d322615, typ, nominal devices) code 127 moves by 0.009 LSB and the mean
+step falls by 0.001 mV from 3.0 to 3.6 V. The step bench runs at 1 MHz with int below
+0.57 V, and why its change differs was not found (Design review, R10). Mismatch spreads the step itself over 9.92 to 10.17 mV, which is a gain
 error that trim does not remove. In every sample the step grows with VDDA. The first run of this bench from the fixture's power-up ramp stopped
 with 'timestep too small' in 3 of the 10 samples, so the bench now starts with the rails
 up, like the conversion benches. The bench reads the top level 10 us into the hold. An
