@@ -1,0 +1,628 @@
+"""ramp_core drawn with the kit's PCells: transistor rows, capacitor grid, straight wires."""
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.modules["pya"] = db
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCell library, SG13_dev
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "Substrate": (40, 0),
+}
+PIN_DATATYPE = 25
+
+# wiring pitches, um
+TRACK = 0.48       # Metal3 tracks and Metal4 trunks
+WIRE = 0.20        # Metal2 to Metal4 width
+PAD = 0.31         # Metal1 and Metal2 around a Via1, 0.09 um2 at least
+CUT = 0.19         # Via1 to Via3
+DEVICE_GAP = 0.60  # between neighbouring PCells in a row
+
+MODELS = {
+    "sg13_hv_nmos": ("nmosHV", "n"), "sg13_hv_pmos": ("pmosHV", "p"),
+    "sg13_lv_nmos": ("nmos", "n"), "sg13_lv_pmos": ("pmos", "p"),
+}
+
+
+# schematic, flattened
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        with open(path) as handle:
+            for raw in handle:
+                text = raw.split(";")[0].rstrip()
+                if not text.strip() or text.lstrip().startswith("*"):
+                    continue
+                if text.lstrip().startswith("+"):
+                    lines[-1] += " " + text.lstrip()[1:]
+                else:
+                    lines.append(text.strip())
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subcircuits[words[1]] = {"ports": words[2:], "lines": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                current["lines"].append(words)
+    return subcircuits
+
+
+def parameter(value):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    value = value.lower()
+    if value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]] * 1e6
+    return float(value)
+
+
+def flatten(subcircuits, name, prefix="", nets=None):
+    """Every kit device under NAME, as (path, model, nets, {parameter: um or count})."""
+    body = subcircuits[name]
+    nets = nets or {port: port for port in body["ports"]}
+
+    def net(local):
+        if local in nets:
+            return nets[local]
+        return prefix + local
+
+    devices = []
+    for words in body["lines"]:
+        if not words[0].upper().startswith("X"):
+            raise SystemExit("ramp_core.py: element %s in %s is not a kit device or a block" % (words[0], name))
+        params = {k: v for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words if "=" not in w]
+        model = plain[-1]
+        pins = [net(p) for p in plain[1:-1]]
+        path = prefix + plain[0]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], pins))
+            devices += flatten(subcircuits, model, path + "/", inner)
+        elif model in MODELS or model == "cap_cmim":
+            values = {k: (parameter(v) if k in ("w", "l") else int(v)) for k, v in params.items()}
+            devices.append((path, model, pins, values))
+        else:
+            raise SystemExit("ramp_core.py: unknown model %s for %s" % (model, path))
+    return devices
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.cells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
+        """A straight wire from point to point, ends extended by half its width."""
+        half = width / 2
+        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def variant(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def pcell(self, name, params, x, y, rotation=0):
+        cell = self.variant(name, params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+        return cell
+
+    def shapes(self, cell, layer):
+        return [shape.bbox().to_dtype(self.layout.dbu) for shape in
+                db.Region(cell.begin_shapes_rec(self.layers[layer])).merged().each()]
+
+    def via(self, lower, x, y):
+        """A single cut from metal LOWER to the metal above. Metal3 runs across and
+        the others along, so each pad is long in its wire's direction."""
+        cut, upper = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"),
+                      "Metal3": ("Via3", "Metal4")}[lower]
+        half = CUT / 2
+        self.box(cut, x - half, y - half, x + half, y + half)
+        for layer in (lower, upper):
+            narrow = 0.105 if layer == "Metal1" else WIRE / 2
+            if layer == "Metal3":
+                self.box(layer, x - PAD / 2, y - narrow, x + PAD / 2, y + narrow)
+            else:
+                self.box(layer, x - narrow, y - PAD / 2, x + narrow, y + PAD / 2)
+
+    def stack(self, bottom, top, x, y, columns=1, rows=1):
+        """The kit's via stack between two metals, centred on (x, y)."""
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                  "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2),
+                  "vt2_columns": max(1, columns // 4), "vt2_rows": max(1, rows // 4)}
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+        for layer in order[order.index(bottom) + 1:order.index(top)]:
+            if layer in ("Metal2", "Metal3", "Metal4"):
+                self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)   # minimum area
+        return self.pcell("via_stack", params, x, y)
+
+    def pin(self, layer, name, x, y):
+        index = self.layout.layer(LAYERS[layer][0], PIN_DATATYPE)
+        self.top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        self.layout.write(path)
+
+
+
+# row geometry, um, from the row's baseline (bottom of the active areas)
+GATE_Y = -0.43       # gate contact centre
+TIE = (-2.3, -1.3)   # tie strip
+SD_GAP = 0.7         # tallest finger to the first source and drain track
+GATE_TRACK = -2.9    # first gate track
+ROW_GAP = 0.7        # last track of one row to the first of the next
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, reached by vertical Metal2 stubs."""
+
+    def __init__(self, base, direction):
+        self.base = base
+        self.direction = direction
+        self.nets = []
+        self.stubs = []
+
+    def add(self, net, x, y):
+        if net not in self.nets:
+            self.nets.append(net)
+        self.stubs.append((net, x, y))
+
+    def y(self, net):
+        return self.base + self.direction * self.nets.index(net) * TRACK
+
+    def span(self, net):
+        """A track's x extent: its stubs', or the whole channel's for a shield."""
+        xs = [x for n, x, _ in self.stubs if n == net] or [x for _, x, _ in self.stubs]
+        return min(xs), max(xs)
+
+    def far(self):
+        return self.base + self.direction * max(len(self.nets) - 1, 0) * TRACK
+
+
+def resolve(devices, entry):
+    """ENTRY is 'PATH' (every finger), 'PATH*K' (K of its fingers) or 'dummy:NET=PATH'."""
+    if entry.startswith("dummy:"):
+        net, path = entry[6:].split("=")
+        _, model, pins, values = devices[path]
+        width = values["w"] / values.get("ng", 1)
+        return path + "/dummy", model, 1, {"d": net, "g": net, "s": net, "b": pins[3]}, width, values["l"]
+    path, _, count = entry.partition("*")
+    _, model, pins, values = devices[path]
+    fingers = values.get("ng", 1)
+    return path, model, int(count) if count else fingers, dict(zip("dgsb", pins)), values["w"] / fingers, values["l"]
+
+
+def um(value):
+    return "%gu" % round(value, 4)
+
+
+def gate_nets(devices, entries):
+    nets = []
+    for entry in entries:
+        pins = resolve(devices, entry)[3]
+        for net in (pins["g"], pins["b"]):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
+    """Place one row of transistors of one kind from X0; returns its two channels and
+    its right edge. ORDER puts those source and drain tracks first, shields included."""
+    parts = []
+    models = set()
+    x = x0
+    for entry in entries:
+        path, model, fingers, nets, finger, length = resolve(devices, entry)
+        params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
+        cell = drawing.pcell(MODELS[model][0], params, x, y0)
+        parts.append((x, cell, nets))
+        models.add(model)
+        placed.setdefault(path, 0)
+        placed[path] += fingers
+        x += cell.dbbox_per_layer(drawing.layers["Activ"]).right + DEVICE_GAP
+    right = x - DEVICE_GAP
+    kinds = {MODELS[model] for model in models}
+    thick = {model.startswith("sg13_hv") for model in models}
+    bulks = {p[2]["b"] for p in parts}
+    if len(kinds) != 1 or len(thick) != 1 or len(bulks) != 1:
+        raise SystemExit("ramp_core.py: a row mixes device kinds, oxides or bulks: %s" % entries)
+    polarity = kinds.pop()[1]
+    thick = thick.pop()
+    bulk = bulks.pop()
+    height = max(cell.dbbox_per_layer(drawing.layers["Activ"]).top for _, cell, _ in parts)
+
+    up = Channel(y0 + height + SD_GAP, +1)
+    up.nets = list(order)
+    down = Channel(y0 + GATE_TRACK, -1)
+    for xp, cell, nets in parts:
+        strips = sorted(drawing.shapes(cell, "Metal1"), key=lambda b: b.left)
+        for index, strip in enumerate(strips):
+            xc = xp + strip.center().x
+            yc = y0 + strip.top - PAD / 2
+            drawing.box("Metal1", xc - 0.105, y0 + strip.top - PAD, xc + 0.105, y0 + strip.top + 0.14)
+            drawing.via("Metal1", xc, yc)
+            up.add(nets["s" if index % 2 == 0 else "d"], xc, yc)
+
+        gates = sorted(drawing.shapes(cell, "GatPoly"), key=lambda b: b.left)
+        xg = xp + gates[len(gates) // 2].center().x
+        yg = y0 + GATE_Y
+        drawing.box("GatPoly", min(xp + gates[0].left, xg - 0.15), y0 - 0.68,
+                    max(xp + gates[-1].right, xg + 0.15), y0 - 0.18)
+        drawing.box("Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
+        drawing.box("Metal1", xg - 0.105, yg - 0.225, xg + 0.105, yg + 0.225)
+        drawing.via("Metal1", xg, yg)
+        down.add(nets["g"], xg, yg)
+
+    # tie strip, reached at its left end
+    drawing.pcell("ptap1" if polarity == "n" else "ntap1",
+                  {"w": um(right - x0 + 1.2), "l": um(TIE[1] - TIE[0])}, x0 - 1.2, y0 + TIE[0])
+    drawing.via("Metal1", x0 - 0.8, y0 + (TIE[0] + TIE[1]) / 2)
+    down.add(bulk, x0 - 0.8, y0 + (TIE[0] + TIE[1]) / 2)
+
+    # wells and implants over the whole row
+    if polarity == "p":
+        drawing.box("NWell", x0 - 1.6, y0 + TIE[0] - 0.4, right + 0.7, y0 + height + 0.7)
+        drawing.box("pSD", x0 - 0.2, y0 - 0.9, right + 0.2, y0 + height + 0.45)
+    if thick:
+        drawing.box("ThickGateOx", x0 - 0.65, y0 - 0.9, right + 0.65, y0 + height + 0.65)
+    return [down, up], right
+
+
+def row_width(drawing, devices, entries):
+    widths = []
+    for entry in entries:
+        _, model, fingers, _, finger, length = resolve(devices, entry)
+        params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
+        cell = drawing.variant(MODELS[model][0], params)
+        widths.append(cell.dbbox_per_layer(drawing.layers["Activ"]).right)
+    return sum(widths) + DEVICE_GAP * (len(widths) - 1)
+
+
+def base(net):
+    """A shield track is named NET~K and joins NET's trunk."""
+    return net.split("~")[0]
+
+
+def plan_trunks(channels, trunk_x0, forced, first=()):
+    """A Metal4 trunk for each net that leaves its channel or is FORCED; FIRST go nearest the rows."""
+    count = {}
+    for channel in channels:
+        for net in channel.nets:
+            count[base(net)] = count.get(base(net), 0) + 1 + (net != base(net))
+    trunked = [net for net in count if count[net] > 1 or net in forced]
+    trunked += [net for net in forced if net not in trunked]
+    trunked = [n for n in first if n in trunked] + [n for n in trunked if n not in first]
+    return {net: trunk_x0 + index * TRACK for index, net in enumerate(trunked)}
+
+
+def wire(drawing, channels, trunk_x, attach):
+    """Draw every stub and track, and the trunks. ATTACH maps a net to Metal3 points
+    (x, y) that its trunk must reach. Returns each trunk's y range."""
+    spans = {}
+    for channel in channels:
+        for net in channel.nets:
+            y = channel.y(net)
+            xs = list(channel.span(net))
+            trunk = base(net)
+            if trunk in trunk_x:
+                xs.append(trunk_x[trunk])
+                drawing.via("Metal3", trunk_x[trunk], y)
+                spans.setdefault(trunk, []).append(y)
+            drawing.wire("Metal3", min(xs), y, max(xs), y)
+        for net, x, y in channel.stubs:
+            drawing.wire("Metal2", x, y, x, channel.y(net))
+            drawing.via("Metal2", x, channel.y(net))
+    for net, points in attach.items():
+        for x, y in points:
+            drawing.wire("Metal3", trunk_x[net], y, x, y)
+            drawing.via("Metal3", trunk_x[net], y)
+            spans.setdefault(net, []).append(y)
+    for net, ys in spans.items():
+        drawing.wire("Metal4", trunk_x[net], min(ys), trunk_x[net], max(ys))
+    return spans
+
+
+def draw_cap_row(drawing, devices, y0, entries):
+    """Small MIM capacitors side by side: top plates reach up, bottom plates down."""
+    up = Channel(0.0, +1)
+    down = Channel(y0 + GATE_TRACK, -1)
+    x = 0.0
+    height = 0.0
+    for path in entries:
+        _, _, (top, bottom), values = devices[path]
+        side = values["w"]
+        cell = drawing.pcell("cmim", {"w": um(side), "l": um(values["l"])}, x + 2.0, y0)
+        plate = drawing.shapes(cell, "TopMetal1")[0]
+        height = max(height, values["l"])
+
+        # top plate out to the left, clear of the bottom plate
+        yt = y0 + values["l"] / 2
+        drawing.box("TopMetal1", x - 0.32, yt - 0.82, x + 2.0 + plate.left + 1.0, yt + 0.82)
+        drawing.stack("Metal2", "TopMetal1", x + 0.5, yt)
+        drawing.wire("Metal2", x + 0.5, yt, x + 0.5, yt + 0.3)
+        up.add(top, x + 0.5, yt)
+
+        # bottom plate through a tab below the MIM
+        xb = x + 2.0 + side / 2
+        drawing.box("Metal5", xb - 0.5, y0 - 2.1, xb + 0.5, y0 - 0.6)
+        drawing.stack("Metal2", "Metal5", xb, y0 - 1.6)
+        down.add(bottom, xb, y0 - 1.6)
+        x += side + 4.0
+    up.base = y0 + height + 0.6 + SD_GAP
+    return [down, up], x - 4.0
+
+
+UNIT = 12.86   # 250 fF
+PITCH = 15.0   # leaves 0.94 um between bottom plates and 2.4 um between top plates
+GRID = 8       # 6 x 6 units and a ring of dummies
+GUARD = 1.0       # substrate guard ring width
+GUARD_GAP = 1.0   # from the dummies' bottom plates to the guard ring
+
+
+def draw_cap_array(drawing, devices, x0, y0, exit_x):
+    """Cs, the 32 units of Cf and their dummies, then the 1 pF on INT beside them.
+
+    Returns {net: [(x, y)]}, the Metal3 points left of the array where each net leaves."""
+    cs = (1, 1)
+    spare = {(2, 1), (1, 2), (2, 2)}
+    role = {}
+    for column in range(GRID):
+        for row in range(GRID):
+            ring = column in (0, GRID - 1) or row in (0, GRID - 1)
+            role[column, row] = "cs" if (column, row) == cs else (
+                "dummy" if ring or (column, row) in spare else "cf")
+    count = sum(1 for r in role.values() if r == "cf")
+    cf = [d for d in devices if d.startswith("XCAP/XCF")]
+    if count != len(cf) or "XCAP/XCS" not in devices:
+        raise SystemExit("ramp_core.py: the grid holds %d units of Cf, the schematic %d" % (count, len(cf)))
+
+    def corner(column, row):
+        return x0 + column * PITCH, y0 + row * PITCH
+
+    for (column, row), kind in role.items():
+        drawing.pcell("cmim", {"w": um(UNIT), "l": um(UNIT)}, *corner(column, row))
+
+    # bridges between neighbours of one kind
+    for (column, row), kind in role.items():
+        if kind == "cs":
+            continue
+        x, y = corner(column, row)
+        if role.get((column + 1, row)) == kind:
+            drawing.box("Metal5", x + UNIT, y + UNIT / 2 - 1.5, x + PITCH, y + UNIT / 2 + 1.5)
+            drawing.box("TopMetal1", x + UNIT - 0.5, y + UNIT / 2 - 1.5, x + PITCH + 0.5, y + UNIT / 2 + 1.5)
+        if role.get((column, row + 1)) == kind:
+            drawing.box("Metal5", x + UNIT / 2 - 1.5, y + UNIT, x + UNIT / 2 + 1.5, y + PITCH)
+            drawing.box("TopMetal1", x + UNIT / 2 - 1.5, y + UNIT - 0.5, x + UNIT / 2 + 1.5, y + PITCH + 0.5)
+
+    # dummies' top plates down to their bottom plates, VSS
+    for column, row in [(0, 0), (0, GRID - 2), (GRID - 1, 0), (GRID - 1, GRID - 2)]:
+        x, y = corner(column, row)
+        drawing.stack("Metal5", "TopMetal1", x + UNIT / 2, y + UNIT + (PITCH - UNIT) / 2)
+
+    exits = {}
+
+    # Cs top plate leaves to the left on TopMetal2, over the ring
+    x, y = corner(*cs)
+    yc = y + UNIT / 2
+    drawing.stack("TopMetal1", "TopMetal2", x + 2.0, yc)
+    drawing.wire("TopMetal2", exit_x, yc, x + 2.0, yc, width=2.0)
+    drawing.stack("Metal3", "TopMetal2", exit_x, yc)
+    exits["cs_top"] = [(exit_x, yc)]
+
+    # Cs bottom plate leaves downwards on Metal4, under the ring
+    drawing.stack("Metal4", "Metal5", x + UNIT / 2, y + 2.0)
+    yb = y0 - 3.0
+    drawing.wire("Metal4", x + UNIT / 2, y + 2.0, x + UNIT / 2, yb)
+    drawing.wire("Metal4", exit_x, yb, x + UNIT / 2, yb)
+    drawing.via("Metal3", exit_x, yb)
+    exits["cs_bot"] = [(exit_x, yb)]
+
+    # vg from a unit of Cf, on TopMetal2 like Cs's top plate
+    x, y = corner(1, 4)
+    yv = y + UNIT / 2
+    drawing.stack("TopMetal1", "TopMetal2", x + 2.0, yv)
+    drawing.wire("TopMetal2", exit_x, yv, x + 2.0, yv, width=2.0)
+    drawing.stack("Metal3", "TopMetal2", exit_x, yv)
+    exits["vg"] = [(exit_x, yv)]
+
+    # INT from the bridge between two units of Cf, on Metal4 under the array to the 1 pF
+    x, y = corner(1, 3)
+    yi = y + UNIT / 2
+    xi = x + UNIT + (PITCH - UNIT) / 2
+    drawing.stack("Metal4", "Metal5", xi, yi)
+    xl, yl = corner(GRID, 3)
+    drawing.pcell("cmim", {"w": "25.8u", "l": "25.8u"}, xl + 1.0, yl)
+    drawing.box("Metal5", xl - 2.0, yl + 5.0, xl + 1.0, yl + 8.0)   # bottom plate to the ring, VSS
+    xt = xl + 1.0 + 25.8 + 2.5
+    drawing.box("TopMetal1", xl + 1.0 + 20.0, yi - 0.82, xt + 0.82, yi + 0.82)
+    drawing.stack("Metal4", "TopMetal1", xt, yi)
+    drawing.wire("Metal4", exit_x, yi, xt, yi)
+    drawing.via("Metal3", exit_x, yi)
+    exits["INT"] = [(exit_x, yi)]
+
+    # VSS from the ring, between two dummies on the left
+    x, y = corner(0, 5)
+    ys = y + UNIT + (PITCH - UNIT) / 2
+    drawing.stack("Metal4", "Metal5", x + UNIT / 2, ys)
+    drawing.wire("Metal4", exit_x, ys, x + UNIT / 2, ys)
+    drawing.via("Metal3", exit_x, ys)
+    exits["VSS"] = [(exit_x, ys)]
+
+    # substrate guard ring around the grid, tied to VSS where the VSS wire crosses it
+    inner = 0.6 + GUARD_GAP
+    left, bottom = x0 - inner - GUARD, y0 - inner - GUARD
+    right, top = x0 + (GRID - 1) * PITCH + UNIT + inner, y0 + (GRID - 1) * PITCH + UNIT + inner
+    sides = [(left, bottom, right + GUARD, bottom + GUARD), (left, top, right + GUARD, top + GUARD),
+             (left, bottom, left + GUARD, top + GUARD), (right, bottom, right + GUARD, top + GUARD)]
+    for x1, y1, x2, y2 in sides:
+        drawing.box("Activ", x1, y1, x2, y2)
+        drawing.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        drawing.box("Substrate", x1, y1, x2, y2)
+        drawing.box("Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+        length = max(x2 - x1, y2 - y1) - 2 * GUARD
+        count = int(length / 0.4)
+        for index in range(count):
+            offset = GUARD + (length - (count - 1) * 0.4) / 2 + index * 0.4
+            xc, yc = (x1 + offset, (y1 + y2) / 2) if x2 - x1 > y2 - y1 else ((x1 + x2) / 2, y1 + offset)
+            drawing.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    drawing.stack("Metal1", "Metal4", left + GUARD / 2, ys)
+    return exits
+
+
+# placement, from the logic edge (bottom) to the switches next to Cs (top)
+SHIFTERS = ["PH1", "PH1E", "PH2", "PH2E", "RST", "T0", "T1", "T2", "T3", "SLP", "SLPB"]
+DOWN = ["1", "1E", "2", "2E"]
+NOR = ["XG1", "XG1E", "XG2", "XG2E"]
+INV = ["XG1B", "XG1EB", "XG2EB", "XG5SB"]
+NAND = ["XG5S", "XG5H"]
+
+
+def shifter(names, devices):
+    return ["XSW/XLS_%s/%s" % (s, d) for s in names for d in devices]
+
+
+def pair(a, b, groups, dummy, net):
+    """Interdigitated fingers of A and B in groups (count, which), with an end dummy each side."""
+    entries = ["dummy:%s=%s" % (net, dummy)]
+    for count, which in groups:
+        entries.append("%s*%d" % (a if which == "a" else b, count))
+    return entries + ["dummy:%s=%s" % (net, dummy)]
+
+
+OTA = "XOTA/"
+ROWS = [
+    shifter(SHIFTERS, ["XM1", "XM3"]) + ["XSW/XDS%s/XM3" % d for d in DOWN],
+    shifter(SHIFTERS, ["XM2", "XM4"]) + ["XSW/XDS%s/XM4" % d for d in DOWN],
+    shifter(SHIFTERS[:6], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"]),
+    shifter(SHIFTERS[6:], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"]),
+    shifter(SHIFTERS[:6], ["XM7", "XM8", "XM10", "XM12"]),
+    shifter(SHIFTERS[6:], ["XM7", "XM8", "XM10", "XM12"]),
+    ["caps", "XSW/XLS_SLP/XC1", "XSW/XLS_SLP/XC2", "XSW/XLS_SLPB/XC1", "XSW/XLS_SLPB/XC2"],
+    ["XSW/XDS%s/XM2" % d for d in DOWN],
+    ["XSW/XDS%s/XM1" % d for d in DOWN] + ["XSW/%s/%s" % (g, d) for g in NOR for d in ("XMNA", "XMNB")]
+    + ["XSW/%s/XMN" % g for g in INV] + ["XSW/%s/%s" % (g, d) for g in NAND for d in ("XMNA", "XMNB")],
+    ["XSW/%s/%s" % (g, d) for g in NOR for d in ("XMPA", "XMPB")] + ["XSW/%s/XMP" % g for g in INV]
+    + ["XSW/%s/%s" % (g, d) for g in NAND for d in ("XMPA", "XMPB")],
+
+    # OTA: folding sinks, cascodes and bias
+    pair(OTA + "XM10", OTA + "XM11", [(1, "a"), (2, "b"), (2, "a"), (2, "b"), (2, "a"), (2, "b"), (1, "a")],
+         OTA + "XM10", "VSS"),
+    pair(OTA + "XM8", OTA + "XM9", [(1, "a"), (2, "b"), (2, "a"), (2, "b"), (1, "a")], OTA + "XM8", "VSS")
+    + [OTA + d for d in ("XMB2", "XMB4", "XMB3", "XMB5", "XMS2", "XMS3")],
+
+    # OTA: PMOS sources, all 0.5/4 fingers on IOTA
+    pair(OTA + "XM4", OTA + "XM5", [(3, "a"), (6, "b"), (6, "a"), (3, "b")], OTA + "XM4", "VDDA"),
+    pair(OTA + "XM4", OTA + "XM5", [(3, "b"), (6, "a"), (6, "b"), (3, "a")], OTA + "XM4", "VDDA"),
+    pair(OTA + "XM0", OTA + "XM1", [(3, "a"), (6, "b"), (6, "a"), (3, "b")], OTA + "XM0", "VDDA"),
+    pair(OTA + "XM0", OTA + "XM1", [(3, "b"), (6, "a"), (6, "b"), (3, "a")], OTA + "XM0", "VDDA"),
+    pair(OTA + "XM0", OTA + "XM1", [(3, "a"), (6, "b"), (6, "a"), (3, "b")], OTA + "XM0", "VDDA"),
+    pair(OTA + "XM0", OTA + "XM1", [(3, "b"), (6, "a"), (6, "b"), (3, "a")], OTA + "XM0", "VDDA"),
+
+    # OTA: trim sources
+    ["dummy:VDDA=XOTA/XT8", OTA + "XT8*4", OTA + "XT3*4", OTA + "XT2*2", OTA + "XT0", "dummy:VDDA=XOTA/XT8"],
+    ["dummy:VDDA=XOTA/XT8", OTA + "XT2*2", OTA + "XT3*4", OTA + "XT8*4", OTA + "XT1", "dummy:VDDA=XOTA/XT8"],
+
+    # OTA: cascodes, bias and switches
+    pair(OTA + "XM6", OTA + "XM7", [(1, "a"), (2, "b"), (1, "a")], OTA + "XM6", "VDDA")
+    + [OTA + d for d in ("XMB6", "XMB7", "XMB1", "XMS0", "XMS1", "XS8", "XS0A", "XS0B", "XS1A", "XS1B",
+                         "XS2A", "XS2B", "XS3A", "XS3B")],
+
+    # switches: S3, S4 and their dummies together, nearest Cs, the OTA's input pair above
+    ["XSW/XS1P", "XSW/XS5P"],
+    ["XSW/XS1N", "XSW/XS2", "XSW/XS5H", "XSW/XS5N", "XSW/XS5V", "XSW/XS3", "XSW/XD3", "XSW/XD4", "XSW/XS4"],
+    pair(OTA + "XM2", OTA + "XM3", [(1, "a"), (2, "b"), (2, "a"), (2, "b"), (1, "a")], OTA + "XM2", "XOTA/tail"),
+]
+
+# The switches and the input pair sit at the right, next to the first trunks and Cs
+# above them. Over the switches, vg and Cs's top plate take the last tracks, each
+# between VSS shields, and INT is kept away from vg, whose stray to it adds to Cf.
+RIGHT = {len(ROWS) - 3, len(ROWS) - 2, len(ROWS) - 1}
+SWITCH = len(ROWS) - 2
+SWITCH_TRACKS = ["VREF", "cs_bot", "INT", "XSW/s5mid", "VRST", "VSS", "vg", "VSS~1", "cs_top", "VSS~2"]
+
+SCHEMATICS = ["ramp_core", "ota", "switch_array", "level_shifter", "cap_array"]
+FIRST = ["vg", "VSS", "cs_top", "INT", "cs_bot"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", nargs="?", default=os.path.join(ROOT, "build", "layout", "ramp_core.gds"))
+    args = parser.parse_args()
+
+    subcircuits = read_subcircuits([os.path.join(ROOT, "ip", name + ".sp") for name in SCHEMATICS])
+    devices = {d[0]: d for d in flatten(subcircuits, "ramp_core")}
+    ports = subcircuits["ramp_core"]["ports"]
+    drawing = Drawing("ramp_core")
+
+    # transistor rows
+    channels = []
+    placed = {}
+    y = 0.0
+    width = max(row_width(drawing, devices, entries) for entries in ROWS if entries[0] != "caps")
+    previous = None
+    for index, entries in enumerate(ROWS):
+        if entries[0] == "caps":
+            depth = 2
+        else:
+            depth = len(gate_nets(devices, entries))
+        if previous is not None:
+            y = max(y, previous.far() + ROW_GAP - GATE_TRACK + (depth - 1) * TRACK)
+        if entries[0] == "caps":
+            row_channels, _ = draw_cap_row(drawing, devices, y, entries[1:])
+            for path in entries[1:]:
+                placed[path] = 1
+        else:
+            x0 = width - row_width(drawing, devices, entries) if index in RIGHT else 0.0
+            order = SWITCH_TRACKS if index == SWITCH else ()
+            row_channels, _ = draw_row(drawing, devices, y, entries, placed, x0, order)
+        channels += row_channels
+        previous = row_channels[1]
+        y = previous.base + 4.0
+
+    # every finger drawn once
+    for path, (_, model, _, values) in devices.items():
+        if path.startswith("XCAP/") or path == "XCINT":
+            continue
+        want = values.get("ng", 1) if model != "cap_cmim" else 1
+        if placed.get(path, 0) != want:
+            raise SystemExit("ramp_core.py: %s has %d of %d fingers placed" % (path, placed.get(path, 0), want))
+
+    # capacitors above the last channel, right of the trunks that reach them
+    trunk_x = plan_trunks(channels, width + 1.5, ports + FIRST, FIRST)
+    x0 = trunk_x[FIRST[-1]] + 6.0
+    y0 = max(channel.far() for channel in channels) + 6.0
+    exits = draw_cap_array(drawing, devices, x0, y0, x0 - 4.0)
+    spans = wire(drawing, channels, trunk_x, exits)
+
+    # ports on the trunks
+    for port in ports:
+        drawing.pin("Metal4", port, trunk_x[port], max(spans[port]))
+    drawing.write(args.gds)
+    box = drawing.top.dbbox()
+    print("ramp_core: %.1f x %.1f um, %d devices, written to %s" % (box.width(), box.height(), len(devices), args.gds))
+
+
+if __name__ == "__main__":
+    main()
