@@ -10,9 +10,13 @@ LOGIC_SP  := build/logic/ramp_ctrl.sp
 LOGIC_VVP := build/logic/ramp_ctrl.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim clean
+LAYOUT    := build/layout/ramp_core.gds
+EXTRACTED := build/extracted/ramp_core_merged.spice
+CORE_SP   := ip/ramp_core.sp ip/ota.sp ip/switch_array.sp ip/level_shifter.sp ip/cap_array.sp
 
-all: logic
+.PHONY: all logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim clean
+
+all: logic extracted
 
 # logic netlist, mapped from source, as SPICE and as an Icarus image for d_cosim
 logic: $(LOGIC_SP) $(LOGIC_VVP)
@@ -32,56 +36,77 @@ $(LOGIC_VVP): $(LOGIC_V)
 	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2> build/logic/iverilog.log \
 	    || { cat build/logic/iverilog.log; exit 1; }
 
+# ramp_core drawn from the kit's PCells, and the strays on Cs's top plate in its extraction
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ramp_core.py $(CORE_SP)
+	$(PYTHON) layout/ramp_core.py $@
+
+# Magic's extraction has one device a finger. The benches simulate it with each set of
+# parallel fingers merged back into one device, which halves the device count, and with
+# couplings under 0.1 fF taken to ground, except those of Cs's plates and vg, which
+# drops three quarters of them. Each step cost a third more CPU with all of them kept.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py
+	signoff extract signoff/ramp_core.toml ramp_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ramp_core.spice $@ \
+	    --ground-below 1e-16 --keep cs_top,cs_bot,vg
+
+strays: $(EXTRACTED)
+	$(PYTHON) layout/strays.py build/extracted/ramp_core.spice
+
 # measurement code tests
 test: logic
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, as CI runs it
-signoff: logic
+signoff: logic extracted
+	signoff run signoff/ramp_core.toml
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make bench BENCH=ramp CORNER=typ
-bench: logic
+bench: logic extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # design runs kept out of CI: make long BENCH=supply_order CORNER=typ
 LONG := tb/long_benches.toml
 
-long: logic
+long: logic extracted
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER)
 
 # mode changes, kept out of CI: the wake run at every corner and after 10 ms of sleep at
 # fast_hot, the supply-order run with both VDDA ramps, and the step bench under mismatch
-wake: logic
+wake: logic extracted
 	signoff sim $(LONG) wake --corner typ,slow_cold,fast_hot -j 3 --out build/wake
 	signoff sim $(LONG) wake --corner fast_hot --at sleep=0.01 --out build/wake_10ms
 
-supply_order: logic
+supply_order: logic extracted
 	signoff sim $(LONG) supply_order --corner typ,slow_cold,fast_hot --at ramp=2e-6,1e-3 -j 6 --out build/supply_order
 
-step_mismatch:
+step_mismatch: extracted
 	signoff sim $(LONG) step --corner typ --samples 10 -j 3 --out build/step_mismatch
 
 # block benches at the crossings of process, temperature, supply and passives
 CROSSINGS := ss_cold_3v0 ff_hot_3v0 sf_cold_3v6 fs_cold_3v0 ff_wcs_hot ss_bcs_cold
 
-crossings: logic
+crossings: logic extracted
 	for c in $(CROSSINGS); do for b in ota_loop buffer_loop startup level_shift ota_trim "trim --samples 2" "codes --at code=1"; do \
 	    signoff sim tb/crossings.toml $$b --corner $$c --out build/crossings/$${c}_$${b%% *} -j 1; done; done
 
 # one co-simulated conversion at typical, plotted to doc/conversion.png
-conversion: logic
+conversion: logic extracted
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png
 
 # a list of codes converted at typical, co-simulated: transfers and held error of each
 CODES ?= 0,1,2,3,64,85,126,127
-codes: logic
+codes: logic extracted
 	signoff sim $(CONFIG) codes --corner $(CORNER) --at code=$(CODES) --out build/codes
 
 # the power bench's conversion with the logic as transistors and co-simulated
-views: logic
+views: logic extracted
 	signoff sim $(CONFIG) power --corner typ --out build/views/transistors
 	signoff sim $(CONFIG) power_cosim --corner typ --out build/views/cosim
 
@@ -98,7 +123,7 @@ phases:
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
 # design runs with no row
-ota_trim:
+ota_trim: extracted
 	signoff sim $(CONFIG) ota_trim --corner $(CORNER)
 
 clean:

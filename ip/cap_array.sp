@@ -38,12 +38,4 @@ XCF29 VG INT cap_cmim w=12.86u l=12.86u  ; as XCF00
 XCF30 VG INT cap_cmim w=12.86u l=12.86u  ; as XCF00
 XCF31 VG INT cap_cmim w=12.86u l=12.86u  ; as XCF00
 
-* Bottom plates (Metal5) to substrate, estimated until the array is drawn: 165 um2 of
-* plate at about 0.02 fF/um2 plus 51 um of edge at about 0.03 fF/um, so 5 fF a unit.
-CBOT_CS CS_BOT VSS 5f
-CBOT_CF INT VSS 160f
-
-* top plate wiring, estimated
-CTOP_CS CS_TOP VSS 2f
-CTOP_CF VG VSS 6f
 .ends cap_array

@@ -20,9 +20,4 @@ XOTA VDDA VSS VRST vg INT IOTA SLEEP_HV SLEEPB_HV tr0 tr1 tr2 tr3 tr0b tr1b tr2b
 * transfer within the 0.46 us of the droop bench's 1 MHz steps.
 XCINT INT VSS cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps the transfer kick near 57 mV (above)
 
-* core wiring, estimated
-CW_VG  vg  VSS 4f
-CW_INT INT VSS 8f
-CW_TOP cs_top VSS 2f
-CW_BOT cs_bot VSS 3f
 .ends ramp_core

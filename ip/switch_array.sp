@@ -61,14 +61,6 @@ XS5P INT g5sb s5mid VDDA sg13_hv_pmos w=1.2u l=0.45u  ; int side, passes int up 
 XS5V s5mid g5s VG VSS sg13_hv_nmos w=0.6u l=0.45u    ; vg side, at 0.4 V only
 XS5H s5mid g5h VRST VSS sg13_hv_nmos w=0.6u l=0.45u  ; shunt to VRST
 
-* gate and phase wiring, estimated
-CW_G1   g1   VSS 3f
-CW_G1E  g1e  VSS 3f
-CW_G2   g2   VSS 3f
-CW_G2E  g2e  VSS 3f
-CW_G5S  g5s  VSS 3f
-CW_G5H  g5h  VSS 2f
-CW_MID  s5mid VSS 1f
 .ends switch_array
 
 * HV logic for the sleep gating, on VDDA

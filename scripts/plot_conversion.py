@@ -50,7 +50,7 @@ def main(argv):
     for offset, style in ((0.0, "-"), (5e-6, "--")):
         keep = window(wave, falling + offset - 5e-9, falling + offset + 40e-9)
         for node, label in GATES:
-            values = measure.signal(wave, f"v(xdut.xcore.xsw.{node})")
+            values = measure.signal(wave, f"v(xdut.xcore.xsw_{node})")
             bottom.plot([(time[i] - falling - offset) * 1e9 for i in keep], [values[i] for i in keep],
                         style, linewidth=0.8, label=label if offset == 0.0 else None)
     bottom.set_xlabel("ns after the CLK edge (solid: falling, dashed: rising)")

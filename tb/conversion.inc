@@ -6,33 +6,37 @@
 * and without these the operating point failed at one corner or another depending on
 * the code (gmin and source stepping both gave up). Each is held, for the operating
 * point only, where it rests in SLEEP. So are the switch gates, which SLEEP drives: at
-* code 20 the point still failed on vref until S1's gates were held.
+* code 20 the point still failed on vref until S1's gates were held. The drawn core's
+* inner nets carry their extracted, flat names (xsw_g1 for xsw.g1), because signoff
+* maps a schematic path onto the extraction only for a cell at the deck's top level.
 .ic v(xdut.xcore.cs_top)=0.4 v(xdut.xcore.cs_bot)=0.32 v(xdut.xcore.vg)=0.4 v(xdut.int)=0.4
 .ic v(xdut.xbias.nk)=0 v(xdut.xbias.no1)=0 v(xdut.xbias.no2)=0
-.ic v(xdut.xcore.xota.tail)={vdd} v(xdut.xcore.xota.pa)={vdd} v(xdut.xcore.xota.pb)={vdd}
-+ v(xdut.xcore.xota.pfoot)={vdd}
-.ic v(xdut.xcore.xota.fa)=0 v(xdut.xcore.xota.fb)=0 v(xdut.xcore.xota.nfoot)=0
-+ v(xdut.xcore.xota.nfoot2)=0
+.ic v(xdut.xcore.xota_tail)={vdd} v(xdut.xcore.xota_pa)={vdd} v(xdut.xcore.xota_pb)={vdd}
++ v(xdut.xcore.xota_pfoot)={vdd}
+.ic v(xdut.xcore.xota_fa)=0 v(xdut.xcore.xota_fb)=0 v(xdut.xcore.xota_nfoot)=0
++ v(xdut.xcore.xota_nfoot2)=0
 .ic v(xdut.xbuf.tail)={vdd}
-.ic v(xdut.xcore.xsw.g1)=0 v(xdut.xcore.xsw.g1e)=0 v(xdut.xcore.xsw.g2)=0 v(xdut.xcore.xsw.g2e)=0
-.ic v(xdut.xcore.xsw.g1b)={vdd} v(xdut.xcore.xsw.g1eb)={vdd} v(xdut.xcore.xsw.g2eb)={vdd}
-.ic v(xdut.xcore.xsw.g5s)={vdd} v(xdut.xcore.xsw.g5sb)=0 v(xdut.xcore.xsw.g5h)={vdd}
+.ic v(xdut.xcore.xsw_g1)=0 v(xdut.xcore.xsw_g1e)=0 v(xdut.xcore.xsw_g2)=0 v(xdut.xcore.xsw_g2e)=0
+.ic v(xdut.xcore.xsw_g1b)={vdd} v(xdut.xcore.xsw_g1eb)={vdd} v(xdut.xcore.xsw_g2eb)={vdd}
+.ic v(xdut.xcore.xsw_g5s)={vdd} v(xdut.xcore.xsw_g5sb)=0 v(xdut.xcore.xsw_g5h)={vdd}
 
 * run options
 * Breakpoints come from the PWL clock, so the time step is bounded at 1 us.
 * gmin stays at its default of 1 pS. At 100 pS the integrator drifted by 0.16 mV a
 * microsecond at slow_cold (1.3 nA on Cf), which added 1.6 mV to every step.
 * XSPICE cuts trtol to 1 when a d_cosim is present, which doubled the time points of a
-* co-simulated slice. xtrtol puts it back to ngspice's default of 7.
-.options method=gear reltol=1e-4 xtrtol=7
+* co-simulated slice. At 7, ngspice's default, the extracted core at fast_hot made
+* ngspice reject steps just after the logic had moved on, and Icarus reported a time
+* reversal at every clock. xtrtol=4 had none on the same slice, at 10% more CPU.
+.options method=gear reltol=1e-4 xtrtol=4
 .tran 20n {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(clk) v(en) v(done) v(xdut.rst) v(xdut.int) i(vvdda) i(vvddd) v(xdut.xcore.xsw.g1) v(xdut.xcore.xsw.g1e) v(xdut.xcore.xsw.g2) v(xdut.xcore.xsw.g2e)
+save v(out) v(clk) v(en) v(done) v(xdut.rst) v(xdut.int) i(vvdda) i(vvddd) v(xdut.xcore.xsw_g1) v(xdut.xcore.xsw_g1e) v(xdut.xcore.xsw_g2) v(xdut.xcore.xsw_g2e)
 run
 rusage totcputime
-wrdata wave.txt v(out) v(clk) v(en) v(done) v(xdut.rst) v(xdut.int) i(vvdda) i(vvddd) v(xdut.xcore.xsw.g1) v(xdut.xcore.xsw.g1e) v(xdut.xcore.xsw.g2) v(xdut.xcore.xsw.g2e)
+wrdata wave.txt v(out) v(clk) v(en) v(done) v(xdut.rst) v(xdut.int) i(vvdda) i(vvddd) v(xdut.xcore.xsw_g1) v(xdut.xcore.xsw_g1e) v(xdut.xcore.xsw_g2) v(xdut.xcore.xsw_g2e)
 .endc

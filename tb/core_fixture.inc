@@ -1,7 +1,5 @@
 * gadwall-ramp block fixture: bias, ramp_core and buffer with bench phases
 * The deck includes its phase sources and sets trim.
-.include $ROOT/ip/switch_array.sp
-.include $ROOT/ip/ramp_core.sp
 
 VVDDA vdda 0 pwl(0 0 5u {vdd})
 VVDDD vddd 0 pwl(0 0 5u {vddd})

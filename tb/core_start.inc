@@ -2,14 +2,16 @@
 * core asleep. Nodes that SLEEP leaves between devices that are all off, and the switch
 * gates, are held where they rest in SLEEP for the operating point only. VDDD and the
 * references are set to their final levels here; the deck sets VDDA before each run.
+* The core's inner nets carry their extracted, flat names (xsw_g1 for xsw.g1), as in the
+* whole-circuit decks, and the trim search includes this file in decks of its own.
 .ic v(xcore.cs_top)=0.4 v(xcore.cs_bot)=0.32 v(xcore.vg)=0.4 v(int)=0.4
 .ic v(xbias.nk)=0 v(xbias.no1)=0 v(xbias.no2)=0
-.ic v(xcore.xota.tail)={vdd} v(xcore.xota.pa)={vdd} v(xcore.xota.pb)={vdd} v(xcore.xota.pfoot)={vdd}
-.ic v(xcore.xota.fa)=0 v(xcore.xota.fb)=0 v(xcore.xota.nfoot)=0 v(xcore.xota.nfoot2)=0
+.ic v(xcore.xota_tail)={vdd} v(xcore.xota_pa)={vdd} v(xcore.xota_pb)={vdd} v(xcore.xota_pfoot)={vdd}
+.ic v(xcore.xota_fa)=0 v(xcore.xota_fb)=0 v(xcore.xota_nfoot)=0 v(xcore.xota_nfoot2)=0
 .ic v(xbuf.tail)={vdd}
-.ic v(xcore.xsw.g1)=0 v(xcore.xsw.g1e)=0 v(xcore.xsw.g2)=0 v(xcore.xsw.g2e)=0
-.ic v(xcore.xsw.g1b)={vdd} v(xcore.xsw.g1eb)={vdd} v(xcore.xsw.g2eb)={vdd}
-.ic v(xcore.xsw.g5s)={vdd} v(xcore.xsw.g5sb)=0 v(xcore.xsw.g5h)={vdd}
+.ic v(xcore.xsw_g1)=0 v(xcore.xsw_g1e)=0 v(xcore.xsw_g2)=0 v(xcore.xsw_g2e)=0
+.ic v(xcore.xsw_g1b)={vdd} v(xcore.xsw_g1eb)={vdd} v(xcore.xsw_g2eb)={vdd}
+.ic v(xcore.xsw_g5s)={vdd} v(xcore.xsw_g5sb)=0 v(xcore.xsw_g5h)={vdd}
 
 .csparam vddd_level = {vddd}
 .control

@@ -48,8 +48,10 @@ def schedule(steps, period, hold):
     start = WAKE + RESET_CLOCKS * RESET_CLOCK
     lines["rst"].set(start, 0)
 
-    # transfers, the first half a period after S5 opens
-    first = start + period / 2
+    # Transfers, the first half a reset clock after S5 opens, as the logic does it. Half
+    # a 1 MHz period was too short for OUT to settle from S5's opening kick, so the
+    # zero level read just before the first step was low.
+    first = start + RESET_CLOCK / 2
     for step in range(steps):
         begin = first + step * period
         lines["ph1e"].set(begin, 0)

@@ -249,8 +249,8 @@ def phase_gap(wave, gate=0.5):
     """Smallest gap at the switch gates, over S1 against S2 and S3 against S4."""
     time = signal(wave, "time")
     return min(
-        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1)"), signal(wave, "v(xdut.xcore.xsw.g2)"), gate),
-        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw.g1e)"), signal(wave, "v(xdut.xcore.xsw.g2e)"), gate),
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw_g1)"), signal(wave, "v(xdut.xcore.xsw_g2)"), gate),
+        smallest_gap(time, signal(wave, "v(xdut.xcore.xsw_g1e)"), signal(wave, "v(xdut.xcore.xsw_g2e)"), gate),
     )
 
 

@@ -14,4 +14,7 @@ VVDDD vddd 0 dc {vddd}
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 1400u {vddd} 1400.0005u 0 1432u 0 1432.0005u {vddd})
 
 .include $ROOT/tb/conversion.inc
+
+* At xtrtol=4 this deck at typ still had one time reversal in Icarus, at 1.4 ms.
+.options xtrtol=3
 .end

@@ -16,7 +16,7 @@ VEN  en_s 0 pwl(0 0 2032u 0 2032.0005u {vddd})
 
 * The maximum step is 0.2 us because with 1 us the transistor-logic version of this run
 * stopped at typ as VDDD came up.
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=4
 .csparam ref_start = {ramp + 4u}
 .csparam ref_end = {ramp + 6u}
 
@@ -32,12 +32,12 @@ tran 20n 2.15m 0 0.2u
 let ivdda_na = -i(vvdda) * 1e9
 meas tran ivdda_novddd_na avg ivdda_na from=1.9e-3 to=2.0e-3
 meas tran out_novddd_v max v(out) from=1.9e-3 to=2.0e-3
-meas tran g1_novddd_v max v(xdut.xcore.xsw.g1) from=1.9e-3 to=2.0e-3
-meas tran g1e_novddd_v max v(xdut.xcore.xsw.g1e) from=1.9e-3 to=2.0e-3
-meas tran g2_novddd_v max v(xdut.xcore.xsw.g2) from=1.9e-3 to=2.0e-3
-meas tran g2e_novddd_v max v(xdut.xcore.xsw.g2e) from=1.9e-3 to=2.0e-3
-meas tran g5s_novddd_v min v(xdut.xcore.xsw.g5s) from=1.9e-3 to=2.0e-3
-meas tran g5h_novddd_v min v(xdut.xcore.xsw.g5h) from=1.9e-3 to=2.0e-3
+meas tran g1_novddd_v max v(xdut.xcore.xsw_g1) from=1.9e-3 to=2.0e-3
+meas tran g1e_novddd_v max v(xdut.xcore.xsw_g1e) from=1.9e-3 to=2.0e-3
+meas tran g2_novddd_v max v(xdut.xcore.xsw_g2) from=1.9e-3 to=2.0e-3
+meas tran g2e_novddd_v max v(xdut.xcore.xsw_g2e) from=1.9e-3 to=2.0e-3
+meas tran g5s_novddd_v min v(xdut.xcore.xsw_g5s) from=1.9e-3 to=2.0e-3
+meas tran g5h_novddd_v min v(xdut.xcore.xsw_g5h) from=1.9e-3 to=2.0e-3
 
 * the conversion after VDDD is up, RESET from 2050 to 2080 us
 meas tran wake_peak_v max v(out) from=2.032e-3 to=2.079e-3

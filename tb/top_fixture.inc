@@ -1,8 +1,6 @@
 * gadwall-ramp top-level fixture, included by the whole-circuit benches
 * The deck includes one view of the logic, sets code and trim, and drives VDDA, VDDD,
 * clk_s and en_s.
-.include $ROOT/ip/switch_array.sp
-.include $ROOT/ip/ramp_core.sp
 .include $ROOT/ip/gadwall_ramp.sp
 
 * references, with 2 pF at each pin

@@ -34,8 +34,8 @@ def conversion(code, step=0.010, big_step_at=None, big_step=0.0, hold=6, reset_a
             ph2.append(3.0 if transfer and share >= 0.6 else 0.0)
     # the early gates switch with their late ones in this staircase
     return {"time": time, "v(out)": out, "v(clk)": clk, "v(xdut.rst)": rst,
-            "v(xdut.xcore.xsw.g1)": ph1, "v(xdut.xcore.xsw.g1e)": ph1,
-            "v(xdut.xcore.xsw.g2)": ph2, "v(xdut.xcore.xsw.g2e)": ph2}
+            "v(xdut.xcore.xsw_g1)": ph1, "v(xdut.xcore.xsw_g1e)": ph1,
+            "v(xdut.xcore.xsw_g2)": ph2, "v(xdut.xcore.xsw_g2e)": ph2}
 
 
 def test_levels_recover_the_staircase():
@@ -296,3 +296,4 @@ def test_wake_figures_take_the_second_reset_alone():
     assert figures["level_before_v"] == pytest.approx(0.450, abs=1e-9)
     assert figures["level_after_v"] == pytest.approx(0.450, abs=1e-9)
     assert figures["steps_after"] == 5
+

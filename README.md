@@ -29,49 +29,65 @@ in the build and written out as SPICE by `scripts/logic_to_spice.py`.
 
 ## Results
 
-No layout exists yet, so every figure is from the schematic, with ngspice 45 and the
-kit's models, at the corners typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V,
--20 C) and fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every row below is run by `.ci/run` at
-every landing. The figures are from that script's `signoff run` on a clean clone of
-commit d322615 on this machine (35 minutes of wall time on 8 cores), which ended SIGNOFF
-OPEN: every row that failed is on the pending list.
+ramp_core is drawn (Layout of ramp_core, below), and every bench that holds it simulates
+its capacitance extraction with the schematic bias, buffer and logic around it. The
+corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and
+fast_hot (ff, 3.6 V, 1.32 V, 70 C), with ngspice 45 and the kit's models. Every row below
+is run by `.ci/run` at every landing. Each cell gives the schematic figure from the CI run
+of commit d322615 and then the extracted one from the CI run of commit 34da62e on a clean
+clone (83 minutes of wall time on 8 cores, ended SIGNOFF FAIL, below). The bias, buffer and block rows hold no part of
+the core and stay schematic.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop |
-| buffer_stability | at least 60 deg | 83.5 | 83.7 | 83.0 | buffer_loop |
-| bias_startup | at most 15 us | 0.48 | 0.51 | 0.45 | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 | 0.20 | 0.17 | trim |
-| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 | 0.66 | 0.68 | trim |
-| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 | 0.001 | 0.0001 | droop |
-| conversion_power (whole circuit) | at most 100 uW | 46.6 | | | power |
-| sleep_power (whole circuit) | at most 100 nW | 19.8 | | | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 | | | match |
-| match_steps | exactly 85 | 85 | 85 | 85 | match |
-| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 | 0.008 | 0.016 | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | ramp |
-| supply_shift | at most 1 LSB | 0.009 | 0.009 | 0.011 | supply |
-| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 | 0.042 | 0.013 | supply |
-| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 | | | power |
+| ota_stability (schematic) | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop |
+| buffer_stability (schematic) | at least 60 deg | 83.5 | 83.7 | 83.0 | buffer_loop |
+| bias_startup (schematic) | at most 15 us | 0.48 | 0.51 | 0.45 | startup |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 / 0.086 | 0.20 / 0.149 | 0.17 / 0.112 | trim |
+| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 / 0.62 | 0.66 / 0.61 | 0.68 / 0.64 | trim |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 / 0.0005 | 0.001 / 0.0005 | 0.0001 / 0.0002 | droop |
+| conversion_power (whole circuit) | at most 100 uW | 46.6 / 53.6 | | | power |
+| sleep_power (whole circuit) | at most 100 nW | 19.8 / 19.8 | | | power |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 / 0.443 | | | match |
+| match_steps | exactly 85 | 85 / 85 | 85 / 85 | 85 / 85 | match |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 / 0.008 | 0.008 / 0.006 | 0.016 / 0.011 | ramp |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 / 1.2958 | 1.2961 / 1.2962 | 1.2958 / 1.2958 | ramp |
+| supply_shift | at most 1 LSB | 0.009 / none | 0.009 / 0.097 | 0.011 / 0.109 | supply |
+| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 / none | 0.042 / 0.022 | 0.013 / 0.009 | supply |
+| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 / 0.025 | | | power |
+| core_supply_shift (ramp_core, extracted) | at most 1 LSB | 0.051 | 0.019 | 0.100 | step |
+| lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | kit_rules |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
-The CI run of commit 549bcef had lost the supply bench at typ ('timestep too small' at
-2.42 ms). The supply bench now takes a maximum step of 0.5 us (1 us before), and in the
-run above it finished at every corner.
+That CI run failed on one figure. The supply bench at typ printed "Error: time
+reversal" from Icarus's shim once, at 1.4 ms, so signoff voided the run and supply_shift
+and wake_peak have no figure there ("none" above). The co-simulated decks run at
+xtrtol=4, which removed the reversals that trtol 7 had given at every clock at fast_hot
+(doc/failures/cosim_time_reversal.md). The supply deck now runs at xtrtol=3, with its
+time-out raised to 115 minutes, and the drawn core's own sign-off runs on one core beside
+the whole circuit's. That change has not been run in CI. The run's 83 minutes are over
+the 60 that CI is held to, because the benches on the extracted core take two to three
+times longer than on the schematic (doc/failures/extraction_run_time.md). The longest
+jobs were supply at slow_cold (83 minutes) and typ (60), ramp at slow_cold (43) and
+match (29 to 33).
 
-The ramp and supply benches co-simulate the logic, and match and power simulate it as
-the kit's cell transistors. The match bench held 1.2498 V (typ, slow_cold) and 1.2497 V
-(fast_hot) after exactly 85 transfers, with smallest gaps between overlapping phase
-gates of 6.3 ns (typ), 7.2 ns (slow_cold) and 5.8 ns (fast_hot) on the transistor logic.
-It runs at a looser tolerance than the other benches (Run time, below).
-The ramp bench reached 1.6693 V (typ), 1.6694 V (slow_cold) and 1.6692 V (fast_hot)
-with mean steps of 9.992, 9.994 and 9.990 mV. In the supply bench the two code-127
-conversions, at VDDA 3.0 and 3.6 V, differed by 0.09, 0.09 and 0.11 mV at typ,
-slow_cold and fast_hot, and the sag from 3.6 to 3.0 V in hold moved OUT by at most 0.016 mV. The
-larger of the two is the figure. In the power bench both conversions to code 20 made
-exactly 20 transfers, VDDA drew 39 pA 50 us after EN fell with CLK stopped, and the
-buffer's 1 uA tail lowered conversion power from 49.9 to 46.6 uW. Every row that CI does
-not meet, and every part not built yet, stands in `signoff/pending` with its reason.
+signoff fails core_supply_shift as it stands, because the bench holds bias and buffer,
+which have no layout, and the row asks for exactly that. Its item
+core_supply_shift/schematic judges the same figures against the same limit and passes,
+and the row stands in `signoff/pending` with a reason that begins with 'tool:'.
+
+The extracted core is slower to settle and a little lower in gain. Code 127 lands at
+1.6630 V (typ), 1.6641 V (slow_cold) and 1.6615 V (fast_hot) in the ramp bench against
+1.6693 to 1.6694 V on the schematic, with mean steps of 9.942, 9.951 and 9.930 mV, and
+code 85 at 1.2456, 1.2463 and 1.2446 V in the match bench, still after exactly 85
+transfers. The wiring adds about 52 fF from vg to INT over the 32 units of Cf, where Cs
+gains 1.1 fF, and the tracks and trunks add 7 fF from INT to Cs's top plate, which acts
+as feedback during each transfer. The smallest gaps between overlapping phase gates grow
+from 5.8 to 7.2 ns to 57 to 95 ns, because the gate lines now carry their wires. In the
+supply bench at fast_hot the two code-127 conversions differ by 1.09 mV (0.109 LSB,
+mean steps 9.939 and 9.930 mV), and the sag in hold moves OUT by 0.015 mV.
+Every row that CI does not meet, and every part not built yet, stands in
+`signoff/pending` with its reason.
 
 ### Two views of the logic
 
@@ -131,6 +147,65 @@ CORNER=typ` (likewise ota_trim and level_shift):
 The plot is from `make conversion` (schematic, typ): OUT over the whole code-127
 conversion, DONE and the reset line, and the four switch gates at the third transfer's
 falling CLK edge and the rising edge after it.
+
+## Layout of ramp_core
+
+![ramp_core as drawn](doc/ramp_core.png)
+
+The stepping core (OTA, switch array with its level shifters and gating, the capacitor
+grid and the 1 pF on int) is drawn by `layout/ramp_core.py` with the kit's PCells, placed
+one at a time. The script reads every device's nets and sizes from the schematics in
+`ip/`, so what it types out is the placement. The transistors sit in rows of one kind
+(thin or thick oxide, NMOS or PMOS on one well net), each row on its own tie strip. Each
+row has a channel of Metal3 tracks below it for the gates and one above it for sources
+and drains, one track a net, reached by straight Metal2 stubs. A net that leaves its
+channel rises on its own Metal4 trunk to the right of the rows. There is no router.
+
+From the bottom edge, which faces the logic, the rows hold the level shifters,
+down-shifters and HV gating, then the OTA's folding sinks, cascodes, PMOS sources and
+trim sources, then S1's and S5's PMOS, the switches, and the OTA's input pair at the top,
+next to vg. The input pair, the folding sinks, the cascodes and the trim sources are
+interdigitated with end dummies, and the 117 PMOS source fingers on IOTA are interleaved
+in groups of three and six over six rows. S3, its dummy, S4's dummy and S4 sit together
+at the right end of the switch row, each with the same gate stub. vg and Cs's top plate
+take the last tracks of the switch channel, each between VSS tracks, and the first
+trunks, with VSS between them.
+
+The 33 units of 250 fF and 31 dummies sit on a 15 um pitch in an 8 x 8 grid inside a
+substrate guard ring. Cs takes the inner position nearest the switches, with ring
+dummies beyond it and the three spare dummies beside it, so that no unit of Cf touches
+it. Its top plate leaves west on TopMetal2 and its bottom plate south on Metal4. The
+dummies' plates are tied to VSS, and the 1 pF sits beside the grid.
+
+| Figure | Value |
+|---|---|
+| size (bounding box) | 256.7 x 474.0 um |
+| DRC (kit deck), LVS (Magic and netgen) | clean |
+| LU.b margin, own script | 13.39 um (N+ at most 6.6 um from a substrate tie) |
+| wide-metal spacing margin, own script | 0.34 um (Metal5 plates of the grid, 0.94 um apart against 0.6 um) |
+
+The three kinds of stray on Cs's top plate, from `make strays` on the extraction
+(Magic, capacitance only) of the CI run of commit 34da62e:
+
+| Stray on Cs's top plate | fF | LSB |
+|---|---|---|
+| lines that swing while the plate floats (S1, S2 and dummy gates, signed sum) | -0.0049 | -0.017 at code 85, -0.005 from 3.0 to 3.6 V |
+| S3 against S4 gate wire | 0.0001 | 0.0001 at code 85 |
+| Cs's top plate to its bottom plate (adds to Cs) | 1.08 | 0.37 at code 85 |
+
+The 1.08 fF between Cs's plates is mostly the unit's own fringe, and each unit of Cf has
+a similar fringe from vg to INT (52 fF over the 32 units, with the bridges between them),
+so the ratio moves much less than the table's 0.37 LSB.
+
+Magic's extraction has one device a finger, 521 devices in all. `layout/merge_fingers.py`
+merges each set of parallel fingers back into one device and drops the shorted dummies
+(288 devices), and the whole-circuit and block benches simulate that netlist (its
+`extracted` key in the configurations). A short conversion slice gave the same OUT to
+seven digits with either netlist, in 51 s against 80 s. signoff/ramp_core.toml signs off
+on Magic's netlist itself.
+
+The layout fault, tests/faults/cs_plates_swapped.patch, swaps Cs's two plate wires in the
+script, and LVS fails on it.
 
 ## Mode changes
 
@@ -272,10 +347,18 @@ the switch gates to `doc/conversion.png`:
 
     make conversion
 
-The sign-off is `signoff run signoff/gadwall_ramp.toml` (also `make signoff`). The
+Draw ramp_core to `build/layout/ramp_core.gds`, extract it and print the strays on Cs's
+top plate:
+
+    make layout
+    make strays
+
+The sign-off is `signoff run signoff/gadwall_ramp.toml` for the whole circuit and
+`signoff run signoff/ramp_core.toml` for the drawn core (both by `make signoff`). The
 project needs the `signoff` command installed on the machine. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-pending list. CI (`.ci/run`) builds the logic, runs `make test` and then the sign-off.
+pending list. CI (`.ci/run`) builds the logic and the layout, runs `make test`, prints
+the strays and then runs both sign-offs side by side.
 
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
 configuration at one corner, `make codes CODES=0,1,127` converts a list of codes at
@@ -287,6 +370,9 @@ in parallel on up to six cores, and wake and supply_order take about half an hou
 crossings runs one bench at a time, in about 20 minutes.
 
 ## Run time
+
+The times in this section are of the schematic core. With the core extracted, the CI run
+of commit 34da62e took 83 minutes (Results, above).
 
 The whole-circuit benches start with both rails up and EN low, from an operating point
 that the fixture guides (doc/failures/convergence.md), and share one set of simulator
@@ -357,4 +443,6 @@ case, and each crossing's bench under 3 minutes.
 ## Tools
 
 ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog 13, Yosys with
-read_slang, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `make conversion` also installs matplotlib from PyPI.
+read_slang, Python 3 with pytest and the klayout module (installed from PyPI by CI), the
+IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, and `signoff`. `make conversion`
+also installs matplotlib from PyPI.

@@ -6,8 +6,9 @@ integrator. After EN rises it resets the output to VRST (0.400 V), then adds one
 steps, and holds. Code 127 lands at 1.670 V. The step does not depend on VDDA, so the
 held level stays within 1 LSB (10 mV) as the battery sags from 3.6 to 3.0 V.
 
-This sheet describes the first schematic version. No layout exists yet, and the
-figures given are from schematic simulation (see the README for the runs).
+This sheet describes the first version. The stepping core is drawn, and the bias,
+buffer and logic are still schematic. Each figure below says whether it comes from the
+schematic or the extracted core (see the README for the runs).
 
 ## Pins
 

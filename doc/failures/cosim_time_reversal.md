@@ -1,0 +1,17 @@
+# Co-simulated conversions void at fast_hot on the extracted core
+
+**Seen in** the CI run of commit 028d391, the first with the drawn core in every bench.
+The ramp and supply benches at fast_hot printed "Error: time reversal" from Icarus's
+shim at 126 and 156 clock edges, each about 3 ns after the edge, with "XSPICE time is
+behind vtime" before it; the supply bench at typ printed one. signoff voids a run with an
+ngspice error, so these rows had no figure there. The schematic core had never shown it.
+
+**Cause.** The logic's outputs had moved on to a time point that ngspice then rejected
+and cut back by about 3 ps, which d_cosim cannot follow. XSPICE lowers trtol to 1 when an
+event device is present to make such rejections rare, and the shared settings had set it
+back to 7 for speed (see the co-simulation note).
+
+**Fix.** xtrtol=4 in tb/conversion.inc (and the supply-order deck). On a 140 us slice of
+the ramp bench at fast_hot (that CI run's run folder, ngspice run by hand), trtol 7 gave
+5 reversals in 75 s, and 5, 4, 3 and 1 gave none in 81, 83, 98 and 128 s, with other runs
+sharing the machine.
