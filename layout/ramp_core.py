@@ -27,6 +27,7 @@ WIRE = 0.20        # Metal2 to Metal4 width
 PAD = 0.31         # Metal1 and Metal2 around a Via1, 0.09 um2 at least
 CUT = 0.19         # Via1 to Via3
 DEVICE_GAP = 0.60  # between neighbouring PCells in a row
+M3_LENGTH = 0.60   # shortest Metal3 track, 0.144 um2 with its ends
 
 MODELS = {
     "sg13_hv_nmos": ("nmosHV", "n"), "sg13_hv_pmos": ("pmosHV", "p"),
@@ -220,6 +221,8 @@ def um(value):
 def gate_nets(devices, entries):
     nets = []
     for entry in entries:
+        if entry.startswith("gap:"):
+            continue
         pins = resolve(devices, entry)[3]
         for net in (pins["g"], pins["b"]):
             if net not in nets:
@@ -234,6 +237,9 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
     models = set()
     x = x0
     for entry in entries:
+        if entry.startswith("gap:"):
+            x += float(entry[4:])
+            continue
         path, model, fingers, nets, finger, length = resolve(devices, entry)
         params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
         cell = drawing.pcell(MODELS[model][0], params, x, y0)
@@ -291,13 +297,38 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
 
 
 def row_width(drawing, devices, entries):
-    widths = []
+    """Width of ENTRIES as draw_row places them."""
+    x = 0.0
     for entry in entries:
+        if entry.startswith("gap:"):
+            x += float(entry[4:])
+            continue
         _, model, fingers, _, finger, length = resolve(devices, entry)
         params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
         cell = drawing.variant(MODELS[model][0], params)
-        widths.append(cell.dbbox_per_layer(drawing.layers["Activ"]).right)
-    return sum(widths) + DEVICE_GAP * (len(widths) - 1)
+        x += cell.dbbox_per_layer(drawing.layers["Activ"]).right + DEVICE_GAP
+    return x - DEVICE_GAP
+
+
+COLUMN_GAP = 1.2   # between the columns of an aligned block
+
+
+def align(drawing, devices, block):
+    """Rows whose columns line up: BLOCK[row][column] lists a column's devices in that row.
+    Each column is as wide as its widest row, so a cell's devices sit one above another."""
+    def advance(cell):
+        return row_width(drawing, devices, cell) + DEVICE_GAP if cell else 0.0
+
+    widths = [max(advance(row[column]) for row in block) for column in range(len(block[0]))]
+    rows = []
+    for row in block:
+        entries = []
+        for column, cell in enumerate(row):
+            entries += cell
+            if column < len(row) - 1:
+                entries.append("gap:%.3f" % (widths[column] - advance(cell) + COLUMN_GAP))
+        rows.append(entries)
+    return rows, [sum(widths[:k]) + k * COLUMN_GAP for k in range(len(widths))]
 
 
 def base(net):
@@ -305,13 +336,47 @@ def base(net):
     return net.split("~")[0]
 
 
-def plan_trunks(channels, trunk_x0, forced, first=()):
-    """A Metal4 trunk for each net that leaves its channel or is FORCED; FIRST go nearest the rows."""
+LOCAL_SPAN = 40.0   # um; a net whose pins lie within this width gets its trunk among them
+
+
+def plan_local(channels, forced, x_max, obstacles):
+    """A Metal4 trunk among its pins for each net in several channels whose pins lie close
+    together, so that a cell's inner nets stay short instead of running to the right edge.
+    OBSTACLES are (x, half width, y low, y high) of other Metal4 in the rows."""
+    pins = {}
+    for channel in channels:
+        for net in channel.nets:
+            xs = [x for n, x, _ in channel.stubs if n == net]
+            if net == base(net) and xs:
+                entry = pins.setdefault(net, ([], []))
+                entry[0].extend(xs)
+                entry[1].append(channel.y(net))
+    taken = list(obstacles)
+    local = {}
+    for net, (xs, ys) in sorted(pins.items(), key=lambda item: (max(item[1][0]) - min(item[1][0]), item[0])):
+        if len(ys) < 2 or net in forced or max(xs) - min(xs) > LOCAL_SPAN:
+            continue
+        low, high = min(ys) - TRACK, max(ys) + TRACK
+        centre = (min(xs) + max(xs)) / 2
+        steps = int((max(xs) - min(xs)) / (TRACK / 2)) + 17
+        candidates = [min(xs) - 4 * TRACK + k * TRACK / 2 for k in range(steps)]
+        for x in sorted((c for c in candidates if c <= x_max), key=lambda c: abs(c - centre)):
+            if all(abs(x - tx) >= TRACK / 2 + half or high < tlow or low > thigh
+                   for tx, half, tlow, thigh in taken):
+                local[net] = x
+                taken.append((x, TRACK / 2, low, high))
+                break
+    return local
+
+
+def plan_trunks(channels, trunk_x0, forced, first=(), local=()):
+    """A Metal4 trunk at the right for each net that leaves its channel or is FORCED, and
+    has no LOCAL one; FIRST go nearest the rows."""
     count = {}
     for channel in channels:
         for net in channel.nets:
             count[base(net)] = count.get(base(net), 0) + 1 + (net != base(net))
-    trunked = [net for net in count if count[net] > 1 or net in forced]
+    trunked = [net for net in count if (count[net] > 1 or net in forced) and net not in local]
     trunked += [net for net in forced if net not in trunked]
     trunked = [n for n in first if n in trunked] + [n for n in trunked if n not in first]
     return {net: trunk_x0 + index * TRACK for index, net in enumerate(trunked)}
@@ -330,7 +395,11 @@ def wire(drawing, channels, trunk_x, attach):
                 xs.append(trunk_x[trunk])
                 drawing.via("Metal3", trunk_x[trunk], y)
                 spans.setdefault(trunk, []).append(y)
-            drawing.wire("Metal3", min(xs), y, max(xs), y)
+            low, high = min(xs), max(xs)
+            if high - low < M3_LENGTH:   # Metal3's minimum area
+                middle = round((low + high) / 2, 2)
+                low, high = middle - M3_LENGTH / 2, middle + M3_LENGTH / 2
+            drawing.wire("Metal3", low, y, high, y)
         for net, x, y in channel.stubs:
             drawing.wire("Metal2", x, y, x, channel.y(net))
             drawing.via("Metal2", x, channel.y(net))
@@ -344,11 +413,12 @@ def wire(drawing, channels, trunk_x, attach):
     return spans
 
 
-def draw_cap_row(drawing, devices, y0, entries):
-    """Small MIM capacitors side by side: top plates reach up, bottom plates down."""
+def draw_cap_row(drawing, devices, y0, entries, x0, obstacles):
+    """Small MIM capacitors side by side from X0: top plates reach up, bottom plates down.
+    The via stacks' Metal4 go into OBSTACLES."""
     up = Channel(0.0, +1)
     down = Channel(y0 + GATE_TRACK, -1)
-    x = 0.0
+    x = x0
     height = 0.0
     for path in entries:
         _, _, (top, bottom), values = devices[path]
@@ -363,12 +433,14 @@ def draw_cap_row(drawing, devices, y0, entries):
         drawing.stack("Metal2", "TopMetal1", x + 0.5, yt)
         drawing.wire("Metal2", x + 0.5, yt, x + 0.5, yt + 0.3)
         up.add(top, x + 0.5, yt)
+        obstacles.append((x + 0.5, 0.6, yt - 0.6, yt + 0.6))
 
         # bottom plate through a tab below the MIM
         xb = x + 2.0 + side / 2
         drawing.box("Metal5", xb - 0.5, y0 - 2.1, xb + 0.5, y0 - 0.6)
         drawing.stack("Metal2", "Metal5", xb, y0 - 1.6)
         down.add(bottom, xb, y0 - 1.6)
+        obstacles.append((xb, 0.6, y0 - 2.2, y0 - 1.0))
         x += side + 4.0
     up.base = y0 + height + 0.6 + SD_GAP
     return [down, up], x - 4.0
@@ -492,15 +564,41 @@ def draw_cap_array(drawing, devices, x0, y0, exit_x):
 
 
 # placement, from the logic edge (bottom) to the switches next to Cs (top)
-SHIFTERS = ["PH1", "PH1E", "PH2", "PH2E", "RST", "T0", "T1", "T2", "T3", "SLP", "SLPB"]
+# Each level shifter, down-shifter and gate is a column of its own devices, one row a
+# device kind, so that its inner nets stay within the column (plan_local).
+GROUP1 = ["PH1", "PH1E", "PH2", "PH2E", "RST", "T0"]
+GROUP2 = ["T1", "T2", "T3", "SLP", "SLPB"]
 DOWN = ["1", "1E", "2", "2E"]
-NOR = ["XG1", "XG1E", "XG2", "XG2E"]
-INV = ["XG1B", "XG1EB", "XG2EB", "XG5SB"]
-NAND = ["XG5S", "XG5H"]
+# the gates under the shifter that drives them; XG5H takes RST's other output
+GATES = {"PH1": ["XG1", "XG1B"], "PH1E": ["XG1E", "XG1EB"], "PH2": ["XG2"], "PH2E": ["XG2E", "XG2EB"],
+         "RST": ["XG5S", "XG5SB"], "T0": ["XG5H"]}
+# the NOR and NAND gates have two devices of each kind, the inverters one
+TWO = {"XG1", "XG1E", "XG2", "XG2E", "XG5S", "XG5H"}
 
 
-def shifter(names, devices):
-    return ["XSW/XLS_%s/%s" % (s, d) for s in names for d in devices]
+def shifter_rows(names, devices):
+    """One row a device kind; in each row a column a shifter."""
+    return [[["XSW/XLS_%s/%s" % (name, d) for d in row] for name in names] for row in devices]
+
+
+SHIFTER_ROWS = [["XM1", "XM3"], ["XM2", "XM4"], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"],
+                ["XM7", "XM8", "XM10", "XM12"]]
+DOWN_ROWS = [["XM3"], ["XM4"], ["XM1"], ["XM2"]]
+
+
+def gate_row(kind):
+    """The gates' devices of one KIND ("N" or "P"), a column a shifter."""
+    return [["XSW/%s/XM%s%s" % (g, kind, s) for g in GATES[name] for s in (("A", "B") if g in TWO else ("",))]
+            for name in GROUP1]
+
+
+BLOCK1 = shifter_rows(GROUP1, SHIFTER_ROWS) + [gate_row("N"), gate_row("P")]
+# The down-shifters' PMOS sit in a row of their own: their well is on VDDD.
+BLOCK2 = [shifters + [["XSW/XDS%s/%s" % (d, device) for device in down] for d in DOWN]
+          for shifters, down in zip(shifter_rows(GROUP2, SHIFTER_ROWS), DOWN_ROWS)]
+BLOCK2[-1] = BLOCK2[-1][:len(GROUP2)] + [[] for _ in DOWN]
+BLOCK2.append([[] for _ in GROUP2] + [["XSW/XDS%s/XM2" % d] for d in DOWN])
+CAPS = ["XSW/XLS_SLP/XC1", "XSW/XLS_SLP/XC2", "XSW/XLS_SLPB/XC1", "XSW/XLS_SLPB/XC2"]
 
 
 def pair(a, b, groups, dummy, net):
@@ -513,18 +611,9 @@ def pair(a, b, groups, dummy, net):
 
 OTA = "XOTA/"
 ROWS = [
-    shifter(SHIFTERS, ["XM1", "XM3"]) + ["XSW/XDS%s/XM3" % d for d in DOWN],
-    shifter(SHIFTERS, ["XM2", "XM4"]) + ["XSW/XDS%s/XM4" % d for d in DOWN],
-    shifter(SHIFTERS[:6], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"]),
-    shifter(SHIFTERS[6:], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"]),
-    shifter(SHIFTERS[:6], ["XM7", "XM8", "XM10", "XM12"]),
-    shifter(SHIFTERS[6:], ["XM7", "XM8", "XM10", "XM12"]),
-    ["caps", "XSW/XLS_SLP/XC1", "XSW/XLS_SLP/XC2", "XSW/XLS_SLPB/XC1", "XSW/XLS_SLPB/XC2"],
-    ["XSW/XDS%s/XM2" % d for d in DOWN],
-    ["XSW/XDS%s/XM1" % d for d in DOWN] + ["XSW/%s/%s" % (g, d) for g in NOR for d in ("XMNA", "XMNB")]
-    + ["XSW/%s/XMN" % g for g in INV] + ["XSW/%s/%s" % (g, d) for g in NAND for d in ("XMNA", "XMNB")],
-    ["XSW/%s/%s" % (g, d) for g in NOR for d in ("XMPA", "XMPB")] + ["XSW/%s/XMP" % g for g in INV]
-    + ["XSW/%s/%s" % (g, d) for g in NAND for d in ("XMPA", "XMPB")],
+    ("aligned", BLOCK1),
+    ("aligned", BLOCK2),
+    ("caps", CAPS),
 
     # OTA: folding sinks, cascodes and bias
     pair(OTA + "XM10", OTA + "XM11", [(1, "a"), (2, "b"), (2, "a"), (2, "b"), (2, "a"), (2, "b"), (1, "a")],
@@ -558,8 +647,8 @@ ROWS = [
 # The switches and the input pair sit at the right, next to the first trunks and Cs
 # above them. Over the switches, vg and Cs's top plate take the last tracks, each
 # between VSS shields, and INT is kept away from vg, whose stray to it adds to Cf.
-RIGHT = {len(ROWS) - 3, len(ROWS) - 2, len(ROWS) - 1}
-SWITCH = len(ROWS) - 2
+RIGHT = 3    # the last rows
+SWITCH = -2  # from the end
 SWITCH_TRACKS = ["VREF", "cs_bot", "INT", "XSW/s5mid", "VRST", "VSS", "vg", "VSS~1", "cs_top", "VSS~2"]
 
 SCHEMATICS = ["ramp_core", "ota", "switch_array", "level_shifter", "cap_array"]
@@ -576,26 +665,36 @@ def main():
     ports = subcircuits["ramp_core"]["ports"]
     drawing = Drawing("ramp_core")
 
-    # transistor rows
+    # transistor rows: the aligned blocks become rows, and the caps go over SLP's column
+    rows = []
+    offsets = {}
+    for item in ROWS:
+        if isinstance(item, tuple) and item[0] == "aligned":
+            block_rows, columns = align(drawing, devices, item[1])
+            rows += block_rows
+            if item[1] is BLOCK2:
+                offsets = dict(zip(GROUP2 + DOWN, columns))
+        else:
+            rows.append(item)
+    count = len(rows)
     channels = []
     placed = {}
+    obstacles = []
     y = 0.0
-    width = max(row_width(drawing, devices, entries) for entries in ROWS if entries[0] != "caps")
+    width = max(row_width(drawing, devices, entries) for entries in rows if not isinstance(entries, tuple))
     previous = None
-    for index, entries in enumerate(ROWS):
-        if entries[0] == "caps":
-            depth = 2
-        else:
-            depth = len(gate_nets(devices, entries))
+    for index, entries in enumerate(rows):
+        caps = isinstance(entries, tuple)
+        depth = 2 if caps else len(gate_nets(devices, entries))
         if previous is not None:
             y = max(y, previous.far() + ROW_GAP - GATE_TRACK + (depth - 1) * TRACK)
-        if entries[0] == "caps":
-            row_channels, _ = draw_cap_row(drawing, devices, y, entries[1:])
-            for path in entries[1:]:
+        if caps:
+            row_channels, _ = draw_cap_row(drawing, devices, y, entries[1], offsets["SLP"], obstacles)
+            for path in entries[1]:
                 placed[path] = 1
         else:
-            x0 = width - row_width(drawing, devices, entries) if index in RIGHT else 0.0
-            order = SWITCH_TRACKS if index == SWITCH else ()
+            x0 = width - row_width(drawing, devices, entries) if index >= count - RIGHT else 0.0
+            order = SWITCH_TRACKS if index == count + SWITCH else ()
             row_channels, _ = draw_row(drawing, devices, y, entries, placed, x0, order)
         channels += row_channels
         previous = row_channels[1]
@@ -610,7 +709,9 @@ def main():
             raise SystemExit("ramp_core.py: %s has %d of %d fingers placed" % (path, placed.get(path, 0), want))
 
     # capacitors above the last channel, right of the trunks that reach them
-    trunk_x = plan_trunks(channels, width + 1.5, ports + FIRST, FIRST)
+    local = plan_local(channels, ports + FIRST, width - TRACK, obstacles)
+    trunk_x = plan_trunks(channels, width + 1.5, ports + FIRST, FIRST, local)
+    trunk_x.update(local)
     x0 = trunk_x[FIRST[-1]] + 6.0
     y0 = max(channel.far() for channel in channels) + 6.0
     exits = draw_cap_array(drawing, devices, x0, y0, x0 - 4.0)

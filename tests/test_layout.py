@@ -32,14 +32,23 @@ def test_an_estimated_wire_load_in_the_core_is_refused():
         core_devices("CW_G1 g1 VSS 3f")
 
 
+def row_entries(item):
+    """The entries of one item of ROWS: a row, an aligned block or the caps."""
+    if isinstance(item, tuple) and item[0] == "aligned":
+        return [entry for row in item[1] for cell in row for entry in cell]
+    if isinstance(item, tuple):
+        return []
+    return item
+
+
 def test_the_rows_hold_every_finger_once():
     devices = core_devices()
     placed = collections.Counter()
-    for entries in ramp_core.ROWS:
-        if entries[0] == "caps":
-            placed.update(entries[1:])
+    for item in ramp_core.ROWS:
+        if isinstance(item, tuple) and item[0] == "caps":
+            placed.update(item[1])
             continue
-        for entry in entries:
+        for entry in row_entries(item):
             if entry.startswith("dummy:"):
                 continue
             path, _, fingers, _, _, _ = ramp_core.resolve(devices, entry)
@@ -49,6 +58,52 @@ def test_the_rows_hold_every_finger_once():
             continue
         assert placed[path] == values.get("ng", 1), path
     assert set(placed) <= set(devices)
+
+
+def test_each_shifter_keeps_to_its_own_column():
+    for item in ramp_core.ROWS:
+        if isinstance(item, tuple) and item[0] == "aligned":
+            for column in range(len(item[1][0])):
+                cells = {entry.split("/")[1] for row in item[1] for entry in row[column]
+                         if not entry.startswith("XSW/XG")}
+                assert len(cells) <= 1, cells
+
+
+def test_aligned_columns_start_at_the_same_x_in_every_row():
+    devices = core_devices()
+    drawing = ramp_core.Drawing("test")
+    block = [[["XSW/XLS_T1/XM1"], ["XSW/XLS_T2/XM1", "XSW/XLS_T2/XM3"]],
+             [["XSW/XLS_T1/XM7", "XSW/XLS_T1/XM8"], ["XSW/XLS_T2/XM7"]]]
+    rows, starts = ramp_core.align(drawing, devices, block)
+    for row, cells in zip(rows, block):
+        index = row.index(cells[1][0])
+        assert ramp_core.row_width(drawing, devices, row[:index]) + ramp_core.DEVICE_GAP == pytest.approx(starts[1])
+    # the wider cell sets the column: T1's two 5 um long PMOS against one short NMOS
+    assert starts[1] > ramp_core.row_width(drawing, devices, block[0][0]) + 2 * ramp_core.DEVICE_GAP
+
+
+def channel(base, pins):
+    lane = ramp_core.Channel(base, +1)
+    for net, x in pins:
+        lane.add(net, x, base)
+    return lane
+
+
+def test_a_net_with_close_pins_gets_a_trunk_among_them():
+    channels = [channel(0.0, [("a", 10.0), ("b", 100.0), ("c", 12.0)]),
+                channel(20.0, [("a", 11.0), ("b", 200.0), ("c", 11.0)])]
+    local = ramp_core.plan_local(channels, ["c"], 300.0, [])
+    assert set(local) == {"a"}          # b spans 100 um, c is forced to the right
+    assert 10.0 - 4 * ramp_core.TRACK <= local["a"] <= 11.0 + 4 * ramp_core.TRACK
+
+
+def test_trunks_that_overlap_in_height_keep_a_track_apart():
+    channels = [channel(0.0, [("a", 10.0), ("b", 10.0)]), channel(20.0, [("a", 10.0), ("b", 10.0)])]
+    local = ramp_core.plan_local(channels, [], 300.0, [(10.0, 0.6, -5.0, 30.0)])
+    assert set(local) == {"a", "b"}
+    assert abs(local["a"] - local["b"]) >= ramp_core.TRACK
+    for x in local.values():
+        assert abs(x - 10.0) >= ramp_core.TRACK / 2 + 0.6
 
 
 def test_a_dummy_ties_every_terminal_to_one_net():
