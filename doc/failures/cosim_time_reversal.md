@@ -15,3 +15,12 @@ back to 7 for speed (see the co-simulation note).
 the ramp bench at fast_hot (that CI run's run folder, ngspice run by hand), trtol 7 gave
 5 reversals in 75 s, and 5, 4, 3 and 1 gave none in 81, 83, 98 and 128 s, with other runs
 sharing the machine.
+
+**Later.** The CI run of commit 34da62e, at xtrtol=4, still gave one reversal in the
+supply bench at typ, at 1.4 ms, so the supply deck was set to xtrtol=3. The reversals
+came with the slow phase sequence of that layout, whose gate lines and level-shifter
+nodes took tens of nanoseconds to switch (doc/failures/shifter_wiring.md). With the
+shifters drawn as columns, 300 us slices of the ramp deck at fast_hot (this session, run
+by hand from a signoff run folder) gave no reversal at trtol 7 (190 s) or 4 (219 s), nor
+with the logic's output delay in d_cosim at 200 ps or 1 ns instead of 10 ps. The decks
+keep xtrtol=4, and the supply deck 3.
