@@ -188,15 +188,18 @@ whether that coverage has been run, and how.
        commit d322615 took 35.3 minutes; its longest job, supply at slow_cold, 25.7
        minutes. Met under 60 minutes, not at the 30-minute aim. With the drawn core
        extracted in every bench, the CI run of commit 34da62e took 83 minutes (supply
-       at slow_cold 83 minutes), so the limit is missed again and stands in
-       signoff/pending.
+       at slow_cold 83 minutes), because the level shifters' inner nets ran the width
+       of the core (doc/failures/shifter_wiring.md). With them drawn as columns, the CI
+       run of commit 717be8a on a clean clone took 44.4 minutes; its longest job,
+       supply at slow_cold, 44.0 minutes. Met under 60 minutes, not at the 30-minute
+       aim, and the longest job is just under 45.
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.
      - a binding row could pass wrongly
      - The three kinds of stray are printed for the drawn core, and match_level runs on
        its extraction.
-     - ``make strays`` in CI on the extraction of commit 34da62e (Magic, capacitance
+     - ``make strays`` in CI on the extraction of commit 717be8a (Magic, capacitance
        only): lines swinging while the plate floats -0.005 fF (-0.017 LSB at code 85),
        S3 against S4 gate wire 0.0001 fF, plate to plate 1.08 fF (0.37 LSB at code 85,
        mostly the unit's own fringe, which each unit of Cf has too). match_level and

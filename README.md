@@ -34,58 +34,56 @@ its capacitance extraction with the schematic bias, buffer and logic around it. 
 corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and
 fast_hot (ff, 3.6 V, 1.32 V, 70 C), with ngspice 45 and the kit's models. Every row below
 is run by `.ci/run` at every landing. Each cell gives the schematic figure from the CI run
-of commit d322615 and then the extracted one from the CI run of commit 34da62e on a clean
-clone (83 minutes of wall time on 8 cores, ended SIGNOFF FAIL, below). The bias, buffer and block rows hold no part of
-the core and stay schematic.
+of commit d322615 and then the extracted one from the CI run of commit 717be8a on a clean
+clone (44.4 minutes of wall time on 8 cores; both configurations ended SIGNOFF OPEN with
+only pending rows failing). The bias, buffer and block rows hold no part of the core and
+stay schematic; signoff's table calls every row "met on the schematic" because bias and
+buffer have no layout.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | ota_stability (schematic) | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop |
 | buffer_stability (schematic) | at least 60 deg | 83.5 | 83.7 | 83.0 | buffer_loop |
 | bias_startup (schematic) | at most 15 us | 0.48 | 0.51 | 0.45 | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 / 0.086 | 0.20 / 0.149 | 0.17 / 0.112 | trim |
-| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 / 0.62 | 0.66 / 0.61 | 0.68 / 0.64 | trim |
-| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 / 0.0005 | 0.001 / 0.0005 | 0.0001 / 0.0002 | droop |
-| conversion_power (whole circuit) | at most 100 uW | 46.6 / 53.6 | | | power |
-| sleep_power (whole circuit) | at most 100 nW | 19.8 / 19.8 | | | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 / 0.443 | | | match |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 / 0.124 | 0.20 / 0.180 | 0.17 / 0.118 | trim |
+| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 / 0.76 | 0.66 / 0.77 | 0.68 / 0.75 | trim |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 / 0.0001 | 0.001 / 0.0001 | 0.0001 / 0.0007 | droop |
+| conversion_power (whole circuit) | at most 100 uW | 46.6 / 48.2 | | | power |
+| sleep_power (whole circuit) | at most 100 nW | 19.8 / 19.7 | | | power |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 / 0.420 | | | match |
 | match_steps | exactly 85 | 85 / 85 | 85 / 85 | 85 / 85 | match |
-| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 / 0.008 | 0.008 / 0.006 | 0.016 / 0.011 | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 / 1.2958 | 1.2961 / 1.2962 | 1.2958 / 1.2958 | ramp |
-| supply_shift | at most 1 LSB | 0.009 / none | 0.009 / 0.097 | 0.011 / 0.109 | supply |
-| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 / none | 0.042 / 0.022 | 0.013 / 0.009 | supply |
-| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 / 0.025 | | | power |
-| core_supply_shift (ramp_core, extracted) | at most 1 LSB | 0.051 | 0.019 | 0.100 | step |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 / 0.009 | 0.008 / 0.006 | 0.016 / 0.012 | ramp |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 / 1.2958 | 1.2961 / 1.2960 | 1.2958 / 1.2958 | ramp |
+| supply_shift | at most 1 LSB | 0.009 / 0.096 | 0.009 / 0.086 | 0.011 / 0.114 | supply |
+| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 / 0.016 | 0.042 / 0.023 | 0.013 / 0.010 | supply |
+| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 / 0.023 | | | power |
+| core_supply_shift (ramp_core, extracted) | at most 1 LSB | 0.083 | 0.057 | 0.116 | step |
 | lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | kit_rules |
 | model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
-
-That CI run failed on one figure. The supply bench at typ printed "Error: time
-reversal" from Icarus's shim once, at 1.4 ms, so signoff voided the run and supply_shift
-and wake_peak have no figure there ("none" above). The co-simulated decks run at
-xtrtol=4, which removed the reversals that trtol 7 had given at every clock at fast_hot
-(doc/failures/cosim_time_reversal.md). The supply deck now runs at xtrtol=3, with its
-time-out raised to 115 minutes, and the drawn core's own sign-off runs on one core beside
-the whole circuit's. That change has not been run in CI. The run's 83 minutes are over
-the 60 that CI is held to, because the benches on the extracted core take two to three
-times longer than on the schematic (doc/failures/extraction_run_time.md). The longest
-jobs were supply at slow_cold (83 minutes) and typ (60), ramp at slow_cold (43) and
-match (29 to 33).
 
 signoff fails core_supply_shift as it stands, because the bench holds bias and buffer,
 which have no layout, and the row asks for exactly that. Its item
 core_supply_shift/schematic judges the same figures against the same limit and passes,
 and the row stands in `signoff/pending` with a reason that begins with 'tool:'.
 
-The extracted core is slower to settle and a little lower in gain. Code 127 lands at
-1.6630 V (typ), 1.6641 V (slow_cold) and 1.6615 V (fast_hot) in the ramp bench against
-1.6693 to 1.6694 V on the schematic, with mean steps of 9.942, 9.951 and 9.930 mV, and
-code 85 at 1.2456, 1.2463 and 1.2446 V in the match bench, still after exactly 85
-transfers. The wiring adds about 52 fF from vg to INT over the 32 units of Cf, where Cs
-gains 1.1 fF, and the tracks and trunks add 7 fF from INT to Cs's top plate, which acts
-as feedback during each transfer. The smallest gaps between overlapping phase gates grow
-from 5.8 to 7.2 ns to 57 to 95 ns, because the gate lines now carry their wires. In the
-supply bench at fast_hot the two code-127 conversions differ by 1.09 mV (0.109 LSB,
-mean steps 9.939 and 9.930 mV), and the sag in hold moves OUT by 0.015 mV.
+The extracted core is a little lower in gain. Code 127 lands at 1.6633 V (typ),
+1.6644 V (slow_cold) and 1.6617 V (fast_hot) in the ramp bench against 1.6693 to
+1.6694 V on the schematic, with mean steps of 9.945, 9.954 and 9.932 mV, and code 85 at
+1.2458 V in the match bench at typ, still after exactly 85 transfers at every corner. The
+wiring adds about 52 fF from vg to INT over the 32 units of Cf, where Cs gains 1.1 fF,
+and the tracks and trunks add 7 fF from INT to Cs's top plate, which acts as feedback
+during each transfer. The smallest gaps between overlapping phase gates are 13.3, 16.3
+and 11.6 ns in the ramp bench (typ, slow_cold, fast_hot; 5.8 to 7.2 ns on the
+schematic), because the gate lines now carry their wires, 140 to 200 fF each.
+
+On the extraction the step depends on VDDA more than on the schematic: in the supply
+bench the mean step is 9.948 mV at 3.0 V and 9.940 mV at 3.6 V at typ (9.941 and 9.932
+at fast_hot), so code 127 moves by 0.96 and 1.14 mV, where the schematic moved by
+0.09 to 0.11 mV. The step bench gives 0.06 to 0.12 LSB on the drawn core
+(core_supply_shift), close to the 0.118 LSB it gave at typ on the schematic, where the
+two benches had disagreed (R10 in doc/design_review.rst). Both stay near a tenth of the
+1 LSB limit; which stray carries the supply dependence was not traced. The sag in hold
+moves OUT by 0.006 to 0.015 mV.
 Every row that CI does not meet, and every part not built yet, stands in
 `signoff/pending` with its reason.
 
@@ -159,10 +157,14 @@ one at a time. The script reads every device's nets and sizes from the schematic
 (thin or thick oxide, NMOS or PMOS on one well net), each row on its own tie strip. Each
 row has a channel of Metal3 tracks below it for the gates and one above it for sources
 and drains, one track a net, reached by straight Metal2 stubs. A net that leaves its
-channel rises on its own Metal4 trunk to the right of the rows. There is no router.
+channel rises on its own Metal4 trunk: among its pins where they lie within 40 um, else
+to the right of the rows. There is no router.
 
-From the bottom edge, which faces the logic, the rows hold the level shifters,
-down-shifters and HV gating, then the OTA's folding sinks, cascodes, PMOS sources and
+From the bottom edge, which faces the logic, come the level shifters, down-shifters and
+HV gating, each drawn as a column of its own devices (one row a device kind, the columns
+aligned from row to row, the gates under the shifter that drives them), so that their
+inner nets stay within the column (17 to 28 fF each; doc/failures/shifter_wiring.md).
+Then come the OTA's folding sinks, cascodes, PMOS sources and
 trim sources, then S1's and S5's PMOS, the switches, and the OTA's input pair at the top,
 next to vg. The input pair, the folding sinks, the cascodes and the trim sources are
 interdigitated with end dummies, and the 117 PMOS source fingers on IOTA are interleaved
@@ -179,13 +181,13 @@ dummies' plates are tied to VSS, and the 1 pF sits beside the grid.
 
 | Figure | Value |
 |---|---|
-| size (bounding box) | 256.7 x 474.0 um |
+| size (bounding box) | 262.7 x 485.6 um (127,540 um2) |
 | DRC (kit deck), LVS (Magic and netgen) | clean |
 | LU.b margin, own script | 13.39 um (N+ at most 6.6 um from a substrate tie) |
 | wide-metal spacing margin, own script | 0.34 um (Metal5 plates of the grid, 0.94 um apart against 0.6 um) |
 
 The three kinds of stray on Cs's top plate, from `make strays` on the extraction
-(Magic, capacitance only) of the CI run of commit 34da62e:
+(Magic, capacitance only) of the CI run of commit 717be8a:
 
 | Stray on Cs's top plate | fF | LSB |
 |---|---|---|
@@ -371,8 +373,23 @@ crossings runs one bench at a time, in about 20 minutes.
 
 ## Run time
 
-The times in this section are of the schematic core. With the core extracted, the CI run
-of commit 34da62e took 83 minutes (Results, above).
+With the core extracted, the CI run of commit 717be8a on a clean clone took 44.4 minutes
+(2,666 s), with both configurations run side by side and the drawn core's sign-off given
+one job slot (`-j 1`). Its job times, from the times of each run's files:
+
+| Bench (extracted core) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| supply | 38.5 min | 44.0 min | 36.9 min |
+| ramp | 20.3 min | 22.5 min | 19.2 min |
+| match | 21.9 min | 21.8 min | 21.7 min |
+| power | 20.4 min | | |
+| droop | 11.3 min | 13.4 min | 11.4 min |
+| step (ramp_core configuration; its sign-off ended after 28.7 min) | 19.5 min | 10.7 min | 17.7 min |
+
+The first CI run on the drawn core (commit 34da62e) had taken 83 minutes: its
+level-shifter nets ran the width of the core, so the phase sequence slowed and ngspice
+took 1.7 times the schematic's time points (doc/failures/shifter_wiring.md). The rest of
+this section is of the schematic core.
 
 The whole-circuit benches start with both rails up and EN low, from an operating point
 that the fixture guides (doc/failures/convergence.md), and share one set of simulator

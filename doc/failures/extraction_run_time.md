@@ -23,3 +23,11 @@ vg. Every net keeps its total capacitance. The configurations that simulate the 
 circuit name that file as the core's extraction. signoff/ramp_core.toml still signs the
 core off on Magic's own netlist. The bench time-outs were raised (supply 90 minutes, ramp
 and power 60, droop 45).
+
+**Later.** The third more time points had a cause in the layout: the level shifters'
+inner nets ran the width of the core, so the phase sequence of each transfer slowed from
+9 ns to over 100 ns and ngspice stepped finely all along it
+(doc/failures/shifter_wiring.md). With the shifters drawn as columns, a 150 us ramp slice
+at typ took 7,077 time points against the schematic's 5,852, and the CI run of commit
+717be8a took 44.4 minutes, its longest job 44.0 minutes (supply at slow_cold). The
+time-outs stay as raised (supply 115 minutes).
