@@ -235,20 +235,13 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
     its right edge. ORDER puts those source and drain tracks first, shields included."""
     parts = []
     models = set()
-    x = x0
-    for entry in entries:
-        if entry.startswith("gap:"):
-            x += float(entry[4:])
-            continue
-        path, model, fingers, nets, finger, length = resolve(devices, entry)
-        params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
+    spots, right = positions(drawing, devices, entries, x0)
+    for x, path, model, fingers, nets, params in spots:
         cell = drawing.pcell(MODELS[model][0], params, x, y0)
         parts.append((x, cell, nets))
         models.add(model)
         placed.setdefault(path, 0)
         placed[path] += fingers
-        x += cell.dbbox_per_layer(drawing.layers["Activ"]).right + DEVICE_GAP
-    right = x - DEVICE_GAP
     kinds = {MODELS[model] for model in models}
     thick = {model.startswith("sg13_hv") for model in models}
     bulks = {p[2]["b"] for p in parts}
@@ -296,18 +289,26 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
     return [down, up], right
 
 
-def row_width(drawing, devices, entries):
-    """Width of ENTRIES as draw_row places them."""
-    x = 0.0
+def positions(drawing, devices, entries, x0=0.0):
+    """Where a row puts its devices: (x, path, model, fingers, nets, PCell parameters)
+    for each, a 'gap:W' entry leaving W um, and the row's right edge."""
+    spots = []
+    x = x0
     for entry in entries:
         if entry.startswith("gap:"):
             x += float(entry[4:])
             continue
-        _, model, fingers, _, finger, length = resolve(devices, entry)
+        path, model, fingers, nets, finger, length = resolve(devices, entry)
         params = {"w": um(finger * fingers), "l": um(length), "ng": fingers}
+        spots.append((x, path, model, fingers, nets, params))
         cell = drawing.variant(MODELS[model][0], params)
         x += cell.dbbox_per_layer(drawing.layers["Activ"]).right + DEVICE_GAP
-    return x - DEVICE_GAP
+    return spots, x - DEVICE_GAP
+
+
+def row_width(drawing, devices, entries):
+    """Width of ENTRIES as draw_row places them."""
+    return positions(drawing, devices, entries)[1]
 
 
 COLUMN_GAP = 1.2   # between the columns of an aligned block

@@ -123,19 +123,12 @@ def test_garbled_c_line_fails(tmp_path, pattern, replacement):
     assert "line 15" in result.stderr
 
 
-def test_no_top_plate_fails(tmp_path):
-    result = run(edit(tmp_path, r"\bcs_top\b", "plate"))
+@pytest.mark.parametrize("pattern, replacement, named", [
+    (r"\bcs_top\b", "plate", "cs_top"),                              # no top plate
+    (r"^.*XSW_g2eb.*\n", "", "XSW_g2eb"),                             # a gate net absent
+    (r"^\.(subckt ramp_core|ends).*\n", "", ".subckt"),               # no subcircuit
+])
+def test_a_missing_part_fails_and_is_named(tmp_path, pattern, replacement, named):
+    result = run(edit(tmp_path, pattern, replacement))
     assert result.returncode != 0
-    assert "cs_top" in result.stderr
-
-
-def test_absent_gate_net_fails(tmp_path):
-    result = run(edit(tmp_path, r"^.*XSW_g2eb.*\n", ""))
-    assert result.returncode != 0
-    assert "XSW_g2eb" in result.stderr
-
-
-def test_no_subckt_fails(tmp_path):
-    result = run(edit(tmp_path, r"^\.(subckt ramp_core|ends).*\n", ""))
-    assert result.returncode != 0
-    assert ".subckt" in result.stderr
+    assert named in result.stderr
