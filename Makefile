@@ -45,7 +45,8 @@ $(LAYOUT): layout/ramp_core.py $(CORE_SP)
 # Magic's extraction has one device a finger. The benches simulate it with each set of
 # parallel fingers merged back into one device, which halves the device count, and with
 # couplings under 0.1 fF taken to ground, except those of Cs's plates and vg, which
-# drops three quarters of them. Each step cost a third more CPU with all of them kept.
+# drops more than half of them (888 of 1,614 for the column layout). On the first layout
+# a block run cost a third more CPU with all of them kept.
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) layout/merge_fingers.py

@@ -177,7 +177,8 @@ The 33 units of 250 fF and 31 dummies sit on a 15 um pitch in an 8 x 8 grid insi
 substrate guard ring. Cs takes the inner position nearest the switches, with ring
 dummies beyond it and the three spare dummies beside it, so that no unit of Cf touches
 it. Its top plate leaves west on TopMetal2 and its bottom plate south on Metal4. The
-dummies' plates are tied to VSS, and the 1 pF sits beside the grid.
+dummies' plates are tied to VSS, and the 1 pF sits beside the grid. The figures below are
+of the drawn core in the CI run of commit 717be8a (signoff/ramp_core.toml).
 
 | Figure | Value |
 |---|---|

@@ -20,7 +20,7 @@ sharing the machine.
 supply bench at typ, at 1.4 ms, so the supply deck was set to xtrtol=3. The reversals
 came with the slow phase sequence of that layout, whose gate lines and level-shifter
 nodes took tens of nanoseconds to switch (doc/failures/shifter_wiring.md). With the
-shifters drawn as columns, 300 us slices of the ramp deck at fast_hot (this session, run
+shifters drawn as columns, 300 us slices of the ramp deck at fast_hot (2026-12-25, extracted core, run
 by hand from a signoff run folder) gave no reversal at trtol 7 (190 s) or 4 (219 s), nor
 with the logic's output delay in d_cosim at 200 ps or 1 ns instead of 10 ps. The decks
 keep xtrtol=4, and the supply deck 3.

@@ -1,7 +1,7 @@
 # Level-shifter nets ran the width of the core
 
 **Seen in** the CI run of commit 34da62e, the first with every bench on the drawn core,
-and in short slices of its ramp deck run by hand this session. The smallest gap between
+and in short slices of its ramp deck run by hand on 2026-12-25. The smallest gap between
 overlapping phase gates grew from 5.8 to 7.2 ns (schematic) to 57 to 95 ns, and in a
 150 us slice of the ramp bench at typ (its first RESET and ten transfers) the drawn core
 took 9,914 time points and 116 s against the schematic's 5,852 points and 70 s. Within a
