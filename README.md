@@ -204,7 +204,7 @@ Magic's extraction has one device a finger, 521 devices in all. `layout/merge_fi
 merges each set of parallel fingers back into one device and drops the shorted dummies
 (288 devices), and the whole-circuit and block benches simulate that netlist (its
 `extracted` key in the configurations). A short conversion slice of the first layout
-(the one of commit 34da62e, run by hand, typ) gave the same OUT to seven digits with
+(the one of commit 34da62e, run by hand) gave the same OUT to seven digits with
 either netlist, in 51 s against 80 s. signoff/ramp_core.toml signs off
 on Magic's netlist itself.
 
