@@ -97,6 +97,7 @@ crossings: logic extracted
 
 # one co-simulated conversion at typical, plotted to doc/conversion.png
 conversion: logic extracted
+	@echo "make conversion: one code-127 conversion at typ, about 15 minutes of simulation"
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png
@@ -118,7 +119,7 @@ phases:
 	$(PYTHON) tb/gen_phases.py 16 1000 20 > tb/step_phases.inc
 	$(PYTHON) tb/gen_clock.py 20 1400 > tb/clock_ramp.inc
 	$(PYTHON) tb/gen_clock.py 20 1000 > tb/clock_match.inc
-	$(PYTHON) tb/gen_clock.py 20 2860 > tb/clock_supply.inc
+	$(PYTHON) tb/gen_clock.py 20 1460 > tb/clock_supply_high.inc
 	$(PYTHON) tb/gen_clock.py 20 1007.5 > tb/clock_power.inc
 	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc

@@ -21,9 +21,15 @@ XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density 
 * start-up
 XCST st VDDA cap_cmim w=11.5u l=11.5u                   ; 0.2 pF lifts st with VDDA at power-up
 CSTP VDDA VSS 6f                                        ; wire-load estimate, XCST bottom plate to substrate
-XMS pb st nx VSS sg13_hv_nmos w=1u l=1u ng=1            ; injects from pb into nb while st is high
+* The injection is four long devices in series, so that it is bounded at 2.2 to 3.0 uA
+* (slow_cold to fast_hot, nb at VSS) against the 51 to 69 uA of a single 1/1 device, which
+* drove nb, and with it every mirror output, tens of times past its working level at wake.
+XMS1 pb st ns1 VSS sg13_hv_nmos w=0.3u l=10u ng=1       ; 0.3/40 in all, bounds the injection near 5 units
+XMS2 ns1 st ns2 VSS sg13_hv_nmos w=0.3u l=10u ng=1      ; as XMS1, 10 um is the kit's longest
+XMS3 ns2 st ns3 VSS sg13_hv_nmos w=0.3u l=10u ng=1      ; as XMS1
+XMS4 ns3 st nx VSS sg13_hv_nmos w=0.3u l=10u ng=1       ; as XMS1
 XMSE nx SLEEPB nb VSS sg13_hv_nmos w=1u l=1u ng=1       ; opens the injection path in sleep
-XMK st nb VSS VSS sg13_hv_nmos w=10u l=2u ng=1          ; pulls st low once current flows
+XMK st nb VSS VSS sg13_hv_nmos w=40u l=2u ng=4          ; 4 units, about 2 uA at nb's working level, ends the injection within 0.2 us
 
 * sleep
 XMSP pb SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; switch only, pb to VDDA in sleep

@@ -6,6 +6,7 @@ gadwall-ramp match bench: one conversion at code 85, held for five clocks, logic
 .include $ROOT/build/logic/ramp_ctrl.sp
 .include $ROOT/tb/top_fixture.inc
 
+.param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}
 VVDDD vddd 0 dc {vddd}
 .include $ROOT/tb/clock_match.inc

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit benches, from the waveforms their decks write."""
+"""Figures of the whole-circuit benches, from the waveforms their decks write. The supply
+bench's two runs are measured by tb/supply_pair.py with supply_figures."""
 
+import bisect
 import math
 import os
 import sys
@@ -183,29 +185,110 @@ def smallest_gap(time, first, second, threshold):
     return min(gaps)
 
 
-def wake_peak(wave, threshold, after=0.0, before=None):
-    """Highest OUT while the reset line is high, over every RESET between after and before."""
-    time, out, reset = signal(wave, "time"), signal(wave, "v(out)"), signal(wave, "v(xdut.rst)")
-    end = time[-1] if before is None else before
-    rises = [t for t in crossings(time, reset, threshold) if after <= t < end]
+def resets(wave, threshold, after=0.0, before=None):
+    """Each RESET whose line rose between after and before, as (start, release, end): the
+    clock edge that started it, the next clock edge, at which the buffer's preset is
+    released, and the fall of the reset line (the run's end if it has not fallen)."""
+    time, reset = signal(wave, "time"), signal(wave, "v(xdut.rst)")
+    end_of_window = time[-1] if before is None else before
+    rises = [t for t in crossings(time, reset, threshold) if after <= t < end_of_window]
     if not rises:
         raise MeasureError("no RESET in the window")
     falls = crossings(time, reset, threshold, rising=False)
-    peak = None
+    edges = clock_edges(wave, threshold)
+    found = []
     for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        fall = later[0] if later else time[-1]
-        window = [v for t, v in zip(time, out) if rise <= t <= fall]
-        if window:
-            peak = max(window) if peak is None else max(peak, max(window))
-    if peak is None:
-        raise MeasureError("no sample of OUT while the reset line is high")
-    return peak
+        started = [edge for edge in edges if edge <= rise]
+        if not started:
+            raise MeasureError("no clock edge before the reset line rose")
+        later = [edge for edge in edges if edge > started[-1] + 1e-9]
+        if not later:
+            raise MeasureError("the run ends in the preset clock")
+        ended = [fall for fall in falls if fall > rise]
+        found.append((started[-1], later[0], ended[0] if ended else time[-1]))
+    return found
 
 
-def wake_peak_lsb(wave, threshold, after=0.0, before=None):
-    """wake_peak against VRST, in LSB, as a magnitude."""
-    return abs(wake_peak(wave, threshold, after, before) - VRST) / LSB
+def wake_departure(wave, threshold, after=0.0, before=None):
+    """Largest departure of OUT from where it should be in RESET, in volts, over every
+    RESET between after and before. In the preset clock the buffer holds OUT at VSS, so an
+    excursion either way counts; from the release to the end of RESET OUT climbs to VRST,
+    so only a rise above VRST counts."""
+    time, out = signal(wave, "time"), signal(wave, "v(out)")
+    worst = None
+    for start, release, end in resets(wave, threshold, after, before):
+        preset = [abs(v) for t, v in zip(time, out) if start <= t <= release]
+        if not preset:
+            raise MeasureError("no sample of OUT in the preset clock")
+        released = [v - VRST for t, v in zip(time, out) if release < t <= end]
+        departure = max(preset + released)
+        worst = departure if worst is None else max(worst, departure)
+    return worst
+
+
+def wake_departure_lsb(wave, threshold, after=0.0, before=None):
+    return wake_departure(wave, threshold, after, before) / LSB
+
+
+def window_peak(time, values, start, stop, window):
+    """Largest average of values over any window of the given length inside start..stop,
+    with the window starting or ending at each time point."""
+    if stop - start < window:
+        raise MeasureError("the span is shorter than the averaging window")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = [0.0]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        area.append(area[-1] + (t1 - t0) * (v0 + v1) / 2)
+    times = [t for t, _ in points]
+
+    def area_at(at):
+        index = max(0, min(len(times) - 2, bisect.bisect_right(times, at) - 1))
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        share = at - t0
+        slope = (v1 - v0) / (t1 - t0) if t1 > t0 else 0.0
+        return area[index] + share * (v0 + share * slope / 2)
+
+    averages = []
+    for t in times:
+        if t + window <= stop:
+            averages.append((area_at(t + window) - area_at(t)) / window)
+        if t - window >= start:
+            averages.append((area_at(t) - area_at(t - window)) / window)
+    return max(averages)
+
+
+def wake_current(wave, threshold, after=0.0, before=None, span=1e-6, window=100e-9):
+    """VDDA's current in the first span of every RESET between after and before, drawn
+    current positive: the peak of its average over window, the peak of its samples, and
+    the charge drawn; each the worst over the RESETs."""
+    time, drawn = signal(wave, "time"), [-value for value in signal(wave, "i(vvdda)")]
+    averaged = peak = charge = None
+    for start, _, _ in resets(wave, threshold, after, before):
+        stop = start + span
+        if stop > time[-1]:
+            raise MeasureError("the run ends within the wake's span")
+        samples = [v for t, v in zip(time, drawn) if start <= t <= stop]
+        figures = (window_peak(time, drawn, start, stop, window),
+                   max(samples + [value_at(time, drawn, start), value_at(time, drawn, stop)]),
+                   average(time, drawn, start, stop) * span)
+        if averaged is None:
+            averaged, peak, charge = figures
+        else:
+            averaged, peak, charge = max(averaged, figures[0]), max(peak, figures[1]), max(charge, figures[2])
+    return averaged, peak, charge
+
+
+def wake_set(wave, threshold, after=0.0, before=None, prefix="wake"):
+    """The wake's departure in LSB, and its VDDA current in uA and charge in pC."""
+    averaged, peak, charge = wake_current(wave, threshold, after, before)
+    return {
+        f"{prefix}_departure_lsb": wake_departure_lsb(wave, threshold, after, before),
+        f"{prefix}_ivdda_ua": averaged * 1e6,
+        f"{prefix}_ivdda_edge_ua": peak * 1e6,
+        f"{prefix}_charge_pc": charge * 1e12,
+    }
 
 
 # benches
@@ -223,7 +306,7 @@ def ramp_figures(wave, code, vddd):
         "mean_step_mv": mean * 1e3,
         "level_127_v": final,
         "gap_ns": phase_gap(wave) * 1e9,
-        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
+        "wake_departure_lsb": wake_departure_lsb(wave, threshold),
     }
 
 
@@ -237,7 +320,7 @@ def conversion_figures(wave, code, vddd, target, extra):
         "steps": count_steps(samples),
         "error_lsb": abs(held - target) / LSB,
         "level_v": held,
-        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
+        "wake_departure_lsb": wake_departure_lsb(wave, threshold),
     }
     # code 0 makes no transfer, so no phase gate overlaps another
     if code > 0:
@@ -254,30 +337,34 @@ def phase_gap(wave, gate=0.5):
     )
 
 
-def supply_figures(wave, code, vddd, second_after, sag_at):
-    """Code-127 levels at VDDA 3.0 V and 3.6 V, and the level after a sag in hold."""
+def supply_figures(low, high, code, vddd, sag_at):
+    """Code-127 levels of two conversions from sleep, at VDDA 3.0 V (low) and 3.6 V
+    (high), the level after a sag to 3.0 V in the second one's hold, and the worst wake of
+    the two."""
     threshold = vddd / 2
-    time, out = signal(wave, "time"), signal(wave, "v(out)")
-    _, low = levels(wave, code, threshold)
-    _, high = levels(wave, code, threshold, after=second_after)
-    before_sag = value_at(time, out, sag_at)
-    after_sag = out[-1]
-    shifts = (abs(high[-1] - low[-1]), abs(after_sag - before_sag))
-    return {
+    _, low_levels = levels(low, code, threshold)
+    _, high_levels = levels(high, code, threshold)
+    time, out = signal(high, "time"), signal(high, "v(out)")
+    if sag_at >= time[-1]:
+        raise MeasureError("the run ends before the sag")
+    before_sag, after_sag = value_at(time, out, sag_at), out[-1]
+    shifts = (abs(high_levels[-1] - low_levels[-1]), abs(after_sag - before_sag))
+    figures = {
         "shift_lsb": max(shifts) / LSB,
         "conversion_shift_lsb": shifts[0] / LSB,
         "sag_shift_lsb": shifts[1] / LSB,
-        "level_3v0_v": low[-1],
-        "level_3v6_v": high[-1],
-        "step_3v0_mv": (low[-1] - low[0]) / code * 1e3,
-        "step_3v6_mv": (high[-1] - high[0]) / code * 1e3,
-        "wake_peak_lsb": wake_peak_lsb(wave, threshold),
+        "level_3v0_v": low_levels[-1],
+        "level_3v6_v": high_levels[-1],
+        "step_3v0_mv": (low_levels[-1] - low_levels[0]) / code * 1e3,
+        "step_3v6_mv": (high_levels[-1] - high_levels[0]) / code * 1e3,
     }
+    wakes = (wake_set(low, threshold), wake_set(high, threshold))
+    figures.update({name: max(wake[name] for wake in wakes) for name in wakes[0]})
+    return figures
 
 
 def wake_figures(wave, code, vddd, extra):
-    """Held levels before and after EN's low pulse, and the highest OUT in the RESET that
-    follows it."""
+    """Held levels before and after EN's low pulse, and the wake that follows it."""
     threshold = vddd / 2
     time = signal(wave, "time")
     rises = crossings(time, signal(wave, "v(en)"), threshold)
@@ -285,14 +372,15 @@ def wake_figures(wave, code, vddd, extra):
         raise MeasureError("EN does not rise twice")
     _, before = levels(wave, code + extra, threshold)
     _, after = levels(wave, code + extra, threshold, after=rises[1])
-    return {
-        "wake_peak_lsb": wake_peak_lsb(wave, threshold, after=rises[1]),
-        "first_wake_peak_lsb": wake_peak_lsb(wave, threshold, before=rises[1]),
+    figures = wake_set(wave, threshold, after=rises[1])
+    figures.update(wake_set(wave, threshold, before=rises[1], prefix="first_wake"))
+    figures.update({
         "level_before_v": before[-1],
         "level_after_v": after[-1],
         "level_change_lsb": abs(after[-1] - before[-1]) / LSB,
         "steps_after": count_steps(after),
-    }
+    })
+    return figures
 
 
 def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
@@ -315,9 +403,10 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
         "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
     }
     held = conversion_figures(wave, code, vddd, VRST + code * LSB, 2)
-    # taken over every RESET of the run, so it covers both conversions
-    figures["wake_peak_lsb"] = held.pop("wake_peak_lsb")
+    del held["wake_departure_lsb"]
     figures.update({f"first_{name}": value for name, value in held.items()})
+    # taken over every RESET of the run, so it covers both conversions
+    figures.update(wake_set(wave, threshold))
     return figures
 
 
@@ -331,7 +420,7 @@ def environment(name):
 
 def main(argv):
     if len(argv) < 2:
-        sys.exit("usage: measure.py ramp|match|supply|power|wake|codes")
+        sys.exit("usage: measure.py ramp|match|power|wake|codes")
     try:
         folder = environment("SIGNOFF_DIR")
         vddd = float(environment("SIGNOFF_VDDD"))
@@ -340,8 +429,6 @@ def main(argv):
             figures = ramp_figures(wave, 127, vddd)
         elif argv[1] == "match":
             figures = conversion_figures(wave, 85, vddd, 1.250, 5)
-        elif argv[1] == "supply":
-            figures = supply_figures(wave, 127, vddd, 1.41e-3, 2.79e-3)
         elif argv[1] == "power":
             vdd = float(environment("SIGNOFF_VDD"))
             figures = power_figures(wave, 20, vdd, vddd, (400e-6, 600e-6), 1.0575e-3)

@@ -6,6 +6,7 @@ gadwall-ramp power bench with the logic co-simulated: a conversion to code 20, s
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
+.param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}
 VVDDD vddd 0 dc {vddd}
 .include $ROOT/tb/clock_power.inc

@@ -6,6 +6,7 @@ gadwall-ramp ramp bench: one conversion at code 127, logic co-simulated
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
+.param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}
 VVDDD vddd 0 dc {vddd}
 .include $ROOT/tb/clock_ramp.inc

@@ -7,6 +7,7 @@ gadwall-ramp wake run: code 127, EN low for two clocks (or param sleep), wake an
 .include $ROOT/tb/ramp_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
+.param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}
 VVDDD vddd 0 dc {vddd}
 .include $ROOT/tb/clock_wake.inc

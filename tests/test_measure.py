@@ -28,8 +28,10 @@ def conversion(code, step=0.010, big_step_at=None, big_step=0.0, hold=6, reset_a
                 level += step + (big_step if index == big_step_at else 0.0)
             time.append(t)
             clk.append(clock)
-            rst.append(VDDD if in_reset and share > 0.0 else 0.0)
-            out.append(level)
+            rst.append(VDDD if in_reset and (share > 0.0 or cycle > reset_at) else 0.0)
+            # the buffer holds OUT at VSS in sleep and through the preset clock
+            asleep = cycle <= reset_at or cycle == reset_at + 1 and share == 0.0
+            out.append(0.0 if asleep else level)
             ph1.append(3.0 if clock > 0 or not transfer and share > 0.0 else 0.0)
             ph2.append(3.0 if transfer and share >= 0.6 else 0.0)
     # the early gates switch with their late ones in this staircase
@@ -249,33 +251,51 @@ def with_glitch(wave, at_cycle, height):
     return glitched
 
 
-def test_wake_peak_of_a_clean_reset_is_vrst():
+def test_wake_departure_of_a_clean_reset_is_zero():
     wave = conversion(5)
-    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.400, abs=1e-12)
+    assert measure.wake_departure(wave, VDDD / 2) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_wake_peak_finds_a_glitch_in_reset():
-    wave = with_glitch(conversion(5), 4, 0.31)
-    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.710, abs=1e-9)
+@pytest.mark.parametrize("height", [0.03, -0.03])
+def test_wake_departure_counts_either_way_in_the_preset_clock(height):
+    # the preset clock is cycle 3, the first of RESET
+    wave = with_glitch(conversion(5), 3, height)
+    assert measure.wake_departure_lsb(wave, VDDD / 2) == pytest.approx(3.0, abs=1e-9)
 
 
-def test_wake_peak_ignores_the_ramp_after_reset():
-    # 20 steps take OUT to 0.60 V, far above a 0.05 V glitch in reset
-    wave = with_glitch(conversion(20), 4, 0.05)
-    assert measure.wake_peak(wave, VDDD / 2) == pytest.approx(0.450, abs=1e-9)
+def test_wake_departure_after_the_release_counts_only_a_rise_above_vrst():
+    # the last clock of RESET, after the release
+    above = with_glitch(conversion(5), 5, 0.015)
+    assert measure.wake_departure_lsb(above, VDDD / 2) == pytest.approx(1.5, abs=1e-9)
+    below = with_glitch(conversion(5), 5, -0.2)
+    assert measure.wake_departure_lsb(below, VDDD / 2) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_wake_peak_without_reset_fails():
+def test_wake_departure_ignores_the_ramp_after_reset():
+    # 20 steps take OUT to 0.60 V, far above VRST, after RESET has ended
+    wave = conversion(20)
+    assert measure.wake_departure(wave, VDDD / 2) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_wake_departure_without_reset_fails():
     wave = conversion(5)
     wave["v(xdut.rst)"] = [0.0] * len(wave["time"])
     with pytest.raises(measure.MeasureError):
-        measure.wake_peak(wave, VDDD / 2)
+        measure.wake_departure(wave, VDDD / 2)
 
 
-def two_conversions(code, second_glitch):
-    """A conversion, EN low, and a second conversion whose RESET carries a glitch."""
-    first = conversion(code)
-    second = with_glitch(conversion(code), 4, second_glitch)
+def test_wake_departure_fails_when_the_run_ends_in_the_preset_clock():
+    wave = conversion(5)
+    keep = [k for k, t in enumerate(wave["time"]) if t < 3.5 * PERIOD]
+    short = {name: [values[k] for k in keep] for name, values in wave.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.wake_departure(short, VDDD / 2)
+
+
+def two_conversions(code, first_glitch=0.0, second_glitch=0.0, cycle=5):
+    """A conversion, EN low, and a second conversion, each RESET with a glitch of its own."""
+    first = with_glitch(conversion(code), cycle, first_glitch)
+    second = with_glitch(conversion(code), cycle, second_glitch)
     offset = first["time"][-1] + PERIOD
     wave = {name: list(values) for name, values in first.items()}
     wave["time"] += [t + offset for t in second["time"]]
@@ -288,12 +308,102 @@ def two_conversions(code, second_glitch):
     return wave
 
 
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
+def test_wake_departure_takes_the_worst_reset_in_either_order(first, second):
+    wave = two_conversions(5, first, second)
+    assert measure.wake_departure_lsb(wave, VDDD / 2) == pytest.approx(2.0, abs=1e-9)
+
+
+def with_current(wave, pulses, baseline=10e-6, step=1e-9, span=1.2e-6):
+    """VDDA's current: baseline drawn throughout, plus (delay, length, height) pulses
+    after each RESET's first clock edge, on a 1 ns grid over the first span of RESET."""
+    threshold = VDDD / 2
+    starts = [start for start, _, _ in measure.resets(wave, threshold)]
+    dense = {round(start + k * step, 15) for start in starts for k in range(int(span / step) + 1)}
+    time = sorted(set(wave["time"]) | dense)
+    richer = {name: [measure.value_at(wave["time"], values, t) for t in time]
+              for name, values in wave.items() if name != "time"}
+    richer["time"] = time
+    drawn = []
+    for t in time:
+        extra = sum(height for start, pulse in zip(starts, pulses) for delay, length, height in pulse
+                    if start + delay - 1e-15 <= t <= start + delay + length + 1e-15)
+        drawn.append(-(baseline + extra))
+    richer["i(vvdda)"] = drawn
+    return richer
+
+
+def test_wake_current_of_a_known_pulse():
+    wave = with_current(conversion(2), [[(100e-9, 30e-9, 500e-6)]])
+    averaged, peak, charge = measure.wake_current(wave, VDDD / 2)
+    # 30 ns flat and two 1 ns edges: 31 ns of 500 uA on 10 uA
+    assert peak == pytest.approx(510e-6, rel=1e-9)
+    assert averaged == pytest.approx(10e-6 + 500e-6 * 31e-9 / 100e-9, rel=1e-3)
+    assert charge == pytest.approx(10e-6 * 1e-6 + 500e-6 * 31e-9, rel=1e-3)
+
+
+def test_wake_current_averages_a_short_edge_down():
+    wave = with_current(conversion(2), [[(100e-9, 2e-9, 400e-6)]])
+    averaged, peak, _ = measure.wake_current(wave, VDDD / 2)
+    assert peak == pytest.approx(410e-6, rel=1e-9)
+    assert averaged == pytest.approx(10e-6 + 400e-6 * 3e-9 / 100e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_wake_current_takes_the_worst_reset_in_either_order(order):
+    pulses = [[(100e-9, 30e-9, 500e-6)], [(100e-9, 30e-9, 100e-6)]]
+    if order:
+        pulses.reverse()
+    wave = with_current(two_conversions(2), pulses)
+    averaged, peak, charge = measure.wake_current(wave, VDDD / 2)
+    assert peak == pytest.approx(510e-6, rel=1e-9)
+    assert averaged == pytest.approx(10e-6 + 500e-6 * 31e-9 / 100e-9, rel=1e-3)
+    assert charge == pytest.approx(10e-6 * 1e-6 + 500e-6 * 31e-9, rel=1e-3)
+
+
+def test_wake_current_without_the_supply_current_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_current(conversion(2), VDDD / 2)
+
+
+def test_window_peak_of_a_constant_and_of_a_step():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.window_peak(time, [2.0] * 5, 0.0, 4.0, 1.0) == pytest.approx(2.0)
+    # 0 up to t = 2, then 4: a window of 2 at its best holds 4 over its whole length,
+    # less the edge from 2 to 3 where the values climb linearly
+    assert measure.window_peak(time, [0.0, 0.0, 0.0, 4.0, 4.0], 0.0, 4.0, 1.0) == pytest.approx(4.0)
+    assert measure.window_peak(time, [0.0, 0.0, 0.0, 4.0, 4.0], 0.0, 4.0, 2.0) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak(time, [0.0] * 5, 0.0, 0.5, 1.0)
+
+
 def test_wake_figures_take_the_second_reset_alone():
-    wave = two_conversions(5, 0.025)
+    wave = with_current(two_conversions(5, 0.0, 0.025), [[(100e-9, 30e-9, 50e-6)], [(100e-9, 30e-9, 500e-6)]])
     figures = measure.wake_figures(wave, 5, VDDD, 2)
-    assert figures["wake_peak_lsb"] == pytest.approx(2.5, abs=1e-6)
-    assert figures["first_wake_peak_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["wake_departure_lsb"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["first_wake_departure_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["wake_ivdda_edge_ua"] == pytest.approx(510, rel=1e-6)
+    assert figures["first_wake_ivdda_edge_ua"] == pytest.approx(60, rel=1e-6)
     assert figures["level_before_v"] == pytest.approx(0.450, abs=1e-9)
     assert figures["level_after_v"] == pytest.approx(0.450, abs=1e-9)
     assert figures["steps_after"] == 5
 
+
+def test_supply_figures_of_two_runs():
+    low = with_current(conversion(5, step=0.010, hold=12), [[(100e-9, 30e-9, 50e-6)]])
+    high = with_current(conversion(5, step=0.0102, hold=12), [[(100e-9, 30e-9, 80e-6)]])
+    # a 1 mV sag in the high run's hold, after the sample at 150 us
+    high["v(out)"] = [v - (0.001 if t > 15.5 * PERIOD else 0.0) for t, v in zip(high["time"], high["v(out)"])]
+    figures = measure.supply_figures(low, high, 5, VDDD, 15e-5)
+    assert figures["conversion_shift_lsb"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["sag_shift_lsb"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["shift_lsb"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["step_3v6_mv"] == pytest.approx(10.2, abs=1e-6)
+    assert figures["wake_ivdda_edge_ua"] == pytest.approx(90, rel=1e-6)
+    assert figures["wake_departure_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_figures_fail_when_the_high_run_ends_before_the_sag():
+    wave = with_current(conversion(5, hold=12), [[(100e-9, 30e-9, 50e-6)]])
+    with pytest.raises(measure.MeasureError):
+        measure.supply_figures(wave, wave, 5, VDDD, 1.0)
