@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, again for two cases found later by
 reading the plan and the specification (S1, S2), and a second time once the first
-transistor version had run (R12 to R18). Each fault below has a failing case, a
+transistor version had run (R12 to R18), and a third time on the whole circuit at three
+corners (R19 to R23). Each fault below has a failing case, a
 severity, the fix taken and the bench or test that covers it. The last column says
 whether that coverage has been run, and how.
 
@@ -102,7 +103,9 @@ whether that coverage has been run, and how.
      - a binding row could pass wrongly
      - Two conversions from SLEEP at 3.0 and 3.6 V, then a sag in hold. The larger
        shift is the figure.
-     - tb/supply.sp prints both levels and both mean steps, in CI at every corner: the
+     - The supply bench prints both levels and both mean steps, in CI at every corner
+       (since commit cf58b76 as two decks, tb/supply_low.sp and tb/supply_high.sp, run
+       side by side by tb/supply_pair.py, each conversion from SLEEP). Before that: the
        conversions differ by 0.009 to 0.011 LSB and the mean steps by at most 0.001 mV
        (CI run of commit d322615, schematic). At typ its mean steps, 9.993 mV at 3.0 V
        and 9.992 mV at 3.6 V, are within 0.005 LSB of the step bench's 10.033 and
@@ -158,9 +161,10 @@ whether that coverage has been run, and how.
        the rising slew (doc/failures/buffer_wake.md).
      - The wake run at every corner (R7): highest OUT in RESET 0.024, 0.039 and 0.013 LSB
        above VRST. In CI, the own rows wake_peak (supply bench, three corners) and
-       wake_peak_power (power bench, typ) hold it to 1 LSB: 0.024 LSB in the power bench
+       wake_peak_power (power bench, typ) held it to 1 LSB: 0.024 LSB in the power bench
        and 0.025, 0.042 and 0.013 LSB in the supply bench at typ, slow_cold and fast_hot
-       in the CI run of commit d322615 (README).
+       in the CI run of commit d322615. That figure could not see the bias start-up's
+       pulse below VRST (R23), and the wake rows of R23 replace it.
    * - R15
      - buffer_loop's operating point converges only through the transient fallback.
      - a stability row could pass wrongly
@@ -192,7 +196,8 @@ whether that coverage has been run, and how.
        of the core (doc/failures/shifter_wiring.md). With them drawn as columns, the CI
        run of commit 717be8a on a clean clone took 44.4 minutes; its longest job,
        supply at slow_cold, 44.0 minutes. Met under 60 minutes, not at the 30-minute
-       aim, and the longest job is just under 45.
+       aim, and the longest job is just under 45. With the supply bench as two
+       ngspice processes of one command bench, as the plan allows, @R17@
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.
@@ -206,3 +211,53 @@ whether that coverage has been run, and how.
        core_supply_shift run on the extraction in CI (README). Cs sits at the grid's
        inner corner nearest the switches with dummies on all four sides, and its plate
        wires leave west and south.
+   * - R19
+     - The step bench's change from VDDA 3.0 to 3.6 V, scaled to 127 steps (0.118 LSB on
+       the schematic), and the supply bench's change of code 127 (0.009 LSB) disagree,
+       and the drawn core's own row core_supply_shift rests on the step bench.
+     - a row's figure is not understood
+     - Carried by the model: its block runs take the step over the level int has
+       reached and over VDDA, and predict both benches' change.
+     - Model bench (not built), listed pending as model_supply_change. On the drawn core
+       the two now agree better: core_supply_shift 0.083, 0.057 and 0.116 LSB and the
+       supply bench's 0.096, 0.086 and 0.114 LSB (typ, slow_cold, fast_hot, CI run of
+       commit 717be8a); the cause of the schematic's disagreement is still not traced.
+   * - R20
+     - Every whole-circuit deck started with a jump: as the fixture's holds released, int
+       fell from 0.40 to 0.15 V and OUT to -0.10 V within 2 ns.
+     - a figure could be taken over a non-physical event
+     - The buffer's tail is held where SLEEP leaves it, and the holds at VDDA at the
+       deck's starting VDDA. With the OTA's holds at their sleep levels too the power
+       deck's operating point failed, so they stay, and tb/conversion.inc states the
+       settle that every figure skips (the first 1 us).
+     - First 20 us of the ramp, match, power and both supply decks at their corners
+       (slices by hand, extracted core): int dips by 57 to 76 mV and is back within
+       1 mV within 0.08 us, OUT within 0.96 mV of VSS (before: int down by up to 320 mV
+       and OUT to -0.11 V for about 1 us). doc/verification.md. Met by the stated
+       settle; int is not within 1 mV over the whole 20 us.
+   * - R21
+     - Sleep power is a row at typical only (19.8 nW), but at fast_hot the logic's
+       leakage puts it near 519 nW.
+     - a user-facing figure is missing
+     - Carried by the datasheet: conversion and sleep power at all three corners, from
+       the power bench, with the rail that carries the sleep current.
+     - Not written, listed pending as datasheet_power_corners.
+   * - R22
+     - The README was 360 lines, with the commands after the run logs.
+     - a new user can't find how to run it
+     - The README keeps what the IP is, its block diagram, the results table, the
+       commands, the run time and the tools; the verification runs and the run-time
+       history are in doc/verification.md and the layout's description in
+       doc/layout.md.
+     - README @README_LINES@ lines. Read at the next review.
+   * - R23
+     - The bias start-up overshot at every wake: VDDA drew about 0.6 mA for 30 ns at
+       the first RESET edge and OUT rose to 0.087 to 0.167 V against the preset, unseen
+       by the row wake_peak.
+     - a stimulus artefact, and a pulse on the battery rail at every conversion
+     - The start-up injects a bounded current: four 0.3/10 um devices in series (2.2 to
+       3.0 uA where a 1/1 um device gave 51 to 69 uA), and XMK, four units, ends it
+       within about 0.2 us (doc/failures/wake_pulse.md). bias_startup 0.74, 0.38 and
+       0.48 us (slow_cold, typ, fast_hot) from 0.51, 0.48 and 0.45 us.
+     - Own rows wake_departure and wake_current (supply bench, both conversions, every
+       corner) and wake_departure_power and wake_current_power (power bench, typ): @R23@

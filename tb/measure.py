@@ -410,6 +410,12 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
     return figures
 
 
+def print_figures(figures):
+    """Each figure as 'name = value', as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def environment(name):
     """A number or folder that signoff sets for the run; a missing one fails."""
     value = os.environ.get(name)
@@ -442,8 +448,7 @@ def main(argv):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -112,8 +112,7 @@ def main():
     except (BenchError, measure.MeasureError) as error:
         print(f"supply_pair: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

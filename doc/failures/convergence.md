@@ -80,3 +80,18 @@ small' on vref at 0.72001 ms, 10 ns after a rising edge of the clock source; at 
 it finished at all three corners, and again in the CI run of commit d322615.
 Whether a tolerance passes here is not monotonic, so the bench keeps 3e-4, the setting
 that was run at every corner.
+
+## Holds at the sleep levels
+
+To start the decks without a jump (Design review of the gadwall-ramp plan, third round,
+R20), the OTA's tail and folding nodes were held where 20 us of sleep leaves them
+(0.585 VDDA) instead of at VDDA and VSS, and the buffer's tail at 0.3 V instead of VDDA.
+In the CI run of commit cf58b76 every co-simulated deck and the match bench found their
+operating points, but the power bench at typ (transistor logic, code 20) did not: gmin
+stepping, source stepping and the transient operating point all failed, 'trouble with
+node vref'. Holding the OTA's trim nodes as well, at the folding level or at their own
+sleep level, more Newton iterations (itl1=500), 50 gmin or source steps, and holding
+vref and vrst did not help (1 us slices of that deck by hand). With only the buffer's
+tail moved and the OTA's holds back at VDDA and VSS, the power deck and the ramp, match
+and both supply decks at every corner found their operating points, and tb/conversion.inc
+states the settle that this leaves on int (back within 1 mV in 0.08 us).

@@ -1,0 +1,64 @@
+# Layout of ramp_core
+
+![ramp_core as drawn](ramp_core.png)
+
+The stepping core (OTA, switch array with its level shifters and gating, the capacitor
+grid and the 1 pF on int) is drawn by `layout/ramp_core.py` with the kit's PCells, placed
+one at a time. The script reads every device's nets and sizes from the schematics in
+`ip/`, so what it types out is the placement. The transistors sit in rows of one kind
+(thin or thick oxide, NMOS or PMOS on one well net), each row on its own tie strip. Each
+row has a channel of Metal3 tracks below it for the gates and one above it for sources
+and drains, one track a net, reached by straight Metal2 stubs. A net that leaves its
+channel rises on its own Metal4 trunk: among its pins where they lie within 40 um, else
+to the right of the rows. There is no router.
+
+From the bottom edge, which faces the logic, come the level shifters, down-shifters and
+HV gating, each drawn as a column of its own devices (one row a device kind, the columns
+aligned from row to row, the gates under the shifter that drives them), so that their
+inner nets stay within the column (17 to 28 fF each; doc/failures/shifter_wiring.md).
+Then come the OTA's folding sinks, cascodes, PMOS sources and
+trim sources, then S1's and S5's PMOS, the switches, and the OTA's input pair at the top,
+next to vg. The input pair, the folding sinks, the cascodes and the trim sources are
+interdigitated with end dummies, and the 117 PMOS source fingers on IOTA are interleaved
+in groups of three and six over six rows. S3, its dummy, S4's dummy and S4 sit together
+at the right end of the switch row, each with the same gate stub. vg and Cs's top plate
+take the last tracks of the switch channel, each between VSS tracks, and the first
+trunks, with VSS between them.
+
+The 33 units of 250 fF and 31 dummies sit on a 15 um pitch in an 8 x 8 grid inside a
+substrate guard ring. Cs takes the inner position nearest the switches, with ring
+dummies beyond it and the three spare dummies beside it, so that no unit of Cf touches
+it. Its top plate leaves west on TopMetal2 and its bottom plate south on Metal4. The
+dummies' plates are tied to VSS, and the 1 pF sits beside the grid. The figures below are
+of the drawn core in the CI run of commit 717be8a (signoff/ramp_core.toml).
+
+| Figure | Value |
+|---|---|
+| size (bounding box) | 262.7 x 485.6 um (127,540 um2) |
+| DRC (kit deck), LVS (Magic and netgen) | clean |
+| LU.b margin, own script | 13.39 um (N+ at most 6.6 um from a substrate tie) |
+| wide-metal spacing margin, own script | 0.34 um (Metal5 plates of the grid, 0.94 um apart against 0.6 um) |
+
+The three kinds of stray on Cs's top plate, from `make strays` on the extraction
+(Magic, capacitance only) of the CI run of commit 717be8a:
+
+| Stray on Cs's top plate | fF | LSB |
+|---|---|---|
+| lines that swing while the plate floats (S1, S2 and dummy gates, signed sum) | -0.0049 | -0.017 at code 85, -0.005 from 3.0 to 3.6 V |
+| S3 against S4 gate wire | 0.0001 | 0.0001 at code 85 |
+| Cs's top plate to its bottom plate (adds to Cs) | 1.08 | 0.37 at code 85 |
+
+The 1.08 fF between Cs's plates is mostly the unit's own fringe, and each unit of Cf has
+a similar fringe from vg to INT (52 fF over the 32 units, with the bridges between them),
+so the ratio moves much less than the table's 0.37 LSB.
+
+Magic's extraction has one device a finger, 521 devices in all. `layout/merge_fingers.py`
+merges each set of parallel fingers back into one device and drops the shorted dummies
+(288 devices), and the whole-circuit and block benches simulate that netlist (its
+`extracted` key in the configurations). A short conversion slice of the first layout
+(the one of commit 34da62e, run by hand) gave the same OUT to seven digits with
+either netlist, in 51 s against 80 s. signoff/ramp_core.toml signs off
+on Magic's netlist itself.
+
+The layout fault, tests/faults/cs_plates_swapped.patch, swaps Cs's two plate wires in the
+script, and LVS fails on it.
