@@ -197,7 +197,12 @@ whether that coverage has been run, and how.
        run of commit 717be8a on a clean clone took 44.4 minutes; its longest job,
        supply at slow_cold, 44.0 minutes. Met under 60 minutes, not at the 30-minute
        aim, and the longest job is just under 45. With the supply bench as two
-       ngspice processes of one command bench, as the plan allows, @R17@
+       ngspice processes of one command bench, as the plan allows, the CI
+       run of commit 62eade6 on a clean clone took 53.2 minutes; its longest job,
+       supply at slow_cold, 33.3 minutes against 44.0. The two processes of each supply
+       job put 12 ngspice runs on the 8 cores for the first half hour, which delayed
+       match and power, so the whole run took longer. Met under 60 minutes, 23 minutes
+       over the 30-minute aim; the run is bound by the benches' CPU time (README).
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.
@@ -249,7 +254,7 @@ whether that coverage has been run, and how.
        commands, the run time and the tools; the verification runs and the run-time
        history are in doc/verification.md and the layout's description in
        doc/layout.md.
-     - README @README_LINES@ lines. Read at the next review.
+     - README 182 lines. Read at the next review.
    * - R23
      - The bias start-up overshot at every wake: VDDA drew about 0.6 mA for 30 ns at
        the first RESET edge and OUT rose to 0.087 to 0.167 V against the preset, unseen
@@ -260,4 +265,9 @@ whether that coverage has been run, and how.
        within about 0.2 us (doc/failures/wake_pulse.md). bias_startup 0.74, 0.38 and
        0.48 us (slow_cold, typ, fast_hot) from 0.51, 0.48 and 0.45 us.
      - Own rows wake_departure and wake_current (supply bench, both conversions, every
-       corner) and wake_departure_power and wake_current_power (power bench, typ): @R23@
+       corner) and wake_departure_power and wake_current_power (power bench, typ): in
+       the CI run of commit 62eade6, departure 0.56, 0.46 and 0.66 LSB and current 57.9,
+       54.6 and 62.5 uA (typ, slow_cold, fast_hot), 0.46 LSB and 50.3 uA in the power
+       bench; before the fix, wake slices by hand gave 8.6 to 16.8 LSB and 157 to 245 uA.
+       Met. The level shifters' edges (385 to 580 uA for a few nanoseconds, printed as
+       wake_ivdda_edge_ua) are not judged and stand in signoff/pending.

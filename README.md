@@ -25,124 +25,74 @@ step is a packet of charge and not a fraction of the supply, the code-127 level
 
 The blocks are hand-written SPICE in `ip/`, one a file, with the reason for each size
 beside the device. The logic is `rtl/ramp_ctrl.sv`, mapped onto sg13g2 cells by Yosys
-in the build and written out as SPICE by `scripts/logic_to_spice.py`.
+in the build and written out as SPICE by `scripts/logic_to_spice.py`. ramp_core is drawn
+by `layout/ramp_core.py` (doc/layout.md).
 
 ## Results
 
-ramp_core is drawn (Layout of ramp_core, below), and every bench that holds it simulates
-its capacitance extraction with the schematic bias, buffer and logic around it. The
-corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and
-fast_hot (ff, 3.6 V, 1.32 V, 70 C), with ngspice 45 and the kit's models. Every row below
-is run by `.ci/run` at every landing. Each cell gives the schematic figure from the CI run
-of commit d322615 and then the extracted one from the CI run of commit 717be8a on a clean
-clone (44.4 minutes of wall time on 8 cores; both configurations ended SIGNOFF OPEN with
-only pending rows failing). The bias, buffer and block rows hold no part of the core and
-stay schematic; signoff's table calls every row "met on the schematic" because bias and
-buffer have no layout.
+Every row below is run by `.ci/run` at every landing, on ngspice 45 with the kit's
+models, at typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and
+fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every bench that holds ramp_core simulates its
+extraction (capacitance only) with the schematic bias, buffer and logic around it; the
+bias, buffer and block rows hold no part of the core and are schematic. The figures are
+from the CI run of commit 62eade6 on a clean clone (53.2 minutes on 8 cores; both
+configurations ended SIGNOFF OPEN with only pending rows failing). signoff's table calls
+every row "met on the schematic" because bias and buffer have no layout.
 
-| Row | Limit | typ | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| ota_stability (schematic) | at least 60 deg | 86.5 | 86.6 | 86.3 | ota_loop |
-| buffer_stability (schematic) | at least 60 deg | 83.5 | 83.7 | 83.0 | buffer_loop |
-| bias_startup (schematic) | at most 15 us | 0.48 | 0.51 | 0.45 | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.15 / 0.124 | 0.20 / 0.180 | 0.17 / 0.118 | trim |
-| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.67 / 0.76 | 0.66 / 0.77 | 0.68 / 0.75 | trim |
-| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0002 / 0.0001 | 0.001 / 0.0001 | 0.0001 / 0.0007 | droop |
-| conversion_power (whole circuit) | at most 100 uW | 46.6 / 48.2 | | | power |
-| sleep_power (whole circuit) | at most 100 nW | 19.8 / 19.7 | | | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.022 / 0.420 | | | match |
-| match_steps | exactly 85 | 85 / 85 | 85 / 85 | 85 / 85 | match |
-| dnl, codes 0 to 127 | at most 0.5 LSB | 0.012 / 0.009 | 0.008 / 0.006 | 0.016 / 0.012 | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 / 1.2958 | 1.2961 / 1.2960 | 1.2958 / 1.2958 | ramp |
-| supply_shift | at most 1 LSB | 0.009 / 0.096 | 0.009 / 0.086 | 0.011 / 0.114 | supply |
-| wake_peak (own row), highest OUT in RESET against VRST | at most 1 LSB | 0.025 / 0.016 | 0.042 / 0.023 | 0.013 / 0.010 | supply |
-| wake_peak_power (own row, typ only) | at most 1 LSB | 0.024 / 0.023 | | | power |
-| core_supply_shift (ramp_core, extracted) | at most 1 LSB | 0.083 | 0.057 | 0.116 | step |
-| lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | kit_rules |
-| model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
+| Row | Limit | typ | slow_cold | fast_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | schematic | ota_loop |
+| buffer_stability | at least 60 deg | 83.5 | 83.7 | 83.0 | schematic | buffer_loop |
+| bias_startup | at most 15 us | 0.38 | 0.74 | 0.48 | schematic | startup |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.129 | 0.130 | 0.174 | extracted | trim |
+| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.637 | 0.625 | 0.642 | extracted | trim |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0000 | 0.0001 | 0.0007 | extracted | droop |
+| conversion_power | at most 100 uW | 48.2 | | | extracted | power |
+| sleep_power | at most 100 nW | 19.7 | | | extracted | power |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.420 | | | extracted | match |
+| match_steps | exactly 85 | 85 | 85 | 85 | extracted | match |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.009 | 0.006 | 0.012 | extracted | ramp |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2958 | 1.2960 | 1.2958 | extracted | ramp |
+| supply_shift | at most 1 LSB | 0.096 | 0.086 | 0.114 | extracted | supply |
+| wake_departure (own row) | at most 1 LSB | 0.56 | 0.46 | 0.66 | extracted | supply |
+| wake_current (own row) | at most 100 uA | 57.9 | 54.6 | 62.5 | extracted | supply |
+| wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.46, 50.3 | | | extracted | power |
+| core_supply_shift (ramp_core) | at most 1 LSB | 0.085 | 0.057 | 0.116 | extracted | step |
+| lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | layout | kit_rules |
+| model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | | |
 
 signoff fails core_supply_shift as it stands, because the bench holds bias and buffer,
 which have no layout, and the row asks for exactly that. Its item
 core_supply_shift/schematic judges the same figures against the same limit and passes,
-and the row stands in `signoff/pending` with a reason that begins with 'tool:'.
+and the row stands in `signoff/pending` with a reason that begins with 'tool:'. Every
+row that CI does not meet, and every part not built yet, stands in `signoff/pending`
+with its reason, and CI prints that list.
 
-The extracted core is a little lower in gain. Code 127 lands at 1.6633 V (typ),
-1.6644 V (slow_cold) and 1.6617 V (fast_hot) in the ramp bench against 1.6693 to
-1.6694 V on the schematic, with mean steps of 9.945, 9.954 and 9.932 mV, and code 85 at
-1.2458 V in the match bench at typ, still after exactly 85 transfers at every corner. The
-wiring adds about 52 fF from vg to INT over the 32 units of Cf, where Cs gains 1.1 fF,
-and the tracks and trunks add 7 fF from INT to Cs's top plate, which acts as feedback
-during each transfer. The smallest gaps between overlapping phase gates are 13.3, 16.3
-and 11.6 ns in the ramp bench (typ, slow_cold, fast_hot; 5.8 to 7.2 ns on the
-schematic), because the gate lines now carry their wires, 140 to 200 fF each.
+The trim rows are taken on 10 mismatch samples a corner. Against the CI run of commit
+717be8a (worst untrimmed 0.76, 0.77 and 0.75 LSB) they moved sample by sample, while the
+nominal levels did not (code 127 at typ 1.66325 V against 1.6633 V): on the first two
+samples at typ, the trim bench gave 0.097 and 0.015 LSB untrimmed with the bias before
+its start-up fix and 0.061 and 0.479 LSB after (signoff sim, extracted core). That fits
+draws that follow the netlist's devices, three of which were added, but it was not
+traced further.
 
-On the extraction the step depends on VDDA more than on the schematic: in the supply
-bench the mean step is 9.948 mV at 3.0 V and 9.940 mV at 3.6 V at typ (9.941 and 9.932
-at fast_hot), so code 127 moves by 0.96 and 1.14 mV, where the schematic moved by
-0.09 to 0.11 mV. The step bench gives 0.06 to 0.12 LSB on the drawn core
-(core_supply_shift), close to the 0.118 LSB it gave at typ on the schematic, where the
-two benches had disagreed (R10 in doc/design_review.rst). Both stay near a tenth of the
-1 LSB limit; which stray carries the supply dependence was not traced. The sag in hold
-moves OUT by 0.006 to 0.015 mV.
-Every row that CI does not meet, and every part not built yet, stands in
-`signoff/pending` with its reason.
+The wake rows are the project's own. The departure is OUT's largest excursion from VSS in
+the preset clock (the first clock of RESET, in which the buffer holds OUT at VSS) and
+above VRST from the release to the end of RESET. The current is VDDA's averaged over
+100 ns, at its highest in the first microsecond of RESET; it once reached about 0.6 mA
+for 30 ns as the bias started (doc/failures/wake_pulse.md). The sample peak within the
+same microsecond, 385 to 580 uA, is the level shifters' own edges of a few nanoseconds, the
+same at every transfer; no row judges it, and it stands in `signoff/pending`.
 
-### Two views of the logic
-
-The power bench's first conversion (code 20, typ) was run with the two commands of
-`make views`, once with the logic as transistors and once co-simulated, from the same
-deck. Schematic. The transistor figures are those of the power bench in the CI run of
-commit d322615 above, and the co-simulated ones are from an earlier design run of
-`make views` (it set rshunt to 1e30 Ohm, a conductance of 1e-30 S, which the committed
-deck leaves out).
-
-| Figure | Transistor logic | Co-simulated logic |
-|---|---|---|
-| transfers | 20 | 20 |
-| held level | 0.600322 V | 0.600324 V |
-| held level against 0.600 V | 0.0322 LSB | 0.0324 LSB |
-| smallest gap between overlapping phase gates | 6.385 ns | 6.393 ns |
-
-The held levels differ by about 0.0002 LSB. The gaps differ by 8 ps. At the boundary the
-co-simulated phase lines leave kit buffers (sg13g2_buf_1), where the transistor
-netlist has the mapped gates, so the edges that reach the level shifters are not the
-same.
-
-### Codes
-
-`make codes` converts a list of codes at typ with the co-simulated logic and prints
-the transfers counted through five clocks of hold and the held level's error against
-0.400 V plus the code in LSB. Schematic, from an earlier design run of `make codes`:
-
-| Code | Transfers | Held level | Error | Smallest phase gap |
-|---|---|---|---|---|
-| 0 | 0 | 0.40044 V | 0.044 LSB | |
-| 1 | 1 | 0.41043 V | 0.043 LSB | 6.39 ns |
-| 2 | 2 | 0.42042 V | 0.042 LSB | 6.39 ns |
-| 85 | 85 | 1.24980 V | 0.020 LSB | 6.39 ns |
-| 127 | 127 | 1.66933 V | 0.067 LSB | 6.39 ns |
-
-Codes 0 and 1 ran in an earlier copy of the deck whose clock source stopped at 1.4 ms,
-which is the same source over their whole run. Code 0's figures were taken afterwards
-from its waveform by the current tb/measure.py, because the one of that run still asked
-a code-0 conversion for a phase gap and failed.
-
-Design runs with no row, schematic, at typ, each rerun by `signoff sim` on 2026-12-25
-with the figures below. They are benches of the sign-off configuration, but `signoff
-run` runs only benches that a row needs, so they run by `make bench BENCH=step
-CORNER=typ` (likewise ota_trim and level_shift):
-
-| Run | Figure |
-|---|---|
-| step (tb/step.sp): mean step over 16 transfers at VDDA 3.0, 3.3, 3.6 V | 10.033, 10.037, 10.042 mV |
-| step: change from 3.0 to 3.6 V, scaled to 127 steps | 0.118 LSB |
-| ota_trim: offset at TRIM 1000, and at 0000 and 1111 | 0.05 mV, -18.9 mV, +16.6 mV |
-| ota_trim: change of the code-1000 offset from VDDA 3.0 to 3.6 V | 0.012 mV |
-| level_shift: delay up and down, static VDDA current | 0.69 ns, 4.6 ns, 1.3 pA |
+The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
+against 1.6693 V at typ), and its step depends more on VDDA, while staying near a tenth
+of the supply row's limit. doc/verification.md gives these comparisons, the decks' start,
+both views of the logic, other codes, the mode changes (wake, supply order, the step
+under mismatch, the corner crossings) and the run-time history, each with its run.
 
 ![A co-simulated conversion at typ](doc/conversion.png)
 
-The plot is from `make conversion` (schematic, typ): OUT over the whole code-127
+The plot is from `make conversion` (schematic core, typ): OUT over the whole code-127
 conversion, DONE and the reset line, and the four switch gates at the third transfer's
 falling CLK edge and the rising edge after it.
 
@@ -150,194 +100,19 @@ falling CLK edge and the rising edge after it.
 
 ![ramp_core as drawn](doc/ramp_core.png)
 
-The stepping core (OTA, switch array with its level shifters and gating, the capacitor
-grid and the 1 pF on int) is drawn by `layout/ramp_core.py` with the kit's PCells, placed
-one at a time. The script reads every device's nets and sizes from the schematics in
-`ip/`, so what it types out is the placement. The transistors sit in rows of one kind
-(thin or thick oxide, NMOS or PMOS on one well net), each row on its own tie strip. Each
-row has a channel of Metal3 tracks below it for the gates and one above it for sources
-and drains, one track a net, reached by straight Metal2 stubs. A net that leaves its
-channel rises on its own Metal4 trunk: among its pins where they lie within 40 um, else
-to the right of the rows. There is no router.
-
-From the bottom edge, which faces the logic, come the level shifters, down-shifters and
-HV gating, each drawn as a column of its own devices (one row a device kind, the columns
-aligned from row to row, the gates under the shifter that drives them), so that their
-inner nets stay within the column (17 to 28 fF each; doc/failures/shifter_wiring.md).
-Then come the OTA's folding sinks, cascodes, PMOS sources and
-trim sources, then S1's and S5's PMOS, the switches, and the OTA's input pair at the top,
-next to vg. The input pair, the folding sinks, the cascodes and the trim sources are
-interdigitated with end dummies, and the 117 PMOS source fingers on IOTA are interleaved
-in groups of three and six over six rows. S3, its dummy, S4's dummy and S4 sit together
-at the right end of the switch row, each with the same gate stub. vg and Cs's top plate
-take the last tracks of the switch channel, each between VSS tracks, and the first
-trunks, with VSS between them.
-
-The 33 units of 250 fF and 31 dummies sit on a 15 um pitch in an 8 x 8 grid inside a
-substrate guard ring. Cs takes the inner position nearest the switches, with ring
-dummies beyond it and the three spare dummies beside it, so that no unit of Cf touches
-it. Its top plate leaves west on TopMetal2 and its bottom plate south on Metal4. The
-dummies' plates are tied to VSS, and the 1 pF sits beside the grid. The figures below are
-of the drawn core in the CI run of commit 717be8a (signoff/ramp_core.toml).
+The OTA, the switch array with its level shifters and gating, the capacitor grid and the
+1 pF on int are placed one device at a time from the kit's PCells, in rows of one device
+kind with a channel of Metal3 tracks each and a Metal4 trunk for a net that leaves its
+channel; there is no router. Cs sits at the grid's inner corner nearest the switches
+with dummies on all four sides (doc/layout.md). From the CI run of commit 62eade6
+(signoff/ramp_core.toml, and `make strays`):
 
 | Figure | Value |
 |---|---|
 | size (bounding box) | 262.7 x 485.6 um (127,540 um2) |
 | DRC (kit deck), LVS (Magic and netgen) | clean |
-| LU.b margin, own script | 13.39 um (N+ at most 6.6 um from a substrate tie) |
-| wide-metal spacing margin, own script | 0.34 um (Metal5 plates of the grid, 0.94 um apart against 0.6 um) |
-
-The three kinds of stray on Cs's top plate, from `make strays` on the extraction
-(Magic, capacitance only) of the CI run of commit 717be8a:
-
-| Stray on Cs's top plate | fF | LSB |
-|---|---|---|
-| lines that swing while the plate floats (S1, S2 and dummy gates, signed sum) | -0.0049 | -0.017 at code 85, -0.005 from 3.0 to 3.6 V |
-| S3 against S4 gate wire | 0.0001 | 0.0001 at code 85 |
-| Cs's top plate to its bottom plate (adds to Cs) | 1.08 | 0.37 at code 85 |
-
-The 1.08 fF between Cs's plates is mostly the unit's own fringe, and each unit of Cf has
-a similar fringe from vg to INT (52 fF over the 32 units, with the bridges between them),
-so the ratio moves much less than the table's 0.37 LSB.
-
-Magic's extraction has one device a finger, 521 devices in all. `layout/merge_fingers.py`
-merges each set of parallel fingers back into one device and drops the shorted dummies
-(288 devices), and the whole-circuit and block benches simulate that netlist (its
-`extracted` key in the configurations). A short conversion slice of the first layout
-(the one of commit 34da62e, run by hand) gave the same OUT to seven digits with
-either netlist, in 51 s against 80 s. signoff/ramp_core.toml signs off
-on Magic's netlist itself.
-
-The layout fault, tests/faults/cs_plates_swapped.patch, swaps Cs's two plate wires in the
-script, and LVS fails on it.
-
-## Mode changes
-
-These runs are kept out of CI (tb/long_benches.toml and tb/crossings.toml) and run by
-make targets. Every figure is from the schematic, run on this machine on 2026-12-24.
-
-### Wake
-
-The buffer used to wake with its first stage at VSS, and OUT overshot VRST by about
-0.3 V for a microsecond in every RESET (0.71 V at typ, 0.78 V at slow_cold, 0.64 V at
-fast_hot in the ramp runs). It is now biased one clock before it is released, with OUT
-held at VSS and its first stage preset to its working level (doc/failures/buffer_wake.md).
-`make wake` converts code 127, holds, takes EN low for two clocks, wakes and converts
-code 127 again, with the logic co-simulated. The highest OUT while the reset line is
-high is given against VRST (0.400 V).
-
-| Run | Highest OUT in RESET after the hold | Same, first conversion | Held level before and after | Transfers after |
-|---|---|---|---|---|
-| typ | 0.40024 V (0.024 LSB) | 0.024 LSB | 1.6693 V, 1.6693 V | 127 |
-| slow_cold | 0.40039 V (0.039 LSB) | 0.039 LSB | 1.6695 V, 1.6695 V | 127 |
-| fast_hot | 0.40013 V (0.013 LSB) | 0.013 LSB | 1.6692 V, 1.6692 V | 127 |
-| fast_hot, 10 ms of sleep | 0.40013 V (0.013 LSB) | 0.013 LSB | 1.6692 V, 1.6692 V | 127 |
-
-OUT rises to VRST without overshoot, so the highest value in RESET is the settled zero
-level. The two held levels differ by at most 0.0002 LSB. Each run took 29 to 30 minutes of
-wall time with seven other jobs on the machine, and the 10 ms run 44 minutes. In CI the
-rows wake_peak (the supply bench, whose second conversion wakes after a code-127 hold,
-at every corner) and wake_peak_power (the power bench, typ) hold the same figure to
-1 LSB.
-
-### Supply order
-
-`make supply_order` brings VDDA up in 2 us or in 1 ms with VDDD at 0 V, keeps VDDD at 0 V
-until 2 ms, then brings it up in 2 us and converts code 3. VREF and VRST follow VDDA 4 to
-6 us after it is up. The logic is co-simulated, and its lines reach the shifters through
-kit buffers powered from VDDD. The figures without VDDD are taken over the last 100 us
-before it comes up.
-
-| Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error |
-|---|---|---|---|---|---|
-| typ, 2 us | 21 pA | 1.5 nV | 3.30 V | 2.3 nV | 0.43042 V, 0.042 LSB |
-| typ, 1 ms | 21 pA | 1.5 nV | 3.30 V | 1.3 nV | 0.43042 V, 0.042 LSB |
-| slow_cold, 2 us | 0.45 pA | 9.6 pV | 3.00 V | below 0 V | 0.43034 V, 0.034 LSB |
-| slow_cold, 1 ms | 0.59 pA | 9.6 pV | 3.00 V | below 0 V | 0.43034 V, 0.034 LSB |
-| fast_hot, 2 us | 1.42 nA | 88 nV | 3.60 V | 0.16 uV | 0.43052 V, 0.052 LSB |
-| fast_hot, 1 ms | 1.43 nA | 89 nV | 3.60 V | 0.16 uV | 0.43052 V, 0.052 LSB |
-
-Without VDDD the part stays asleep: VDDA draws at most 1.43 nA (30 nA is the review's
-bound), every phase switch is open, S5 holds int and vg at VRST, and OUT sits at VSS.
-After VDDD comes up the conversion makes code 3 within 0.052 LSB, and OUT's highest value
-in RESET is 0.40012 to 0.40023 V. With the logic as transistors the same run stopped with
-'timestep too small' as VDDD passed 0.1 to 0.4 V, whatever the solver settings, and with a
-0.2 us maximum step it still stopped at slow_cold with both ramps and at typ with the
-1 ms ramp (doc/failures/supply_order_stop.md). Its finished run at typ (2 us ramp) gave
-the same figures, and kept the sleep line above 3.29 V and S1's gate below 1 mV through
-the VDDD ramp. Each co-simulated run took 1.5 to 3 minutes of wall time, five at once.
-
-### The step under mismatch
-
-The supply shift rests on S3 and S4 cancelling each other's charge. `make step_mismatch`
-runs the step bench (16 transfers at 1 MHz after RESET, at VDDA 3.0, 3.3 and 3.6 V, from
-a start with the rails up) on 10 fixed-seed mismatch samples at typ. The change of the
-mean step from 3.0 to 3.6 V is scaled to 127 steps, so it reads as a share of the
-supply shift. tb/long_benches.toml prints it against the supply shift's 1 LSB as the
-stretch row step_mismatch, which gates nothing.
-
-| Sample | Step at 3.0 V | 3.3 V | 3.6 V | Change, scaled to 127 steps |
-|---|---|---|---|---|
-| 1 | 9.945 mV | 9.952 mV | 9.959 mV | 0.170 LSB |
-| 2 | 10.161 mV | 10.165 mV | 10.170 mV | 0.117 LSB |
-| 3 | 9.923 mV | 9.926 mV | 9.929 mV | 0.081 LSB |
-| 4 | 10.053 mV | 10.057 mV | 10.062 mV | 0.114 LSB |
-| 5 | 10.059 mV | 10.064 mV | 10.070 mV | 0.141 LSB |
-| 6 | 10.099 mV | 10.105 mV | 10.110 mV | 0.138 LSB |
-| 7 | 10.025 mV | 10.030 mV | 10.035 mV | 0.122 LSB |
-| 8 | 10.161 mV | 10.166 mV | 10.172 mV | 0.144 LSB |
-| 9 | 9.930 mV | 9.935 mV | 9.939 mV | 0.116 LSB |
-| 10 | 9.939 mV | 9.943 mV | 9.946 mV | 0.084 LSB |
-
-The worst sample moves code 127 by 0.17 LSB from 3.0 to 3.6 V, against 0.12 LSB for the
-nominal devices. Full conversions do not bear that scaling out: in the supply bench
-(CI run of commit d322615, typ, nominal devices) code 127 moves by 0.009 LSB and the mean
-step falls by 0.001 mV from 3.0 to 3.6 V. The step bench runs at 1 MHz with int below
-0.57 V, and why its change differs was not found (Design review, R10). Mismatch spreads the step itself over 9.92 to 10.17 mV, which is a gain
-error that trim does not remove. In every sample the step grows with VDDA. The first run of this bench from the fixture's power-up ramp stopped
-with 'timestep too small' in 3 of the 10 samples, so the bench now starts with the rails
-up, like the conversion benches. The bench reads the top level 10 us into the hold. An
-earlier reading 0.1 us before the next 1 MHz step caught the slower buffer still settling
-(doc/failures/buffer_wake.md). The zero level is still read 0.4 us after S5 opens.
-Run with the old buffer, that level was 0.19 mV higher, and the change 0.097 LSB against
-0.118 LSB.
-
-### Crossings
-
-`make crossings` runs each block's shortest bench at six corners of tb/crossings.toml
-outside the locked three: ss at -20 C and 3.0 V (passives typical), ff at 70 C and
-3.0 V, the sf and fs skews at -20 C (sf at 3.6 V, fs at 3.0 V, both with VDDD at
-1.08 V), and passives against devices (ff at 70 C and 3.6 V with wcs resistors and
-capacitors, ss at -20 C and 3.0 V with bcs). That file does not include the locked
-limits, so signoff judges nothing there and each figure below was compared with its row
-by reading it. Schematic, runs of 2026-12-24 (buffer_loop rerun after its nodeset fix).
-
-| Crossing | ota_loop pm | buffer_loop pm | startup | level shifter, slowest edge, sleep shifter | ota_trim, codes 0000 and 1111 | trim, worst of 2 samples, trimmed and untrimmed | codes at code 1 |
-|---|---|---|---|---|---|---|---|
-| ss, -20 C, 3.0 V | 86.3 deg | 83.2 deg | 0.48 us | 5.2 ns, 14.4 ns | -16.9, +14.9 mV | 0.20, 0.67 LSB | |
-| ff, 70 C, 3.0 V | 86.7 deg | 83.6 deg | 0.49 us | 5.5 ns, 16.3 ns | -20.8, +18.2 mV | 0.11, 0.66 LSB | |
-| sf, -20 C, 3.6 V | 86.2 deg | 83.2 deg | | 4.1 ns, 11.0 ns | -16.3, +14.4 mV | | 1 transfer, gap 5.5 ns |
-| fs, -20 C, 3.0 V | 86.3 deg | 83.4 deg | | 4.6 ns, 12.9 ns | -16.8, +14.8 mV | | 1 transfer, gap 6.5 ns |
-| ff, wcs passives, 70 C, 3.6 V | 86.9 deg | 84.2 deg | 0.51 us | 4.3 ns, 13.8 ns | -20.8, +18.2 mV | 0.16, 0.67 LSB | |
-| ss, bcs passives, -20 C, 3.0 V | 86.0 deg | 82.5 deg | 0.45 us | 5.2 ns, 13.6 ns | -16.9, +14.9 mV | 0.19, 0.67 LSB | |
-
-Every figure meets its row (phase margins at least 60 degrees, start-up within 15 us,
-trimmed zero within 1 LSB) or, for the design runs, what the design needs: the shifters'
-edges are under 1% of the 5 us half clock and the sleep shifter rests asleep without
-VDDD, the trim sweep is monotonic with steps of 2.0 to 2.6 mV and both ends beyond the
-6.8 mV of the worst untrimmed sample, and code 1 makes exactly one transfer with the
-phase gates apart. No case failed, and none was mended. Three notes:
-- The switch gating (the sleep gates and the gate feedback) is not in the level-shifter
-  bench, so the skews ran the codes bench at code 1, a 160 us co-simulated conversion.
-  Its phase gap leaves out the logic's own gate delays, because the co-simulated cells
-  carry none.
-- `signoff sim` draws no fewer than two mismatch samples, so the trim bench ran seeds 1
-  and 2. In three of those eight samples, one to three runs of the search stopped with
-  'timestep too small' on vref during the power-up ramp, and tb/trim_search.py repeated
-  them with another maximum step, as it does in CI. The search then started from a
-  power-up ramp; it now starts with the rails up, from the step bench's defined state.
-- At 70 C the level shifters draw 7.4 to 9.2 nA from VDDD in the bench's three cells,
-  against under 0.1 nA cold. sleep_power is a row at typ only.
+| LU.b margin, wide-metal spacing margin (own script) | 13.39 um, 0.34 um |
+| strays on Cs's top plate: swinging lines, S3 against S4, plate to plate | -0.0049 fF, 0.0001 fF, 1.08 fF |
 
 ## Commands
 
@@ -347,7 +122,8 @@ Icarus image):
     make test
 
 Run one co-simulated conversion of the whole circuit at typical and plot OUT, DONE and
-the switch gates to `doc/conversion.png`:
+the switch gates to `doc/conversion.png`. It takes about 15 minutes, and says so before
+it starts:
 
     make conversion
 
@@ -368,96 +144,35 @@ Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign
 configuration at one corner, `make codes CODES=0,1,127` converts a list of codes at
 typ, `make views` runs the power bench's conversion with both views of the logic, and
 `make long BENCH=supply_order CORNER=typ` runs one bench of tb/long_benches.toml at one
-corner. The runs of the section on mode changes are `make wake`, `make supply_order`,
-`make step_mismatch` and `make crossings`. The first three run their corners or samples
-in parallel on up to six cores, and wake and supply_order take about half an hour each.
-crossings runs one bench at a time, in about 20 minutes.
+corner. The mode-change runs are `make wake`, `make supply_order`, `make step_mismatch`
+and `make crossings`. The first three run their corners or samples in parallel on up to
+six cores, and wake and supply_order take about half an hour each. crossings runs one
+bench at a time, in about 20 minutes.
 
 ## Run time
 
-With the core extracted, the CI run of commit 717be8a on a clean clone took 44.4 minutes
-(2,666 s), with both configurations run side by side and the drawn core's sign-off given
-one job slot (`-j 1`). Its job times, from the times of each run's files:
+The CI run of commit 62eade6 on a clean clone took 53.2 minutes (3,189 s) on 8 cores,
+with both configurations run side by side and the drawn core's sign-off given one job
+slot (`-j 1`). The longest job was the supply bench at slow_cold, 33.3 minutes. Job times
+from the times of each run's files:
 
 | Bench (extracted core) | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| supply | 38.5 min | 44.0 min | 36.9 min |
-| ramp | 20.3 min | 22.5 min | 19.2 min |
-| match | 21.9 min | 21.8 min | 21.7 min |
-| power | 20.4 min | | |
-| droop | 11.3 min | 13.4 min | 11.4 min |
-| step (ramp_core configuration; its sign-off ended after 28.7 min) | 19.5 min | 10.7 min | 17.7 min |
+| supply (two ngspice processes, side by side) | 28.8 min | 33.3 min | 27.4 min |
+| ramp | 28.2 min | 31.0 min | 26.3 min |
+| match | 21.8 min | 22.4 min | 21.9 min |
+| power | 22.1 min | | |
+| droop | 18.8 min | 19.9 min | 13.0 min |
 
-The first CI run on the drawn core (commit 34da62e) had taken 83 minutes: its
-level-shifter nets ran the width of the core, so the phase sequence slowed and ngspice
-took 1.7 times the schematic's time points (doc/failures/shifter_wiring.md). The rest of
-this section is of the schematic core.
-
-The whole-circuit benches start with both rails up and EN low, from an operating point
-that the fixture guides (doc/failures/convergence.md), and share one set of simulator
-settings (tb/conversion.inc). ramp, supply, codes and power_cosim include
-tb/ramp_ctrl_cosim.inc, which runs the mapped gate netlist in Icarus through ngspice's
-d_cosim. Every line from the logic leaves a kit buffer at transistor level, every line
-into it first drives a kit buffer's input, and the bridges and d_cosim's outputs are
-set to 10 to 50 ps. match and power include the transistor netlist of the same mapped
-netlist, because their rows judge the logic's own timing and current.
-
-With the logic as 830 PSP transistors a 25-clock slice at slow_cold had taken 371 s of
-CPU, so a code-127 conversion was close to an hour. Co-simulated, the same kind of slice
-(code 127, 282 us, 26 clocks of which 20 transfers, schematic, slow_cold) took 240 s,
-and 138 s once XSPICE's trtol of 1 was put back to 7 (doc/failures/cosim_start.md).
-Scaled by the transfers, a code-127 conversion is about 13 minutes of CPU, under the
-15-minute target for one co-simulated conversion. Earlier design runs of the ramp deck (then with
-rshunt, see the convergence note) took 13.5 to 14.8 minutes of CPU at the three
-corners, and the ramp jobs in CI 15.8 to 16.3 minutes of wall time on a full machine.
-
-signoff starts the jobs of a configuration in the order of the rows of the locked limits
-file, up to 8 at once (a configuration's own rows do not move them): ramp and supply
-at three corners, the trim bench's 30 mismatch samples on the two slots left, then
-droop, power and match as slots free, and the block benches last. In the CI run of
-commit 549bcef (64 minutes) the longest chain was trim (about 17 minutes on its two slots),
-droop (about 12.5 minutes) and match at slow_cold and fast_hot (34 to 36 minutes each). Two
-changes shortened it:
-- The trim search simulates each trim code once (the binary search reuses the levels it
-  has taken, and the untrimmed run is skipped when the code found is the mid code), and
-  starts from the step bench's defined state (tb/core_start.inc) instead of a power-up
-  ramp: at typ, 42 s a sample instead of 69 s, same figures on two samples (signoff sim,
-  schematic, 2026-12-25).
-- The match bench runs on KLU at a relative tolerance of 3e-4, the others on ngspice's
-  sparse solver at 1e-4: 16 to 17 minutes a corner instead of 34 to 36. Its deck gives
-  what that moved on runs at all three corners: 85 steps as before, code 85 held within
-  0.022, 0.016 and 0.026 LSB, phase gaps within 0.1 ns of before, and a wake peak of up to 0.18 LSB that is integration error (the wake rows
-  are judged on the supply and power benches). At 2e-4 the slow_cold run stopped with
-  'timestep too small'. KLU alone at 1e-4 took 2,007 s at slow_cold in a design run of
-  2026-12-25, against 36.4 minutes for the sparse solver in CI. In CI match_level moved
-  from 0.020 LSB (commit 549bcef) to 0.022 LSB at typ.
-
-Each job below is one ngspice thread. The times are wall times of the jobs in the CI run
-of commit d322615 (from the times of each run's command and log files), in which signoff ran up to 8
-jobs at once on 8 cores with nothing else on the machine, so they are close to each
-job's CPU time. The whole CI run took 35.3 minutes (2,118 s), of which the sign-off
-2,112 s; its last job, match at fast_hot, ended 35.2 minutes after the first began.
-
-| Bench | Logic | typ | slow_cold | fast_hot | Started after |
-|---|---|---|---|---|---|
-| supply (two code-127 conversions and a sag) | co-simulated | 25.0 min | 25.7 min | 25.2 min | 0 min |
-| ramp (code 127) | co-simulated | 12.5 min | 13.0 min | 13.1 min | 0 min |
-| trim, 10 mismatch samples a corner | none | 30 samples in 7.3 min on two slots | | | 0 min |
-| droop (bench phases) | none | 9.5 min | 10.4 min | 9.6 min | 7.3 to 12.5 min |
-| power (code 20 twice, sleep, stop) | transistors | 16.0 min | | | 13.0 min |
-| match (code 85 and five clocks of hold) | transistors | 17.2 min | 17.3 min | 17.4 min | 13.1 to 17.7 min |
-| ota_loop, buffer_loop, startup | none | 3 s or less | 3 s or less | 3 s or less | 22 min |
-
-The CI run of commit 88459fe had taken 58 minutes (match 31.7 to 32.5 minutes a corner)
-and that of commit 549bcef 64 minutes.
-
-Design runs of this session, CPU time from `time`: power_cosim at typ 5.1 minutes,
-the step bench about 10 minutes, and ota_trim and level_shift under a minute each.
-
-The mode-change runs of 2026-12-24 took, in wall time with other jobs on the machine:
-the wake run 29 to 30 minutes at each corner and 44 minutes with 10 ms of sleep, the
-step bench 3 to 5 minutes a mismatch sample, the supply-order run 1.5 to 3 minutes a
-case, and each crossing's bench under 3 minutes.
+Before the supply bench was split, the CI run of commit 717be8a took 44.4 minutes, and
+its longest job, the same bench at slow_cold as one deck, 44.0 minutes. The split ended
+that job 11 minutes sooner, but its two processes put 12 ngspice runs on the 8 cores for
+the first half hour, so ramp ended about 8 minutes later and match and power, which
+signoff starts last, with it. CI is 23 minutes over the 30-minute aim and under the
+60-minute bound. The jobs' times add up to about 490 minutes of ngspice runs, about nine
+at a time over the whole run on 8 cores, so the run is bound by the CPU that the benches
+need: another split would not shorten it, and the aim needs shorter benches.
+doc/verification.md keeps the run-time history.
 
 ## Tools
 

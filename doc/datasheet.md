@@ -42,9 +42,16 @@ see that edge (DONE is low in both SLEEP and RESET), CODE must be held from befo
 rises until DONE goes high. A CODE change that meets the capture edge can be taken as
 any mix of old and new bits.
 
-In the first RESET clock the buffer is biased while OUT is still held at VSS and its
-first stage is preset to its working point. It is released on the second RESET edge,
-and OUT rises to VRST without overshoot in about 2 us (see the wake run in the README).
+The first RESET edge wakes the bias, whose start-up injects a bounded current of 2 to
+3 uA, so that its outputs reach their working currents within 0.38 to 0.74 us (startup
+bench, schematic) without overshooting them more than about twofold. In that first clock
+the buffer is biased while OUT is still held at VSS and its first stage is preset to its
+working point: OUT stays within 0.46 to 0.66 LSB of VSS, and VDDA's current, averaged
+over 100 ns, peaks at 55 to 62 uA (13.5 to 19.2 pC in the first microsecond) at the three
+corners (supply bench, extracted core, CI run of commit 62eade6). The level shifters'
+own edges draw 385 to 580 uA for a few nanoseconds each, at the wake and at every
+transfer. The buffer is released on the second RESET edge, and OUT rises to VRST without
+overshoot in about 2 us (doc/verification.md).
 
 From the first RESET edge, code 127 takes 3 + 127 clocks, 1.300 ms at 100 kHz, plus the
 last step's settling.

@@ -23,8 +23,9 @@ at fast_hot), so code 127 moves by 0.96 and 1.14 mV, where the schematic moved b
 (core_supply_shift), close to the 0.118 LSB it gave at typ on the schematic, where the
 two benches had disagreed (R10 in doc/design_review.rst). Both stay near a tenth of the
 1 LSB limit; which stray carries the supply dependence was not traced. The sag in hold
-moves OUT by 0.006 to 0.015 mV.
-Every row that CI does not meet, and every part not built yet, stands in
+moves OUT by 0.006 to 0.015 mV. These figures are from the CI run of commit 717be8a;
+that of commit 62eade6, after the bias start-up fix, gave the same levels, steps and gaps
+to within 0.1 mV, 0.001 mV and 0.05 ns.
 
 ## The decks' start
 
@@ -68,7 +69,7 @@ rises at 32 us; the power bench's sleep window starts at 400 us).
 The power bench's first conversion (code 20, typ) was run with the two commands of
 `make views`, once with the logic as transistors and once co-simulated, from the same
 deck. Schematic. The transistor figures are those of the power bench in the CI run of
-commit d322615 above, and the co-simulated ones are from an earlier design run of
+commit d322615 (schematic core), and the co-simulated ones are from an earlier design run of
 `make views` (it set rshunt to 1e30 Ohm, a conductance of 1e-30 S, which the committed
 deck leaves out).
 
@@ -261,6 +262,14 @@ phase gates apart. No case failed, and none was mended. Three notes:
   against under 0.1 nA cold. sleep_power is a row at typ only.
 
 ## Run-time history
+
+The supply bench ran as one deck of 2.86 ms (both conversions and the sag) until commit
+cf58b76, which split it into two decks run side by side by one command bench. The CI run
+of that commit took 50.7 minutes and failed on the power bench's operating point
+(doc/failures/convergence.md); that of commit 62eade6 took 53.2 minutes (README). Its
+supply jobs took 27.4 to 33.3 minutes, against 36.9 to 44.0 as one deck, but the ramp
+jobs 26.3 to 31.0 minutes against 19.2 to 22.5, with 12 ngspice runs on 8 cores in the
+first half hour.
 
 With the core extracted, the CI run of commit 717be8a on a clean clone took 44.4 minutes
 (2,666 s), with both configurations run side by side and the drawn core's sign-off given

@@ -58,8 +58,11 @@ well before the release.
 **What the rows see now.** The wake figure is the largest departure of OUT from where it
 should be in RESET: from VSS in the preset clock, either way, and above VRST from the
 release to the end of RESET. The current is VDDA's averaged over 100 ns, at its highest in
-the first microsecond of RESET. The level shifters' own edges are not in that figure:
-each sleep and phase shifter draws 400 to 580 uA from VDDA for a few nanoseconds at every
-edge, while its output driver passes through mid-rail behind the latch's long pull-up.
-That is printed beside the row as the sample peak, wake_ivdda_edge_ua, and it is the
-same at every transfer of a conversion, not only at the wake.
+the first microsecond of RESET. In the CI run of commit 62eade6 (extracted core) the
+supply bench gave departures of 0.56, 0.46 and 0.66 LSB and currents of 57.9, 54.6 and
+62.5 uA (typ, slow_cold, fast_hot), and the power bench 0.46 LSB and 50.3 uA at typ,
+against rows of 1 LSB and 100 uA. The level shifters' own edges are not in that figure:
+the sleep and phase shifters draw 385 to 580 uA from VDDA for a few nanoseconds at each
+edge, while the output driver passes through mid-rail behind the latch's long pull-up.
+That is printed beside the row as the sample peak, wake_ivdda_edge_ua, it is the same at
+every transfer of a conversion, not only at the wake, and it stands in signoff/pending.
