@@ -89,13 +89,19 @@ def crossings(time, values, level, rising=True):
     return found
 
 
+def clipped(time, values, start, stop):
+    """The (time, value) points from start to stop, with both ends interpolated."""
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    return points
+
+
 def average(time, values, start, stop):
     """Time average of values between start and stop, trapezoidal."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} outside the run")
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(time, values, stop)))
+    points = clipped(time, values, start, stop)
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 
@@ -215,15 +221,14 @@ def wake_departure(wave, threshold, after=0.0, before=None):
     excursion either way counts; from the release to the end of RESET OUT climbs to VRST,
     so only a rise above VRST counts."""
     time, out = signal(wave, "time"), signal(wave, "v(out)")
-    worst = None
+    departures = []
     for start, release, end in resets(wave, threshold, after, before):
         preset = [abs(v) for t, v in zip(time, out) if start <= t <= release]
         if not preset:
             raise MeasureError("no sample of OUT in the preset clock")
         released = [v - VRST for t, v in zip(time, out) if release < t <= end]
-        departure = max(preset + released)
-        worst = departure if worst is None else max(worst, departure)
-    return worst
+        departures.append(max(preset + released))
+    return max(departures)
 
 
 def wake_departure_lsb(wave, threshold, after=0.0, before=None):
@@ -235,9 +240,7 @@ def window_peak(time, values, start, stop, window):
     with the window starting or ending at each time point."""
     if stop - start < window:
         raise MeasureError("the span is shorter than the averaging window")
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(time, values, stop)))
+    points = clipped(time, values, start, stop)
     area = [0.0]
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         area.append(area[-1] + (t1 - t0) * (v0 + v1) / 2)
@@ -264,20 +267,15 @@ def wake_current(wave, threshold, after=0.0, before=None, span=1e-6, window=100e
     current positive: the peak of its average over window, the peak of its samples, and
     the charge drawn; each the worst over the RESETs."""
     time, drawn = signal(wave, "time"), [-value for value in signal(wave, "i(vvdda)")]
-    averaged = peak = charge = None
+    wakes = []
     for start, _, _ in resets(wave, threshold, after, before):
         stop = start + span
         if stop > time[-1]:
             raise MeasureError("the run ends within the wake's span")
-        samples = [v for t, v in zip(time, drawn) if start <= t <= stop]
-        figures = (window_peak(time, drawn, start, stop, window),
-                   max(samples + [value_at(time, drawn, start), value_at(time, drawn, stop)]),
-                   average(time, drawn, start, stop) * span)
-        if averaged is None:
-            averaged, peak, charge = figures
-        else:
-            averaged, peak, charge = max(averaged, figures[0]), max(peak, figures[1]), max(charge, figures[2])
-    return averaged, peak, charge
+        wakes.append((window_peak(time, drawn, start, stop, window),
+                      max(v for _, v in clipped(time, drawn, start, stop)),
+                      average(time, drawn, start, stop) * span))
+    return tuple(max(column) for column in zip(*wakes))
 
 
 def wake_set(wave, threshold, after=0.0, before=None, prefix="wake"):
