@@ -97,7 +97,7 @@ crossings: logic extracted
 
 # one co-simulated conversion at typical, plotted to doc/conversion.png
 conversion: logic extracted
-	@echo "make conversion: one code-127 conversion at typ, about 15 minutes of simulation"
+	@echo "make conversion: one code-127 conversion at typ, about 20 minutes of simulation"
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png

@@ -80,12 +80,15 @@ The wake rows are the project's own. The departure is OUT's largest excursion fr
 the preset clock (the first clock of RESET, in which the buffer holds OUT at VSS) and
 above VRST from the release to the end of RESET. The current is VDDA's averaged over
 100 ns, at its highest in the first microsecond of RESET; it once reached about 0.6 mA
-for 30 ns as the bias started (doc/failures/wake_pulse.md). The sample peak within the
-same microsecond, 385 to 580 uA, is the level shifters' own edges of a few nanoseconds, the
-same at every transfer; no row judges it, and it stands in `signoff/pending`.
+for 30 ns as the bias started (schematic core, CI run of commit fa7d518;
+doc/failures/wake_pulse.md). The sample peak within the same microsecond, 385 to 580 uA
+in the supply bench of the run above, is the level shifters' own edges of a few
+nanoseconds, the same at every transfer; no row judges it, and it stands in
+`signoff/pending`.
 
 The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
-against 1.6693 V at typ), and its step depends more on VDDA, while staying near a tenth
+in the ramp bench at typ of the run above, against 1.6693 V on the schematic core in the
+CI run of commit d322615), and its step depends more on VDDA, while staying near a tenth
 of the supply row's limit. doc/verification.md gives these comparisons, the decks' start,
 both views of the logic, other codes, the mode changes (wake, supply order, the step
 under mismatch, the corner crossings) and the run-time history, each with its run.
@@ -122,8 +125,9 @@ Icarus image):
     make test
 
 Run one co-simulated conversion of the whole circuit at typical and plot OUT, DONE and
-the switch gates to `doc/conversion.png`. It takes about 15 minutes, and says so before
-it starts:
+the switch gates to `doc/conversion.png`. It takes about 20 minutes on an idle machine
+(each run of the supply bench, a conversion of the same length, took 20.5 minutes at
+fast_hot, signoff sim of 2026-12-25), and says so before it starts:
 
     make conversion
 

@@ -49,8 +49,8 @@ the buffer is biased while OUT is still held at VSS and its first stage is prese
 working point: OUT stays within 0.46 to 0.66 LSB of VSS, and VDDA's current, averaged
 over 100 ns, peaks at 55 to 62 uA (13.5 to 19.2 pC in the first microsecond) at the three
 corners (supply bench, extracted core, CI run of commit 62eade6). The level shifters'
-own edges draw 385 to 580 uA for a few nanoseconds each, at the wake and at every
-transfer. The buffer is released on the second RESET edge, and OUT rises to VRST without
+own edges draw 385 to 580 uA for a few nanoseconds each (same run), at the wake and at
+every transfer. The buffer is released on the second RESET edge, and OUT rises to VRST without
 overshoot in about 2 us (doc/verification.md).
 
 From the first RESET edge, code 127 takes 3 + 127 clocks, 1.300 ms at 100 kHz, plus the

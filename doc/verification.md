@@ -37,15 +37,18 @@ released int fell from 0.40 to 0.15 V and OUT to -0.10 V within 2 ns, and came b
 within about 1 us (Design review of the gadwall-ramp plan, third round, R20). The supply
 deck also held them at the corner's VDDA while it started at 3.0 V.
 
-Slices of the first 20 us, each the deck of a CI run with its stop moved to 20 us, run by
-hand (extracted core; 2026-12-25). After 20 us of sleep the OTA's tail and folding nodes
+Slices of the first 20 us, run by hand on 2026-12-25 (extracted core): the "before" rows
+and the row with every hold at its sleep level are the ramp deck of a signoff sim run
+folder of the drawn core of commit 717be8a, its corner set by hand; the committed-hold
+rows are the decks of the CI run of commit cf58b76 with their holds set as committed in
+commit 62eade6. After 20 us of sleep the OTA's tail and folding nodes
 rest at 1.78, 1.93 and 2.09 V (slow_cold, typ, fast_hot), its top sources 35 and 110 mV
 below VDDA, the buffer's tail at 0.43, 0.28 and 0.13 V, and the OTA's trim nodes at
 about 1.05 V and at the folding level (typ).
 
 | First 20 us, largest departure from the sleep levels | slow_cold | typ | fast_hot |
 |---|---|---|---|
-| int, every hold at VDDA or VSS (before; ramp deck, CI run of commit 717be8a) | 203.8 mV | 259.5 mV | 319.5 mV |
+| int, every hold at VDDA or VSS (before, ramp deck) | 203.8 mV | 259.5 mV | 319.5 mV |
 | OUT, before | 87.2 mV | 101.8 mV | 111.4 mV |
 | VDDA current, before | 171 uA | 211 uA | 252 uA |
 | int, every hold at its sleep level (ramp deck) | 0.000 mV | 0.002 mV | 0.048 mV |

@@ -37,7 +37,7 @@ reaching its working level. In the bias deck, IOTA then peaks at 1.5, 2.3 and 3.
 The sleep lines' order was left as it is: with the bounded injection it no longer
 matters.
 
-| Wake slice (by hand, extracted core) | slow_cold | typ | fast_hot |
+| Wake slice (by hand, extracted core, holds at the sleep levels) | slow_cold | typ | fast_hot |
 |---|---|---|---|
 | OUT in the preset clock, largest, before | 86.1 mV | 130.5 mV | 167.6 mV |
 | same, after | 2.7 mV | 4.6 mV | 6.6 mV |
