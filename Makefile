@@ -14,7 +14,7 @@ LAYOUT    := build/layout/ramp_core.gds
 EXTRACTED := build/extracted/ramp_core_merged.spice
 CORE_SP   := ip/ramp_core.sp ip/ota.sp ip/switch_array.sp ip/level_shifter.sp ip/cap_array.sp
 
-.PHONY: all logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim clean
+.PHONY: all logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim flow logic_bench clean
 
 all: logic extracted
 
@@ -117,6 +117,8 @@ phases:
 	$(PYTHON) tb/gen_phases.py 127 1000 1010 > tb/droop_phases.inc
 	$(PYTHON) tb/gen_phases.py 0 1000 30 > tb/trim_phases.inc
 	$(PYTHON) tb/gen_phases.py 16 1000 20 > tb/step_phases.inc
+	$(PYTHON) tb/gen_phases.py 8 10000 20 > tb/model_step_phases.inc
+	$(PYTHON) tb/gen_phases.py 127 10000 20 > tb/model_ramp_phases.inc
 	$(PYTHON) tb/gen_clock.py 20 1400 > tb/clock_ramp.inc
 	$(PYTHON) tb/gen_clock.py 20 1000 > tb/clock_match.inc
 	$(PYTHON) tb/gen_clock.py 20 1460 > tb/clock_supply_high.inc
@@ -125,6 +127,14 @@ phases:
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
 # design runs with no row
+# ramp_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# the RTL bench around the model and the reset test on the mapped netlist, in build/logic_bench
+logic_bench:
+	$(PYTHON) tb/logic.py
+
 ota_trim: extracted
 	signoff sim $(CONFIG) ota_trim --corner $(CORNER)
 

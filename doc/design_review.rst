@@ -74,8 +74,16 @@ whether that coverage has been run, and how.
        stays awake, and at power-up the state is unknown.
      - breaks a function
      - EN low clears ramp_ctrl asynchronously. Only its release is synchronised.
-     - RTL bench (not built). The power bench, in CI at typ, stops CLK low as EN falls:
-       VDDA draws 39 pA 50 us later (CI run of commit d322615, schematic).
+     - Logic bench (tb/logic_bench.sv, row logic_bench): EN falls in STEP, RESET and
+       HOLD with CLK parked high or low and no clock edge after it; within 2 us every
+       phase gate and rst are low, sleep and sleep_buf high, DONE low, OUT at 0 V, and
+       they stay so for three periods. EN pulses of 100 ns, 3 us and 6 us in mid-step each
+       give a fresh RESET and exactly CODE transfers. The reset test on the mapped netlist
+       (tb/reset_test.sv, row logic_reset): from unknown inputs, with EN driven low and
+       CLK held low or high from time zero, all eight outputs are known. signoff sim of
+       2026-12-25: 822,472 checks, 0 failures, 0 unknown outputs. The power bench, in CI
+       at typ, stops CLK low as EN falls: VDDA draws 39 pA 50 us later (CI run of commit
+       d322615, schematic).
    * - R7
      - Waking after a code-127 hold dumps Cf's charge onto OUT before the OTA is biased.
      - margin now, a stimulus artefact later
@@ -96,8 +104,14 @@ whether that coverage has been run, and how.
      - The model had no block run for its step, so an offset put in the wrong block
        moves code 127 by 0.8 LSB.
      - blocks model_agreement
-     - The model bench runs its own block runs at the corner.
-     - Model bench (not built).
+     - The model bench runs its own block runs at the corner: the OTA's input offset
+       over int from 0.40 to 1.76 V and over the trim code, the buffer's offset and gain
+       (tb/model_blocks.sp), and RESET then 8 transfers at 100 kHz, which give S5's
+       opening and the charge a transfer brings (tb/model_step.sp), at VDDA 3.0 and
+       3.6 V and the corner's own.
+     - Model bench (tb/model_bench.py, row model_agreement): at typ the model lies within
+       0.005 LSB of the bench's own transistor ramp at every code (signoff sim of
+       2026-12-25, extracted core); its end-point INL is 0.012 LSB at typ and slow_cold.
    * - R10
      - Stepping VDDA only in hold sees coupling, not the shift built over 127 transfers.
      - a binding row could pass wrongly
@@ -125,8 +139,12 @@ whether that coverage has been run, and how.
        taken as any mix of bits (63 to 64 can give 127).
      - breaks a function
      - The pin table requires CODE stable from before EN rises until DONE is high.
-     - Logic bench check that CODE is taken only at the first RESET edge (not built,
-       listed pending).
+     - Logic bench (row logic_bench): CODE changed after the first RESET edge (in
+       RESET's first and last clock, and after ten transfers) leaves the conversion at the
+       old code, and the next conversion takes the new one; CODE changed one clock before
+       the first RESET edge is taken. At ten sets of shifter delays, signoff sim of
+       2026-12-25, 0 failures. A CODE change at the edge itself is not simulated (the RTL
+       bench has no metastability), so the pin table's rule stands.
    * - S2
      - Every row uses the schematic core, so stray capacitance from ph1 to Cs's top plate
        in the drawn core (1 fF more than ph2's gives 0.95 LSB over 127 steps) is never
@@ -223,10 +241,15 @@ whether that coverage has been run, and how.
      - a row's figure is not understood
      - Carried by the model: its block runs take the step over the level int has
        reached and over VDDA, and predict both benches' change.
-     - Model bench (not built), listed pending as model_supply_change. On the drawn core
-       the two now agree better: core_supply_shift 0.083, 0.057 and 0.116 LSB and the
-       supply bench's 0.096, 0.086 and 0.114 LSB (typ, slow_cold, fast_hot, CI run of
-       commit 717be8a); the cause of the schematic's disagreement is still not traced.
+     - Model bench: from 3.0 to 3.6 V the model predicts a change of the low step,
+       scaled to 127 steps, of 0.104 LSB at typ and 0.093 LSB at slow_cold, and a
+       code-127 change of 0.091 and 0.081 LSB (signoff sim of 2026-12-25, extracted
+       core). The supply bench gave 0.096 and 0.086 LSB in the CI run of commit 62eade6,
+       within 0.005 LSB of the prediction. The code-127 change is smaller than 127 low
+       steps' because the zero level rises with VDDA by about 0.1 mV and so takes back
+       part of the steps' fall. On the drawn core the step bench (1 MHz) gives
+       core_supply_shift 0.085, 0.057 and 0.116 LSB; the schematic's old disagreement
+       (0.118 against 0.009 LSB) was not traced further.
    * - R20
      - Every whole-circuit deck started with a jump: as the fixture's holds released, int
        fell from 0.40 to 0.15 V and OUT to -0.10 V within 2 ns.

@@ -211,6 +211,7 @@ meas ac gain_040 find a_040 at=1
 if $ok_040 = 1
   echo "gain_040_db = $&gain_040"
 end
+set gain_low = "$&gain_040"
 alter vshift dc = 1.34
 op
 let out_174 = v(out_t)
@@ -223,6 +224,13 @@ let a_174 = db(-v(out_t)/v(inn_t))
 meas ac gain_174 find a_174 at=1
 if $ok_174 = 1
   echo "gain_174_db = $&gain_174"
+end
+if $ok_040 = 1 & $ok_174 = 1
+  let gain_min = gain_174
+  if $gain_low < gain_174
+    let gain_min = $gain_low
+  end
+  echo "gain_min_db = $&gain_min"
 end
 
 * int at 0.38 V

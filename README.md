@@ -59,7 +59,12 @@ every row "met on the schematic" because bias and buffer have no layout.
 | wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.46, 50.3 | | | extracted | power |
 | core_supply_shift (ramp_core) | at most 1 LSB | 0.085 | 0.057 | 0.116 | extracted | step |
 | lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | layout | kit_rules |
-| model_agreement, model_inl, logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | | |
+| ota_gain, lower of int at 0.40 and 1.74 V (own row) | at least 60 dB | 69.3 | 70.5 | 66.5 | schematic | ota_loop |
+| model_agreement, codes 0 to 127 (typ only) | at most 0.25 LSB | 0.005 | | | model, extracted | model |
+| model_inl, end-point (stretch) | at most 0.5 LSB | 0.012 | 0.012 | | model | model |
+| logic_bench, logic_reset (typ only) | 0 failures, 0 outputs | 0, 0 | | | RTL, mapped netlist | logic |
+| flow_slack, setup and hold at slow and fast, 5% derate (typ only) | at least 0 ns | 0.158 | | | routed layout | flow |
+| flow_violations, routing DRC and antennas (typ only) | at most 0 | 0 | | | routed layout | flow |
 
 signoff fails core_supply_shift as it stands, because the bench holds bias and buffer,
 which have no layout, and the row asks for exactly that. Its item
@@ -67,14 +72,6 @@ core_supply_shift/schematic judges the same figures against the same limit and p
 and the row stands in `signoff/pending` with a reason that begins with 'tool:'. Every
 row that CI does not meet, and every part not built yet, stands in `signoff/pending`
 with its reason, and CI prints that list.
-
-The trim rows are taken on 10 mismatch samples a corner. Against the CI run of commit
-717be8a (worst untrimmed 0.76, 0.77 and 0.75 LSB) they moved sample by sample, while the
-nominal levels did not (code 127 at typ 1.66325 V against 1.6633 V): on the first two
-samples at typ, the trim bench gave 0.097 and 0.015 LSB untrimmed with the bias before
-its start-up fix and 0.061 and 0.479 LSB after (signoff sim, extracted core). That fits
-draws that follow the netlist's devices, three of which were added, but it was not
-traced further.
 
 The wake rows are the project's own. The departure is OUT's largest excursion from VSS in
 the preset clock (the first clock of RESET, in which the buffer holds OUT at VSS) and
@@ -87,11 +84,31 @@ nanoseconds, the same at every transfer; no row judges it, and it stands in
 `signoff/pending`.
 
 The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
-in the ramp bench at typ of the run above, against 1.6693 V on the schematic core in the
-CI run of commit d322615), and its step depends more on VDDA, while staying near a tenth
-of the supply row's limit. doc/verification.md gives these comparisons, the decks' start,
-both views of the logic, other codes, the mode changes (wake, supply order, the step
-under mismatch, the corner crossings) and the run-time history, each with its run.
+at typ). doc/verification.md gives that comparison, the decks' start, both views of the
+logic, other codes, the mode changes, the trim rows' samples, the model's block runs,
+the planted faults and the run-time history, each with its run.
+
+## Model, logic and flow
+
+model/gadwall_ramp.sv is a real-number model of the whole IP: ramp_ctrl as it is, each
+line delayed by its shifters, and int moved by each transfer's charge equation with the
+OTA's input offset at the level int has reached, S5's opening and the buffer's offset and
+gain. The model bench (tb/model_bench.py) takes these from its own block runs at the
+corner, at VDDA 3.0 and 3.6 V and the corner's own, runs the model in Icarus, and at typ
+runs a transistor ramp of its own (bench phases at 100 kHz) to judge it. From 3.0 to
+3.6 V the model predicts the supply bench's code-127 change within 0.005 LSB (R19).
+
+![Model against transistors at typ](doc/model.png)
+
+The logic bench (tb/logic_bench.sv) runs ramp_ctrl inside the model in Icarus with ten
+sets of shifter delays and checks every code, the phases' non-overlap at the gates, CODE
+capture, EN low with the clock parked, short EN pulses and the wake from hold (822,472
+checks). The reset test maps rtl/ramp_ctrl.sv with Yosys and holds every output of the
+netlist known after EN falls with no clock edge. The flow bench (flow/run.py) takes
+ramp_ctrl through the kit's stock OpenROAD flow with the slow and fast Liberty, keeping
+the RTL's state encoding, and times the routed layout one corner at a time in OpenSTA
+with a 5% derate: a die of 95.0 x 95.0 um (9,028 um2), 139 cells besides fill, setup
+slack 39.0 ns and hold slack 0.16 ns at worst, no routing or antenna violation.
 
 ![A co-simulated conversion at typ](doc/conversion.png)
 

@@ -264,6 +264,72 @@ phase gates apart. No case failed, and none was mended. Three notes:
 - At 70 C the level shifters draw 7.4 to 9.2 nA from VDDD in the bench's three cells,
   against under 0.1 nA cold. sleep_power is a row at typ only.
 
+## The trim rows' samples
+
+The trim rows are taken on 10 mismatch samples a corner. Against the CI run of commit
+717be8a (worst untrimmed 0.76, 0.77 and 0.75 LSB) they moved sample by sample, while the
+nominal levels did not (code 127 at typ 1.66325 V against 1.6633 V): on the first two
+samples at typ, the trim bench gave 0.097 and 0.015 LSB untrimmed with the bias before
+its start-up fix and 0.061 and 0.479 LSB after (signoff sim, extracted core). That fits
+draws that follow the netlist's devices, three of which were added, but it was not
+traced further.
+
+
+## The model
+
+model/gadwall_ramp.sv runs ramp_ctrl as it is, delays each line by its level shifter and
+down-shifter, and moves int by the charge equation of each transfer:
+
+    int' = int + (Cs/Cf) (VREF_eff + Vos(int')) + Vos(int') - Vos(int)
+
+Vos(int) is the OTA's input, vg - VRST, that holds int at its level, read off a DC servo
+at 15 levels from 0.40 to 1.76 V and at every trim code (tb/model_blocks.sp). VREF_eff
+is VREF with the switches' charge per transfer folded in, taken from RESET and 8
+transfers at 100 kHz on the extracted core (tb/model_step.sp), which also give S5's
+opening step. OUT is the buffer's offset plus its gain times int, both from a
+least-squares fit of its unity-gain transfer. The bench makes these runs at VDDA 3.0
+and 3.6 V and the corner's own, runs the model in Icarus once for each, and at typ
+compares it with its own transistor ramp: bias, extracted core and buffer driven through
+the level shifters by bench phases at 100 kHz, 127 transfers, OUT read 0.2 us before
+each transfer. That ramp is not the ramp bench's conversion, whose logic is co-simulated;
+the model's code 127 (1.66331 V at typ) and code 85 (1.24576 V) agree with the ramp
+bench's 1.6633 V and the match bench's 1.2458 V (CI run of commit 62eade6).
+
+In the signoff sim runs of 2026-12-25 (extracted core) the parameters were:
+
+| Parameter | typ | slow_cold |
+|---|---|---|
+| Vos at int = 0.40 V | 51 uV | 65 uV |
+| Vos from 0.40 to 1.76 V | -300 uV | -292 uV |
+| trim, mean step a code | 2.37 mV | 1.98 mV |
+| S5's opening step | 0.33 mV | 0.24 mV |
+| VREF_eff | 318.39 mV | 318.67 mV |
+| buffer offset, gain | 2.9 uV, 0.99999 | 4.2 uV, 0.99999 |
+
+The 0.5% shortfall of VREF_eff against VREF is the extracted core's lower gain. The
+model lay within 0.005 LSB of the transistor ramp at every code at typ (9.6 minutes,
+11.8 minutes of CPU with the step run beside the ramp), and its end-point INL was 0.012
+LSB at typ and slow_cold (1.6 minutes at slow_cold).
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must fail
+its row.
+
+| Fault | Row | Seen |
+|---|---|---|
+| the buffer's Miller capacitor at a tenth (tests/faults/buffer_small_miller.patch) | buffer_stability | in CI, every run |
+| Cs's plate wires swapped in the layout (tests/faults/cs_plates_swapped.patch, ramp_core configuration) | LVS | in CI, every run |
+| ph2e waits only for ph1e's gate feedback (tests/faults/ph2e_early.patch) | logic_bench | 27,102 failed checks of 831,360 (tb/logic.py on a patched copy, 2026-12-25); the overlap shows where ph1's shifter is slower than ph2e's |
+| the OTA's triode foot XMB3 at 20 um instead of 2 um (tests/faults/ota_cascode_foot.patch) | ota_gain | gain_min_db 42.3, 42.6 and 41.8 dB against 69.3, 70.5 and 66.5 (typ, slow_cold, fast_hot; signoff sim of ota_loop on a patched copy) |
+
+The OTA fault moves the model as the row expects. On a patched copy with ramp_core drawn
+and extracted again, the model bench at slow_cold gave Vos 1.85 mV at 0.40 V (65 uV
+before) and -7.89 mV over the range (-0.29 mV), code 127 18.7 mV low (5.6 mV), and an
+end-point INL of 0.32 LSB (0.012). S5's opening step and the trim's step moved by less
+than 0.01 mV and VREF_eff by 0.16 mV (signoff sim of 2026-12-25). The other rows were not
+run on the patched copy.
+
 ## Run-time history
 
 The supply bench ran as one deck of 2.86 ms (both conversions and the sag) until commit
