@@ -269,7 +269,11 @@ whether that coverage has been run, and how.
      - a user-facing figure is missing
      - Carried by the datasheet: conversion and sleep power at all three corners, from
        the power bench, with the rail that carries the sleep current.
-     - Not written, listed pending as datasheet_power_corners.
+     - Datasheet, Power: 48.23, 34.00 and 67.18 uW and 19.74, 4.50 and 517.23 nW (typ,
+       slow_cold, fast_hot); VDDD carries 99% or more of the sleep current (16.4, 4.1
+       and 389 nA). typ from the CI run of commit 62eade6, fast_hot signoff sim of
+       2026-12-25, slow_cold the power deck on KLU by hand, because its operating point
+       failed on the sparse solver there; the deck has run on KLU since. Written.
    * - R22
      - The README was 360 lines, with the commands after the run logs.
      - a new user can't find how to run it

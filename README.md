@@ -116,6 +116,10 @@ The plot is from `make conversion` (schematic core, typ): OUT over the whole cod
 conversion, DONE and the reset line, and the four switch gates at the third transfer's
 falling CLK edge and the rising edge after it.
 
+The datasheet (doc/datasheet.md) describes the part for its users, with the trim
+procedure, power at all three corners and a .noise estimate. `python3
+scripts/plot_datasheet.py RUN --label NAME` draws its plots from a sign-off run's folder.
+
 ## Layout of ramp_core
 
 ![ramp_core as drawn](doc/ramp_core.png)
