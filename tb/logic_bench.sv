@@ -247,6 +247,25 @@ module skew_case #(
     endtask
 
     // Steps into a conversion: wait for RESET to end, then a number of transfer clocks
+    // EN low for width, from offset after a CLK edge ten transfers into code 25, checked
+    // 2.5 us in; then the next conversion must make all 25 transfers
+    task automatic en_pulse(input bit after_rising, input realtime offset, input realtime width,
+                            input string what);
+        start(25);
+        into_steps(10);
+        if (after_rising) @(posedge clk);
+        else @(negedge clk);
+        #(offset);
+        en = 1'b0;
+        #2500;
+        check_sleep({"SLEEP 2.5 us into ", what});
+        #(width - 2500);
+        ph2_pulses = 0;
+        en = 1'b1;
+        finish(25, {"code 25 after ", what});
+        stop(1);
+    endtask
+
     task automatic into_steps(input int count);
         for (int i = 0; i < 8 && model.control.rst !== 1'b1; i++) begin
             @(posedge clk);
@@ -337,31 +356,8 @@ module skew_case #(
         stop(1);
 
         // EN low for less than a clock in the middle of STEP
-        start(25);
-        into_steps(10);
-        @(negedge clk);
-        #1000;
-        en = 1'b0;
-        #2500;
-        check_sleep("EN low 3 us, ph2 closed as it fell");
-        #500;
-        ph2_pulses = 0;
-        en = 1'b1;
-        finish(25, "code 25 after a 3 us EN low pulse with ph2 closed");
-        stop(1);
-
-        start(25);
-        into_steps(10);
-        @(posedge clk);
-        #1000;
-        en = 1'b0;
-        #2500;
-        check_sleep("EN low 3 us, ph1 closed as it fell");
-        #500;
-        ph2_pulses = 0;
-        en = 1'b1;
-        finish(25, "code 25 after a 3 us EN low pulse with ph1 closed");
-        stop(1);
+        en_pulse(1'b0, 1000, 3000, "a 3 us EN low pulse with ph2 closed");
+        en_pulse(1'b1, 1000, 3000, "a 3 us EN low pulse with ph1 closed");
 
         // A 100 ns pulse is shorter than the slowest shifter of some cases, but the
         // controller stays in SLEEP until the synchroniser lets EN's release through.
@@ -378,18 +374,7 @@ module skew_case #(
         finish(25, "code 25 after a 100 ns EN low pulse with ph2 closed");
         stop(1);
 
-        start(25);
-        into_steps(10);
-        @(negedge clk);
-        #(HALF - 3000);
-        en = 1'b0;
-        #2500;
-        check_sleep("EN low 6 us across a rising edge");
-        #3500;
-        ph2_pulses = 0;
-        en = 1'b1;
-        finish(25, "code 25 after a 6 us EN low pulse across a rising edge");
-        stop(1);
+        en_pulse(1'b0, HALF - 3000, 6000, "a 6 us EN low pulse across a rising edge");
 
         // wake from HOLD after one and two clocks of EN low
         convert(127, "code 127 before a wake");
