@@ -110,8 +110,8 @@ whether that coverage has been run, and how.
        opening and the charge a transfer brings (tb/model_step.sp), at VDDA 3.0 and
        3.6 V and the corner's own.
      - Model bench (tb/model_bench.py, row model_agreement): at typ the model lies within
-       0.005 LSB of the bench's own transistor ramp at every code (signoff sim of
-       2026-12-25, extracted core); its end-point INL is 0.012 LSB at typ and slow_cold.
+       0.005 LSB of the bench's own transistor ramp at every code, and its end-point INL
+       is 0.012 LSB at every corner (CI run of commit ba2b43d, extracted core).
    * - R10
      - Stepping VDDA only in hold sees coupling, not the shift built over 127 transfers.
      - a binding row could pass wrongly
@@ -220,7 +220,10 @@ whether that coverage has been run, and how.
        supply at slow_cold, 33.3 minutes against 44.0. The two processes of each supply
        job put 12 ngspice runs on the 8 cores for the first half hour, which delayed
        match and power, so the whole run took longer. Met under 60 minutes, 23 minutes
-       over the 30-minute aim; the run is bound by the benches' CPU time (README).
+       over the 30-minute aim; the run is bound by the benches' CPU time (README). With
+       the model, logic and flow benches added and the power deck on KLU, the CI run of
+       commit ba2b43d on a clean clone took 48.3 minutes, its longest job supply at
+       slow_cold 29.4 minutes. Met under 60, 18 minutes over the aim.
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.
@@ -242,10 +245,10 @@ whether that coverage has been run, and how.
      - Carried by the model: its block runs take the step over the level int has
        reached and over VDDA, and predict both benches' change.
      - Model bench: from 3.0 to 3.6 V the model predicts a change of the low step,
-       scaled to 127 steps, of 0.104 LSB at typ and 0.093 LSB at slow_cold, and a
-       code-127 change of 0.091 and 0.081 LSB (signoff sim of 2026-12-25, extracted
-       core). The supply bench gave 0.096 and 0.086 LSB in the CI run of commit 62eade6,
-       within 0.005 LSB of the prediction. The code-127 change is smaller than 127 low
+       scaled to 127 steps, of 0.104, 0.093 and 0.126 LSB, and a code-127 change of
+       0.091, 0.081 and 0.112 LSB (typ, slow_cold, fast_hot). The supply bench gave
+       0.096, 0.086 and 0.114 LSB, within 0.006 LSB of the prediction (both from the CI
+       run of commit ba2b43d, extracted core). The code-127 change is smaller than 127 low
        steps' because the zero level rises with VDDA by about 0.1 mV and so takes back
        part of the steps' fall. On the drawn core the step bench (1 MHz) gives
        core_supply_shift 0.085, 0.057 and 0.116 LSB; the schematic's old disagreement

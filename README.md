@@ -35,8 +35,9 @@ models, at typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) an
 fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every bench that holds ramp_core simulates its
 extraction (capacitance only) with the schematic bias, buffer and logic around it; the
 bias, buffer and block rows hold no part of the core and are schematic. The figures are
-from the CI run of commit 62eade6 on a clean clone (53.2 minutes on 8 cores; both
-configurations ended SIGNOFF OPEN with only pending rows failing). signoff's table calls
+from the CI run of commit ba2b43d on a clean clone (48.3 minutes on 8 cores), which
+ended SIGNOFF PASS for the whole circuit and SIGNOFF OPEN for the drawn core, whose one
+open row is the 'tool:' row below. signoff's table calls
 every row "met on the schematic" because bias and buffer have no layout.
 
 | Row | Limit | typ | slow_cold | fast_hot | View | Bench |
@@ -61,27 +62,21 @@ every row "met on the schematic" because bias and buffer have no layout.
 | lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | layout | kit_rules |
 | ota_gain, lower of int at 0.40 and 1.74 V (own row) | at least 60 dB | 69.3 | 70.5 | 66.5 | schematic | ota_loop |
 | model_agreement, codes 0 to 127 (typ only) | at most 0.25 LSB | 0.005 | | | model, extracted | model |
-| model_inl, end-point (stretch) | at most 0.5 LSB | 0.012 | 0.012 | | model | model |
+| model_inl, end-point (stretch) | at most 0.5 LSB | 0.012 | 0.012 | 0.012 | model | model |
 | logic_bench, logic_reset (typ only) | 0 failures, 0 outputs | 0, 0 | | | RTL, mapped netlist | logic |
 | flow_slack, setup and hold at slow and fast, 5% derate (typ only) | at least 0 ns | 0.158 | | | routed layout | flow |
 | flow_violations, routing DRC and antennas (typ only) | at most 0 | 0 | | | routed layout | flow |
 
-signoff fails core_supply_shift as it stands, because the bench holds bias and buffer,
-which have no layout, and the row asks for exactly that. Its item
-core_supply_shift/schematic judges the same figures against the same limit and passes,
-and the row stands in `signoff/pending` with a reason that begins with 'tool:'. Every
-row that CI does not meet, and every part not built yet, stands in `signoff/pending`
-with its reason, and CI prints that list.
+signoff fails core_supply_shift because its bench holds bias and buffer, which have no
+layout, as the row asks. Its item core_supply_shift/schematic judges the same figures
+against the same limit and passes, and the row stands in `signoff/pending` with a reason
+that begins with 'tool:'. Every row or part not met stands there, and CI prints it.
 
-The wake rows are the project's own. The departure is OUT's largest excursion from VSS in
-the preset clock (the first clock of RESET, in which the buffer holds OUT at VSS) and
-above VRST from the release to the end of RESET. The current is VDDA's averaged over
-100 ns, at its highest in the first microsecond of RESET; it once reached about 0.6 mA
-for 30 ns as the bias started (schematic core, CI run of commit fa7d518;
-doc/failures/wake_pulse.md). The sample peak within the same microsecond, 385 to 580 uA
-in the supply bench of the run above, is the level shifters' own edges of a few
-nanoseconds, the same at every transfer; no row judges it, and it stands in
-`signoff/pending`.
+The wake rows are the project's own: OUT's largest excursion in RESET (from VSS while the
+buffer holds it there, above VRST after the release) and VDDA's current averaged over
+100 ns in RESET's first microsecond (doc/failures/wake_pulse.md). The level shifters'
+own edges of a few nanoseconds (385 to 580 uA) are printed beside it, judged by no row,
+and stand in `signoff/pending`.
 
 The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
 at typ). doc/verification.md gives that comparison, the decks' start, both views of the
@@ -96,7 +91,7 @@ OTA's input offset at the level int has reached, S5's opening and the buffer's o
 gain. The model bench (tb/model_bench.py) takes these from its own block runs at the
 corner, at VDDA 3.0 and 3.6 V and the corner's own, runs the model in Icarus, and at typ
 runs a transistor ramp of its own (bench phases at 100 kHz) to judge it. From 3.0 to
-3.6 V the model predicts the supply bench's code-127 change within 0.005 LSB (R19).
+3.6 V the model predicts the supply bench's code-127 change within 0.006 LSB (R19).
 
 ![Model against transistors at typ](doc/model.png)
 
@@ -128,7 +123,7 @@ The OTA, the switch array with its level shifters and gating, the capacitor grid
 1 pF on int are placed one device at a time from the kit's PCells, in rows of one device
 kind with a channel of Metal3 tracks each and a Metal4 trunk for a net that leaves its
 channel; there is no router. Cs sits at the grid's inner corner nearest the switches
-with dummies on all four sides (doc/layout.md). From the CI run of commit 62eade6
+with dummies on all four sides (doc/layout.md). From the CI run of commit ba2b43d
 (signoff/ramp_core.toml, and `make strays`):
 
 | Figure | Value |
@@ -176,28 +171,25 @@ bench at a time, in about 20 minutes.
 
 ## Run time
 
-The CI run of commit 62eade6 on a clean clone took 53.2 minutes (3,189 s) on 8 cores,
-with both configurations run side by side and the drawn core's sign-off given one job
-slot (`-j 1`). The longest job was the supply bench at slow_cold, 33.3 minutes. Job times
-from the times of each run's files:
+The CI run of commit ba2b43d on a clean clone took 48.3 minutes (2,895 s) on 8 cores,
+with both configurations side by side and the drawn core's sign-off given one job slot
+(`-j 1`). The longest job was the supply bench at slow_cold, 29.4 minutes. Job times from
+the times of each run's files:
 
 | Bench (extracted core) | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| supply (two ngspice processes, side by side) | 28.8 min | 33.3 min | 27.4 min |
-| ramp | 28.2 min | 31.0 min | 26.3 min |
-| match | 21.8 min | 22.4 min | 21.9 min |
-| power | 22.1 min | | |
-| droop | 18.8 min | 19.9 min | 13.0 min |
+| supply (two ngspice processes, side by side) | 25.6 min | 29.4 min | 24.8 min |
+| ramp | 25.9 min | 28.7 min | 24.5 min |
+| match | 20.2 min | 19.9 min | 19.2 min |
+| power (KLU) | 16.9 min | | |
+| droop | 15.8 min | 17.9 min | 11.5 min |
+| model (the transistor ramp at typ only) | 10.2 min | 2.5 min | 1.6 min |
+| flow, logic (no corner) | 2.9 min, 0.1 min | | |
 
-Before the supply bench was split, the CI run of commit 717be8a took 44.4 minutes, and
-its longest job, the same bench at slow_cold as one deck, 44.0 minutes. The split ended
-that job 11 minutes sooner, but its two processes put 12 ngspice runs on the 8 cores for
-the first half hour, so ramp ended about 8 minutes later and match and power, which
-signoff starts last, with it. CI is 23 minutes over the 30-minute aim and under the
-60-minute bound. The jobs' times add up to about 490 minutes of ngspice runs, about nine
-at a time over the whole run on 8 cores, so the run is bound by the CPU that the benches
-need: another split would not shorten it, and the aim needs shorter benches.
-doc/verification.md keeps the run-time history.
+The power deck on KLU (22.1 minutes before) more than paid for the model and flow
+benches. CI stays 18 minutes over the 30-minute aim and under the 60-minute bound,
+because it is bound by the CPU that the whole-circuit benches need (doc/verification.md
+keeps the history).
 
 ## Tools
 

@@ -213,8 +213,8 @@ VREF_eff is VREF with the switches' charge per transfer, and OUT follows int thr
 buffer's offset and gain. Its parameters come from block runs at each corner, written to
 a file that the model reads with +params=FILE (without one it is ideal). The model bench
 makes those runs and, at typ, a transistor ramp of its own to judge the model (bias,
-extracted core and buffer with bench phases at 100 kHz). Model bench, signoff sim of
-2026-12-25, extracted core:
+extracted core and buffer with bench phases at 100 kHz). Model bench, CI run of commit
+ba2b43d, extracted core:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -224,6 +224,6 @@ extracted core and buffer with bench phases at 100 kHz). Model bench, signoff si
 | end-point INL | 0.012 LSB | 0.012 LSB | 0.012 LSB |
 | largest model minus transistors, codes 0 to 127 | 0.005 LSB | | |
 | code-127 change from 3.0 to 3.6 V, model | 0.091 LSB | 0.081 LSB | 0.112 LSB |
-| the same, supply bench (CI run of commit 62eade6) | 0.096 LSB | 0.086 LSB | 0.114 LSB |
+| the same, supply bench | 0.096 LSB | 0.086 LSB | 0.114 LSB |
 
 ![Model against transistors at typ](model.png)

@@ -309,7 +309,8 @@ In the signoff sim runs of 2026-12-25 (extracted core) the parameters were:
 The 0.5% shortfall of VREF_eff against VREF is the extracted core's lower gain. The
 model lay within 0.005 LSB of the transistor ramp at every code at typ (9.6 minutes,
 11.8 minutes of CPU with the step run beside the ramp), and its end-point INL was 0.012
-LSB at typ and slow_cold (1.6 minutes at slow_cold).
+LSB at typ and slow_cold (1.6 minutes at slow_cold). The CI run of commit ba2b43d gave
+the same figures to every printed digit, with 0.0115 LSB of INL at fast_hot.
 
 ## Planted faults
 
@@ -331,6 +332,11 @@ than 0.01 mV and VREF_eff by 0.16 mV (signoff sim of 2026-12-25). The other rows
 run on the patched copy.
 
 ## Run-time history
+
+The CI run of commit ba2b43d on a clean clone took 48.3 minutes (README), with the model,
+logic and flow benches added and the power deck on KLU. The model bench at typ started
+after the block benches, 29 minutes in, and ended at 39 minutes, before match, so it did
+not lengthen the run; the power bench took 16.9 minutes against 22.1.
 
 The supply bench ran as one deck of 2.86 ms (both conversions and the sag) until commit
 cf58b76, which split it into two decks run side by side by one command bench. The CI run
