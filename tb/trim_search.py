@@ -13,6 +13,8 @@ import sys
 
 VRST = 0.400
 LSB = 0.010
+CS_OVER_CF = 250e-15 / 8e-12
+TOP_CODE = 127
 MID_CODE = 8
 SEARCH_STOP = "48u"
 ZERO_STOP = "80u"
@@ -51,6 +53,12 @@ def binary_search(out_at, bits=4):
     return code, below
 
 
+def gain_error(reset_int):
+    """Code 127's move, in LSB, from the OTA offset that int shows in RESET: the offset
+    enters each of the 127 steps as (Cs / Cf) x Vos."""
+    return abs(reset_int - VRST) * CS_OVER_CF * TOP_CODE / LSB
+
+
 def parse_value(text, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.M)
     if not match:
@@ -85,15 +93,19 @@ class Ngspice:
         return text
 
     def level(self, stop, at):
+        return self.levels(stop, {"level": ("out", at)})["level"]
+
+    def levels(self, stop, probes):
+        """Node voltages of one run, each probe a name: (node, time)."""
         # ngspice at times stopped on the kit's PSP models with 'timestep too small' during
         # the power-up ramp that the runs once began with. A stopped run is repeated with
         # another maximum step, on the same mismatch sample, up to four tries; a fourth
         # stop fails the bench.
+        measures = [f"meas tran {name} find v({node}) at={at}" for name, (node, at) in probes.items()]
         for attempt, step in enumerate(MAX_STEPS):
             try:
-                text = self.command(f"tran 20n {stop} 0 {step}", f"meas tran level find v(out) at={at}",
-                                    "print level")
-                return parse_value(text, "level")
+                text = self.command(f"tran 20n {stop} 0 {step}", *measures, "print " + " ".join(probes))
+                return {name: parse_value(text, name) for name in probes}
             except SimulationError:
                 if attempt == len(MAX_STEPS) - 1:
                     raise
@@ -149,25 +161,31 @@ def main():
 
         code, reset_level = binary_search(out_at)
 
-        # code 0 after S5 opens, at the corner
+        # Code 0 after S5 opens, at the corner. int in RESET, where the OTA is in unity
+        # gain, gives the OTA's own offset, which also enters every step.
         spice.command(f"option temp={temp}", f"alter @vvdda[pwl] = [ 0 {vdd} 1 {vdd} ]")
+        probes = {"level": ("out", ZERO_AT), "offset": ("int", SEARCH_STOP)}
         spice.set_code(code, vddd)
-        trimmed = spice.level(ZERO_STOP, ZERO_AT)
+        trimmed = spice.levels(ZERO_STOP, probes)
         if code == MID_CODE:
             untrimmed = trimmed
         else:
             spice.set_code(MID_CODE, vddd)
-            untrimmed = spice.level(ZERO_STOP, ZERO_AT)
+            untrimmed = spice.levels(ZERO_STOP, probes)
     except SimulationError as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
     finally:
         spice.close()
 
-    print(f"zero_trimmed_lsb = {abs(trimmed - VRST) / LSB:.6g}")
-    print(f"zero_untrimmed_lsb = {abs(untrimmed - VRST) / LSB:.6g}")
+    print(f"zero_trimmed_lsb = {abs(trimmed['level'] - VRST) / LSB:.6g}")
+    print(f"zero_untrimmed_lsb = {abs(untrimmed['level'] - VRST) / LSB:.6g}")
     print(f"trim_code = {code}")
     print(f"reset_level_v = {reset_level:.6g}")
+    print(f"ota_offset_trimmed_mv = {(trimmed['offset'] - VRST) * 1000:.6g}")
+    print(f"ota_offset_untrimmed_mv = {(untrimmed['offset'] - VRST) * 1000:.6g}")
+    print(f"gain_error_trimmed_lsb = {gain_error(trimmed['offset']):.6g}")
+    print(f"gain_error_untrimmed_lsb = {gain_error(untrimmed['offset']):.6g}")
     return 0
 
 

@@ -60,3 +60,14 @@ def test_parse_value():
 def test_parse_value_fails_without_the_line():
     with pytest.raises(trim_search.SimulationError):
         trim_search.parse_value("level = failed\n", "level")
+
+
+@pytest.mark.parametrize("offset_mv", [2.52, -2.52])
+def test_gain_error_of_an_ota_offset(offset_mv):
+    # 127 steps of (Cs / Cf) x 2.52 mV make 10.0 mV, one LSB, whatever the sign
+    reset_int = trim_search.VRST + offset_mv / 1000
+    assert trim_search.gain_error(reset_int) == pytest.approx(127 * 2.52 / 32 / 10, rel=1e-9)
+
+
+def test_gain_error_of_no_offset():
+    assert trim_search.gain_error(trim_search.VRST) == 0

@@ -128,19 +128,25 @@ RESET residual at 27 C (at most 1.0 mV), S5's charge and the drift to the corner
 
 ### Gain error that trim brings
 
-A trim that moves the OTA's offset by dVos moves each step by dVos / 32 and code 127 by
-127 x dVos / 32, so one code (about 2.35 mV) moves code 127 by about 0.93 LSB. We take
-dVos per sample as the change of the RESET level between the code found and 1000, both
-read by the search at 27 C and 3.3 V. The largest change of code 127 over the 10 samples
-is 2.76, 2.75 and 2.79 LSB at typ, slow_cold and fast_hot (sample 10, three codes). Trim
-bench, CI run of commit 62eade6, extracted core.
+The OTA's offset enters every step as (Cs / Cf) x Vos, so an offset of 2.52 mV moves code
+127 by 1 LSB. Trim nulls the zero-code error, which holds the buffer's offset and S5's
+charge as well as the OTA's, so the trimmed OTA is left with the opposite of their sum,
+and that moves code 127. The trim bench reads int in RESET, where the OTA is in unity gain and int
+sits at VRST + Vos, at the corner and with the code found, and with 1000. Trim bench,
+signoff sim of 2026-12-25, extracted core, on the 10 mismatch samples a corner of the CI
+run of commit 62eade6 above, whose zero-code figures it repeated to every digit:
 
-Whether that corrects or adds gain error depends on where the offset sits. Trim cancels
-an OTA offset at zero and in the step alike, leaving the RESET residual (at most 0.40 LSB
-at code 127). Trimming away a buffer offset puts an OTA offset into every step, up to the
-2.8 LSB above. The trim bench reads OUT alone, so the trimmed gain error lies between these
-bounds. The step bench's untrimmed mismatch runs spread the step over 9.92 to 10.17 mV at
-typ (schematic, gadwall-ramp verification runs, The step under mismatch).
+| Corner | OTA offset, 1000 | OTA offset, trimmed | Code 127 moved, 1000 | Code 127 moved, trimmed |
+|---|---|---|---|---|
+| typ | -6.42 to +2.45 mV | -1.07 to +2.40 mV | 0.37 to 2.55 LSB | 0.04 to 0.95 LSB |
+| slow_cold | -6.20 to +2.48 mV | -0.85 to +2.12 mV | 0.38 to 2.46 LSB | 0.16 to 0.84 LSB |
+| fast_hot | -6.61 to +2.40 mV | -1.43 to +3.18 mV | 0.36 to 2.62 LSB | 0.12 to 1.26 LSB |
+
+So trim cuts the worst gain error that mismatch brings from about 2.6 to 1.3 LSB at code
+127, and what stays follows the buffer's offset. The step bench's untrimmed mismatch runs
+spread the step over 9.92 to 10.17 mV at typ (schematic, gadwall-ramp verification runs, The
+step under mismatch). These figures are on top of the extracted core's nominal
+shortfall (code 127 6.7 mV low at typ, Transfer function).
 
 ## Power
 
