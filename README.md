@@ -167,7 +167,8 @@ typ, `make views` runs the power bench's conversion with both views of the logic
 corner. The mode-change runs are `make wake`, `make supply_order`, `make step_mismatch`
 and `make crossings`. The first three run their corners or samples in parallel on up to
 six cores, and wake and supply_order take about half an hour each. crossings runs one
-bench at a time, in about 20 minutes.
+bench at a time, in about 20 minutes. `make flow` and `make logic_bench` run the flow and
+the logic bench in build/, in about 2 minutes and 5 seconds.
 
 ## Run time
 
@@ -187,9 +188,8 @@ the times of each run's files:
 | flow, logic (no corner) | 2.9 min, 0.1 min | | |
 
 The power deck on KLU (22.1 minutes before) more than paid for the model and flow
-benches. CI stays 18 minutes over the 30-minute aim and under the 60-minute bound,
-because it is bound by the CPU that the whole-circuit benches need (doc/verification.md
-keeps the history).
+benches. CI stays 18 minutes over the 30-minute aim, under the 60-minute bound, bound by
+the whole-circuit benches' CPU time (doc/verification.md keeps the history).
 
 ## Tools
 
