@@ -70,11 +70,11 @@ def test_route_log_without_a_count_fails():
 # parasitics
 
 def test_spef_capacitance_scaled():
-    text = run.scaled_spef(case("flow_excerpt.spef"), 1.12)
+    text = run.scaled_spef(case("flow_short.spef"), 1.12)
     assert "*C_UNIT 1.12 PF\n" in text
     assert "*C_UNIT 1 PF" not in text
 
 
 def test_spef_without_unit_fails():
     with pytest.raises(run.FlowError):
-        run.scaled_spef(case("flow_excerpt_ff.spef"), 1.12)
+        run.scaled_spef(case("flow_short_ff.spef"), 1.12)
