@@ -336,7 +336,9 @@ run on the patched copy.
 The CI run of commit ba2b43d on a clean clone took 48.3 minutes (README), with the model,
 logic and flow benches added and the power deck on KLU. The model bench at typ started
 after the block benches, 29 minutes in, and ended at 39 minutes, before match, so it did
-not lengthen the run; the power bench took 16.9 minutes against 22.1.
+not lengthen the run; the power bench took 16.9 minutes against 22.1. The CI run of
+commit af012ff (the trim bench's offset readings added) took 45.9 minutes and gave every
+row the same figure.
 
 The supply bench ran as one deck of 2.86 ms (both conversions and the sag) until commit
 cf58b76, which split it into two decks run side by side by one command bench. The CI run
