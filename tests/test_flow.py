@@ -69,12 +69,18 @@ def test_route_log_without_a_count_fails():
 
 # parasitics
 
+def parasitics(unit):
+    """The header lines and one net that scaled_spef looks at, in the given unit."""
+    return (f"*SPEF \"ieee 1481-1999\"\n*T_UNIT 1 NS\n*C_UNIT {unit}\n*R_UNIT 1 OHM\n\n"
+            "*D_NET *1 0.0005\n*CAP\n1 *10:D 0.00025\n2 *11:X 0.00025\n*END\n")
+
+
 def test_spef_capacitance_scaled():
-    text = run.scaled_spef(case("flow_short.spef"), 1.12)
+    text = run.scaled_spef(parasitics("1 PF"), 1.12)
     assert "*C_UNIT 1.12 PF\n" in text
     assert "*C_UNIT 1 PF" not in text
 
 
 def test_spef_without_unit_fails():
     with pytest.raises(run.FlowError):
-        run.scaled_spef(case("flow_short_ff.spef"), 1.12)
+        run.scaled_spef(parasitics("1 FF"), 1.12)
