@@ -95,3 +95,13 @@ vref and vrst did not help (1 us slices of that deck by hand). With only the buf
 tail moved and the OTA's holds back at VDDA and VSS, the power deck and the ramp, match
 and both supply decks at every corner found their operating points, and tb/conversion.inc
 states the settle that this leaves on int (back within 1 mV in 0.08 us).
+
+## The power deck at slow_cold
+
+Run at slow_cold for the datasheet (signoff sim of 2026-12-25), the power deck stopped at
+its operating point after 43 s ('timestep too small' on vref, after gmin and source
+stepping) on ngspice's sparse solver. With `.options klu` it converged and ran in
+15.0 minutes, and at typ KLU gave the CI figures of the sparse solver (48.2304 uW,
+19.7426 against 19.7425 nW, wake 0.462 LSB and 50.30 uA). The deck has run on KLU since,
+as the match bench does. The noise bench stops the same way at slow_cold, and KLU breaks
+.noise, so it stands in signoff/pending.
