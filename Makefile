@@ -126,7 +126,6 @@ phases:
 	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
-# design runs with no row
 # ramp_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
 flow:
 	$(PYTHON) flow/run.py
@@ -135,6 +134,7 @@ flow:
 logic_bench:
 	$(PYTHON) tb/logic.py
 
+# design runs with no row
 ota_trim: extracted
 	signoff sim $(CONFIG) ota_trim --corner $(CORNER)
 

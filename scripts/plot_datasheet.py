@@ -19,7 +19,6 @@ COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 VRST = measure.VRST
 LSB = measure.LSB
 MID_CODE = 8
-CS_OVER_CF = 250e-15 / 8e-12
 SEARCH_AT = "48u"
 ZERO_AT = "78u"
 SLEEP_WINDOW = (400e-6, 600e-6)
@@ -212,23 +211,18 @@ def trim_sample(run, corner, sample):
         if abs(abs(level - VRST) / LSB - figure(found, name, folder)) > 1e-3:
             raise PlotError(f"{folder}: {name} does not match the log")
 
-    # Trim moves the OTA's offset by the change of the RESET level, and every step by
-    # that over Cf/Cs, so code 127 moves by 127 times as much.
-    offset_change = search[code] - search[MID_CODE]
     return {
         "code": code,
         "untrimmed_lsb": (untrimmed - VRST) / LSB,
         "trimmed_lsb": (trimmed - VRST) / LSB,
         "reset_residual_mv": (search[code] - VRST) * 1e3,
-        "offset_change_mv": offset_change * 1e3,
-        "code127_change_lsb": 127 * CS_OVER_CF * offset_change / LSB,
     }
 
 
 def trim_tables(run, values, samples=10):
     table = {}
-    print("| Corner | Sample | Code | Untrimmed (LSB) | Trimmed (LSB) | Offset change (mV) | Code-127 change (LSB) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Corner | Sample | Code | Untrimmed (LSB) | Trimmed (LSB) | RESET residual (mV) |")
+    print("|---|---|---|---|---|---|")
     for corner in CORNERS:
         table[corner] = []
         for sample in range(1, samples + 1):
@@ -242,24 +236,20 @@ def trim_tables(run, values, samples=10):
                     raise PlotError(f"values.csv: {row} for {where} does not match the trim log")
             table[corner].append(found)
             print(f"| {corner} | {sample} | {found['code']} | {found['untrimmed_lsb']:+.3f} | "
-                  f"{found['trimmed_lsb']:+.3f} | {found['offset_change_mv']:+.2f} | "
-                  f"{found['code127_change_lsb']:+.2f} |")
+                  f"{found['trimmed_lsb']:+.3f} | {found['reset_residual_mv']:+.2f} |")
 
     print()
     print("| Corner | zero_untrimmed, least to worst (LSB) | zero_trimmed, least to worst (LSB) | "
-          "codes | code-127 change by trim, largest (LSB) | RESET residual at 27 C, largest (mV) | "
-          "the same residual at code 127 (LSB) |")
-    print("|---|---|---|---|---|---|---|")
+          "codes | RESET residual at 27 C, largest (mV) |")
+    print("|---|---|---|---|---|")
     for corner in CORNERS:
         rows = table[corner]
         untrimmed = [values[("zero_untrimmed", f"{corner} sample {n}")] for n in range(1, samples + 1)]
         trimmed = [values[("zero_trimmed", f"{corner} sample {n}")] for n in range(1, samples + 1)]
         codes = sorted(row["code"] for row in rows)
-        change = max(abs(row["code127_change_lsb"]) for row in rows)
         residual = max(abs(row["reset_residual_mv"]) for row in rows)
         print(f"| {corner} | {min(untrimmed):.3f} to {max(untrimmed):.3f} | "
-              f"{min(trimmed):.3f} to {max(trimmed):.3f} | {codes[0]} to {codes[-1]} | {change:.2f} | "
-              f"{residual:.2f} | {127 * CS_OVER_CF * residual * 1e-3 / LSB:.2f} |")
+              f"{min(trimmed):.3f} to {max(trimmed):.3f} | {codes[0]} to {codes[-1]} | {residual:.2f} |")
     print()
     return table
 
