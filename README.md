@@ -79,7 +79,7 @@ own edges of a few nanoseconds (385 to 580 uA) are printed beside it, judged by 
 and stand in `signoff/pending`.
 
 The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
-at typ). doc/verification.md gives that comparison, the decks' start, both views of the
+at typ, run above). doc/verification.md gives that comparison, the decks' start, both views of the
 logic, other codes, the mode changes, the trim rows' samples, the model's block runs,
 the planted faults and the run-time history, each with its run.
 
@@ -91,7 +91,8 @@ OTA's input offset at the level int has reached, S5's opening and the buffer's o
 gain. The model bench (tb/model_bench.py) takes these from its own block runs at the
 corner, at VDDA 3.0 and 3.6 V and the corner's own, runs the model in Icarus, and at typ
 runs a transistor ramp of its own (bench phases at 100 kHz) to judge it. From 3.0 to
-3.6 V the model predicts the supply bench's code-127 change within 0.006 LSB (R19).
+3.6 V the model predicts the supply bench's code-127 change within 0.006 LSB (R19). These
+figures and those below are from the CI run above (model, extracted core and RTL).
 
 ![Model against transistors at typ](doc/model.png)
 
@@ -102,7 +103,7 @@ checks). The reset test maps rtl/ramp_ctrl.sv with Yosys and holds every output 
 netlist known after EN falls with no clock edge. The flow bench (flow/run.py) takes
 ramp_ctrl through the kit's stock OpenROAD flow with the slow and fast Liberty, keeping
 the RTL's state encoding, and times the routed layout one corner at a time in OpenSTA
-with a 5% derate: a die of 95.0 x 95.0 um (9,028 um2), 139 cells besides fill, setup
+with a 5% derate (routed layout): a die of 95.0 x 95.0 um (9,028 um2), 139 cells besides fill, setup
 slack 39.0 ns and hold slack 0.16 ns at worst, no routing or antenna violation.
 
 ![A co-simulated conversion at typ](doc/conversion.png)
@@ -111,9 +112,8 @@ The plot is from `make conversion` (schematic core, typ): OUT over the whole cod
 conversion, DONE and the reset line, and the four switch gates at the third transfer's
 falling CLK edge and the rising edge after it.
 
-The datasheet (doc/datasheet.md) describes the part for its users, with the trim
-procedure, power at all three corners and a .noise estimate. `python3
-scripts/plot_datasheet.py RUN --label NAME` draws its plots from a sign-off run's folder.
+The datasheet (doc/datasheet.md) gives the trim procedure, power at all three corners
+and a .noise estimate; `scripts/plot_datasheet.py RUN --label NAME` draws its plots.
 
 ## Layout of ramp_core
 
