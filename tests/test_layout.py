@@ -5,6 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+import draw  # noqa: E402
 import ramp_core  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -12,10 +13,10 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 def core_devices(extra=None):
     paths = [os.path.join(ROOT, "ip", name + ".sp") for name in ramp_core.SCHEMATICS]
-    subcircuits = ramp_core.read_subcircuits(paths)
+    subcircuits = draw.read_subcircuits(paths)
     if extra:
         subcircuits["switch_array"]["lines"].append(extra.split())
-    return {d[0]: d for d in ramp_core.flatten(subcircuits, "ramp_core")}
+    return {d[0]: d for d in draw.flatten(subcircuits, "ramp_core")}
 
 
 def test_the_core_flattens_to_its_kit_devices():
@@ -51,7 +52,7 @@ def test_the_rows_hold_every_finger_once():
         for entry in row_entries(item):
             if entry.startswith("dummy:"):
                 continue
-            path, _, fingers, _, _, _ = ramp_core.resolve(devices, entry)
+            path, _, fingers, _, _, _ = draw.resolve(devices, entry)
             placed[path] += fingers
     for path, (_, model, _, values) in devices.items():
         if model == "cap_cmim" and not path.startswith("XSW/"):
@@ -71,19 +72,19 @@ def test_each_shifter_keeps_to_its_own_column():
 
 def test_aligned_columns_start_at_the_same_x_in_every_row():
     devices = core_devices()
-    drawing = ramp_core.Drawing("test")
+    drawing = draw.Drawing("test")
     block = [[["XSW/XLS_T1/XM1"], ["XSW/XLS_T2/XM1", "XSW/XLS_T2/XM3"]],
              [["XSW/XLS_T1/XM7", "XSW/XLS_T1/XM8"], ["XSW/XLS_T2/XM7"]]]
-    rows, starts = ramp_core.align(drawing, devices, block)
+    rows, starts = draw.align(drawing, devices, block)
     for row, cells in zip(rows, block):
         index = row.index(cells[1][0])
-        assert ramp_core.row_width(drawing, devices, row[:index]) + ramp_core.DEVICE_GAP == pytest.approx(starts[1])
+        assert draw.row_width(drawing, devices, row[:index]) + draw.DEVICE_GAP == pytest.approx(starts[1])
     # the wider cell sets the column: T1's two 5 um long PMOS against one short NMOS
-    assert starts[1] > ramp_core.row_width(drawing, devices, block[0][0]) + 2 * ramp_core.DEVICE_GAP
+    assert starts[1] > draw.row_width(drawing, devices, block[0][0]) + 2 * draw.DEVICE_GAP
 
 
 def channel(base, pins):
-    lane = ramp_core.Channel(base, +1)
+    lane = draw.Channel(base, +1)
     for net, x in pins:
         lane.add(net, x, base)
     return lane
@@ -92,23 +93,23 @@ def channel(base, pins):
 def test_a_net_with_close_pins_gets_a_trunk_among_them():
     channels = [channel(0.0, [("a", 10.0), ("b", 100.0), ("c", 12.0)]),
                 channel(20.0, [("a", 11.0), ("b", 200.0), ("c", 11.0)])]
-    local = ramp_core.plan_local(channels, ["c"], 300.0, [])
+    local = draw.plan_local(channels, ["c"], 300.0, [])
     assert set(local) == {"a"}          # b spans 100 um, c is forced to the right
-    assert 10.0 - 4 * ramp_core.TRACK <= local["a"] <= 11.0 + 4 * ramp_core.TRACK
+    assert 10.0 - 4 * draw.TRACK <= local["a"] <= 11.0 + 4 * draw.TRACK
 
 
 def test_trunks_that_overlap_in_height_keep_a_track_apart():
     channels = [channel(0.0, [("a", 10.0), ("b", 10.0)]), channel(20.0, [("a", 10.0), ("b", 10.0)])]
-    local = ramp_core.plan_local(channels, [], 300.0, [(10.0, 0.6, -5.0, 30.0)])
+    local = draw.plan_local(channels, [], 300.0, [(10.0, 0.6, -5.0, 30.0)])
     assert set(local) == {"a", "b"}
-    assert abs(local["a"] - local["b"]) >= ramp_core.TRACK
+    assert abs(local["a"] - local["b"]) >= draw.TRACK
     for x in local.values():
-        assert abs(x - 10.0) >= ramp_core.TRACK / 2 + 0.6
+        assert abs(x - 10.0) >= draw.TRACK / 2 + 0.6
 
 
 def test_a_dummy_ties_every_terminal_to_one_net():
     devices = core_devices()
-    _, model, fingers, nets, width, length = ramp_core.resolve(devices, "dummy:XOTA/tail=XOTA/XM2")
+    _, model, fingers, nets, width, length = draw.resolve(devices, "dummy:XOTA/tail=XOTA/XM2")
     assert model == "sg13_hv_pmos" and fingers == 1
     assert nets == {"d": "XOTA/tail", "g": "XOTA/tail", "s": "XOTA/tail", "b": "XOTA/tail"}
     assert (width, length) == (pytest.approx(5.0), pytest.approx(2.0))
