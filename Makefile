@@ -1,9 +1,14 @@
 # gadwall-ramp build and benches
 CONFIG  := signoff/gadwall_ramp.toml
 CORNER  ?= typ
-PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
+
+# The machine's python3 refuses pip installs (PEP 668), so the project keeps its own
+# environment, and the benches' python3 is that environment's.
+VENV    := build/venv
+PYTHON  ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 LOGIC_V   := build/logic/ramp_ctrl.v
 LOGIC_SP  := build/logic/ramp_ctrl.sp
@@ -11,12 +16,20 @@ LOGIC_VVP := build/logic/ramp_ctrl.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 LAYOUT    := build/layout/ramp_core.gds
+LAYOUTS   := $(LAYOUT) build/layout/bias.gds build/layout/buffer.gds
 EXTRACTED := build/extracted/ramp_core_merged.spice
 CORE_SP   := ip/ramp_core.sp ip/ota.sp ip/switch_array.sp ip/level_shifter.sp ip/cap_array.sp
 
-.PHONY: all logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim flow logic_bench clean
+.PHONY: all venv logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim flow logic_bench clean
 
 all: logic extracted
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # logic netlist, mapped from source, as SPICE and as an Icarus image for d_cosim
 logic: $(LOGIC_SP) $(LOGIC_VVP)
@@ -25,7 +38,7 @@ $(LOGIC_V): rtl/ramp_ctrl.sv scripts/synth_ramp_ctrl.ys
 	mkdir -p build/logic
 	yosys -q -s scripts/synth_ramp_ctrl.ys -l build/logic/synth.log
 
-$(LOGIC_SP): $(LOGIC_V) scripts/logic_to_spice.py
+$(LOGIC_SP): $(LOGIC_V) scripts/logic_to_spice.py | venv
 	$(PYTHON) scripts/logic_to_spice.py $(LOGIC_V) $@
 
 # d_cosim needs a timescale, which Yosys does not write. Icarus's 'sorry' notes on the
@@ -36,11 +49,17 @@ $(LOGIC_VVP): $(LOGIC_V)
 	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2> build/logic/iverilog.log \
 	    || { cat build/logic/iverilog.log; exit 1; }
 
-# ramp_core drawn from the kit's PCells, and the strays on Cs's top plate in its extraction
-layout: $(LAYOUT)
+# the drawn blocks, from the kit's PCells, and the strays on Cs's top plate in the core's extraction
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/ramp_core.py $(CORE_SP)
+$(LAYOUT): layout/ramp_core.py layout/draw.py $(CORE_SP) | venv
 	$(PYTHON) layout/ramp_core.py $@
+
+build/layout/bias.gds: layout/bias.py layout/draw.py ip/bias.sp | venv
+	$(PYTHON) layout/bias.py $@
+
+build/layout/buffer.gds: layout/buffer.py layout/draw.py ip/buffer.sp | venv
+	$(PYTHON) layout/buffer.py $@
 
 # Magic's extraction has one device a finger. The benches simulate it with each set of
 # parallel fingers merged back into one device, which halves the device count, and with
@@ -49,7 +68,7 @@ $(LAYOUT): layout/ramp_core.py $(CORE_SP)
 # a block run cost a third more CPU with all of them kept.
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py | venv
 	signoff extract signoff/ramp_core.toml ramp_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ramp_core.spice $@ \
 	    --ground-below 1e-16 --keep cs_top,cs_bot,vg
@@ -58,7 +77,7 @@ strays: $(EXTRACTED)
 	$(PYTHON) layout/strays.py build/extracted/ramp_core.spice
 
 # measurement code tests
-test: logic
+test: logic | venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, as CI runs it
@@ -88,17 +107,17 @@ supply_order: logic extracted
 step_mismatch: extracted
 	signoff sim $(LONG) step --corner typ --samples 10 -j 3 --out build/step_mismatch
 
-# block benches at the crossings of process, temperature, supply and passives
+# design runs at the crossings of process, temperature, supply and passives; the blocks'
+# short benches there are CI's (signoff/crossings.toml)
 CROSSINGS := ss_cold_3v0 ff_hot_3v0 sf_cold_3v6 fs_cold_3v0 ff_wcs_hot ss_bcs_cold
 
-crossings: logic extracted
-	for c in $(CROSSINGS); do for b in ota_loop buffer_loop startup level_shift ota_trim "trim --samples 2" "codes --at code=1"; do \
+crossings: logic extracted layout
+	for c in $(CROSSINGS); do for b in ota_trim "trim --samples 2" "codes --at code=1"; do \
 	    signoff sim tb/crossings.toml $$b --corner $$c --out build/crossings/$${c}_$${b%% *} -j 1; done; done
 
 # one co-simulated conversion at typical, plotted to doc/conversion.png
 conversion: logic extracted
 	@echo "make conversion: one code-127 conversion at typ, about 20 minutes of simulation"
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png
 
@@ -113,7 +132,7 @@ views: logic extracted
 	signoff sim $(CONFIG) power_cosim --corner typ --out build/views/cosim
 
 # bench phase and clock sources, typed out by their generators
-phases:
+phases: | venv
 	$(PYTHON) tb/gen_phases.py 127 1000 1010 > tb/droop_phases.inc
 	$(PYTHON) tb/gen_phases.py 0 1000 30 > tb/trim_phases.inc
 	$(PYTHON) tb/gen_phases.py 16 1000 20 > tb/step_phases.inc
@@ -127,11 +146,11 @@ phases:
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
 # ramp_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
-flow:
+flow: | venv
 	$(PYTHON) flow/run.py
 
 # the RTL bench around the model and the reset test on the mapped netlist, in build/logic_bench
-logic_bench:
+logic_bench: | venv
 	$(PYTHON) tb/logic.py
 
 # design runs with no row

@@ -129,9 +129,10 @@ RESET residual at 27 C (at most 1.0 mV), S5's charge and the drift to the corner
 ### Gain error that trim brings
 
 The OTA's offset enters every step as (Cs / Cf) x Vos, so an offset of 2.52 mV moves code
-127 by 1 LSB. Trim nulls the zero-code error, which holds the buffer's offset and S5's
-charge as well as the OTA's, so the trimmed OTA is left with the opposite of their sum,
-and that moves code 127. The trim bench reads int in RESET, where the OTA is in unity gain and int
+127 by 1 LSB. Trim nulls OUT in RESET, which holds the buffer's offset as well as the
+OTA's, so the trimmed OTA is left with the opposite of the buffer's offset, and that moves
+code 127. S5's charge is not trimmed, because the reading is taken before S5 opens, and it
+stays in the zero-code error. The trim bench reads int in RESET, where the OTA is in unity gain and int
 sits at VRST + Vos, at the corner and with the code found, and with 1000. Trim bench,
 signoff sim of 2026-12-25, extracted core, on the 10 mismatch samples a corner of the CI
 run of commit 62eade6 above, whose zero-code figures it repeated to every digit:
