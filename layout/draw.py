@@ -88,7 +88,7 @@ def flatten(subcircuits, name, prefix="", nets=None):
         if model in subcircuits:
             inner = dict(zip(subcircuits[model]["ports"], pins))
             devices += flatten(subcircuits, model, path + "/", inner)
-        elif model in MODELS or model == "cap_cmim":
+        elif model in MODELS or model in ("cap_cmim", "rppd"):
             values = {k: (parameter(v) if k in ("w", "l") else int(v)) for k, v in params.items()}
             devices.append((path, model, pins, values))
         else:
@@ -451,3 +451,29 @@ def pair(a, b, groups, dummy, net):
     for count, which in groups:
         entries.append("%s*%d" % (a if which == "a" else b, count))
     return entries + ["dummy:%s=%s" % (net, dummy)]
+
+
+RESISTOR_PITCH = 1.2   # um, leg to leg; poly 0.7 apart, heads' Metal1 0.74 apart
+
+
+def draw_resistors(drawing, devices, x0, y0, entries, pitch=RESISTOR_PITCH):
+    """rppd legs side by side from X0, each upright with its first terminal's head at the
+    bottom. ENTRIES are 'PATH' or 'dummy:NET=PATH', a dummy being a leg of PATH's size with
+    both heads on NET. Returns each leg's (net, x, y) at its two heads' centres, bottom
+    first, for the caller to wire."""
+    heads = []
+    for index, entry in enumerate(entries):
+        if entry.startswith("dummy:"):
+            net, path = entry[6:].split("=")
+            nets = (net, net)
+        else:
+            path = entry
+            nets = tuple(devices[path][2][:2])
+        values = devices[path][3]
+        params = {"w": um(values["w"]), "l": um(values["l"]), "b": values.get("b", 0)}
+        x = x0 + index * pitch
+        drawing.pcell("rppd", params, x, y0)
+        middle = x + values["w"] / 2
+        heads.append(((nets[0], middle, y0 - 0.28), (nets[1], middle, y0 + values["l"] + 0.28)))
+    return heads
+

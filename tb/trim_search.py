@@ -6,6 +6,7 @@ The whole search runs in one ngspice process, driven through its pipe mode, so e
 run of it sees the same mismatch sample.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -57,6 +58,13 @@ def gain_error(reset_int):
     """Code 127's move, in LSB, from the OTA offset that int shows in RESET: the offset
     enters each of the 127 steps as (Cs / Cf) x Vos."""
     return abs(reset_int - VRST) * CS_OVER_CF * TOP_CODE / LSB
+
+
+def pick_balanced(readings):
+    """The code whose larger error, zero level or code 127's move, is least.
+
+    READINGS maps a code to (zero error, code-127 move), both in LSB."""
+    return min(sorted(readings), key=lambda code: max(readings[code]))
 
 
 def parse_value(text, name):
@@ -140,6 +148,11 @@ def write_deck(folder, root):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--neighbours", action="store_true",
+                        help="also read the codes either side of the one found, and keep the "
+                             "one whose larger error, zero or code 127's move, is least")
+    args = parser.parse_args()
     root = os.getcwd()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -172,6 +185,14 @@ def main():
         else:
             spice.set_code(MID_CODE, vddd)
             untrimmed = spice.levels(ZERO_STOP, probes)
+
+        # the codes either side, read at the corner as the one found
+        readings = {code: trimmed}
+        if args.neighbours:
+            for neighbour in (code - 1, code + 1):
+                if 0 <= neighbour < 1 << 4:
+                    spice.set_code(neighbour, vddd)
+                    readings[neighbour] = spice.levels(ZERO_STOP, probes)
     except SimulationError as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
@@ -186,6 +207,12 @@ def main():
     print(f"ota_offset_untrimmed_mv = {(untrimmed['offset'] - VRST) * 1000:.6g}")
     print(f"gain_error_trimmed_lsb = {gain_error(trimmed['offset']):.6g}")
     print(f"gain_error_untrimmed_lsb = {gain_error(untrimmed['offset']):.6g}")
+    if args.neighbours:
+        errors = {c: (abs(r["level"] - VRST) / LSB, gain_error(r["offset"])) for c, r in readings.items()}
+        balanced = pick_balanced(errors)
+        print(f"balanced_code = {balanced}")
+        print(f"zero_balanced_lsb = {errors[balanced][0]:.6g}")
+        print(f"gain_error_balanced_lsb = {errors[balanced][1]:.6g}")
     return 0
 
 

@@ -71,3 +71,16 @@ def test_gain_error_of_an_ota_offset(offset_mv):
 
 def test_gain_error_of_no_offset():
     assert trim_search.gain_error(trim_search.VRST) == 0
+
+
+def test_balanced_pick_takes_the_least_larger_error():
+    # code 7 has the least zero error, code 6 the least larger error
+    readings = {6: (0.30, 0.40), 7: (0.05, 0.95), 8: (0.40, 1.90)}
+    assert trim_search.pick_balanced(readings) == 6
+    assert trim_search.pick_balanced(dict(reversed(list(readings.items())))) == 6
+
+
+def test_balanced_pick_weighs_the_zero_error_too():
+    readings = {6: (1.20, 0.10), 7: (0.05, 0.95)}
+    assert trim_search.pick_balanced(readings) == 7
+    assert trim_search.pick_balanced({7: (0.05, 0.95), 6: (1.20, 0.10)}) == 7
