@@ -20,7 +20,6 @@ XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density 
 
 * start-up
 XCST st VDDA cap_cmim w=11.5u l=11.5u                   ; 0.2 pF lifts st with VDDA at power-up
-CSTP VDDA VSS 6f                                        ; wire-load estimate, XCST bottom plate to substrate
 * The injection is four long devices in series, so that it is bounded at 2.2 to 3.0 uA
 * (slow_cold to fast_hot, nb at VSS) against the 51 to 69 uA of a single 1/1 device, which
 * drove nb, and with it every mirror output, tens of times past its working level at wake.

@@ -453,7 +453,9 @@ def pair(a, b, groups, dummy, net):
     return entries + ["dummy:%s=%s" % (net, dummy)]
 
 
-RESISTOR_PITCH = 1.2   # um, leg to leg; poly 0.7 apart, heads' Metal1 0.74 apart
+# um, leg to leg. The PCells' own SalBlock and EXTBlock then lie 0.3 um apart, under the
+# 0.42 and 0.31 um that Sal.b and EXTB.b ask, so the caller covers the legs with one of each.
+RESISTOR_PITCH = 1.2
 
 
 def draw_resistors(drawing, devices, x0, y0, entries, pitch=RESISTOR_PITCH):
@@ -477,3 +479,24 @@ def draw_resistors(drawing, devices, x0, y0, entries, pitch=RESISTOR_PITCH):
         heads.append(((nets[0], middle, y0 - 0.28), (nets[1], middle, y0 + values["l"] + 0.28)))
     return heads
 
+
+def snap(value):
+    """VALUE on the 10 nm grid, so that a centred cut array lands on the kit's 5 nm grid."""
+    return round(value / 0.01) * 0.01
+
+
+def cut_array(drawing, cut, x1, y1, x2, y2, size, space):
+    """As many square cuts of SIZE, SPACE apart, as fit in the box, centred in it.
+    Returns their count. The caller's box already allows for the metals' enclosures."""
+    pitch = size + space
+    if x2 - x1 < size + 0.01 or y2 - y1 < size + 0.01:
+        return 0
+    columns = int((x2 - x1 - size - 0.01) / pitch) + 1
+    rows = int((y2 - y1 - size - 0.01) / pitch) + 1
+    xs = snap((x1 + x2) / 2) - (columns - 1) * pitch / 2
+    ys = snap((y1 + y2) / 2) - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = xs + i * pitch, ys + j * pitch
+            drawing.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return columns * rows

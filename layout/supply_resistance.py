@@ -27,6 +27,8 @@ import scipy.sparse as sparse
 from scipy.sparse import csgraph
 from scipy.sparse.linalg import splu
 
+from kit_rules import RuleError, check_cell, figure
+
 # name, layer, ohm per square (typical)
 METALS = [
     ("Metal1", (8, 0), 0.110),
@@ -589,22 +591,20 @@ def resistance(layout, top, net_name, context=None):
     return Result(every, len(network.parent), slanted)
 
 
-def figure(value):
-    text = f"{value:.3f}"
-    return "0.000" if text == "-0.000" else text
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description="Largest pin-to-tap resistance of supply nets.")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--nets", nargs="+", default=["VDDA", "VSS"])
+    parser.add_argument("--netlist", help="extracted netlist that must hold the cell")
     args = parser.parse_args(argv[1:])
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            check_cell(args.netlist, cell)
         context = Context(layout, cell)
         results = [(net, resistance(layout, cell, net, context)) for net in args.nets]
-    except SupplyError as err:
+    except (SupplyError, RuleError) as err:
         sys.exit(f"supply_resistance: {err}")
     for net, result in results:
         x, y = result.where

@@ -8,6 +8,7 @@ its project includes written in and the kit's cell library for the logic's bound
 The figures are those of tb/measure.py's supply_figures, over both waveforms.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -47,9 +48,23 @@ def cell_library():
     return path
 
 
-def write_deck(root, run, folder):
+CORE_SUPPLIES = "XCORE VDDA VDDD VSS "
+
+
+def with_straps(text, vdda_ohm, vss_ohm):
+    """TEXT with ramp_core's VDDA and VSS reached through resistors of the drawn straps."""
+    if text.count(CORE_SUPPLIES) != 1 or text.count(".ends gadwall_ramp") != 1:
+        raise BenchError("the top level's ramp_core instance or its end was not found once")
+    text = text.replace(CORE_SUPPLIES, "XCORE core_vdda VDDD core_vss ")
+    straps = f"RSTRAPA VDDA core_vdda {vdda_ohm:g}\nRSTRAPS VSS core_vss {vss_ohm:g}\n"
+    return text.replace(".ends gadwall_ramp", straps + ".ends gadwall_ramp")
+
+
+def write_deck(root, run, folder, straps=None):
     """tb/supply_RUN.sp with the corner's header and the cells in front of its body."""
     text = expand(root, f"tb/supply_{run}.sp")
+    if straps:
+        text = with_straps(text, *straps)
     title, body = text.split("\n", 1)
     # d_cosim reads the logic's image from the run folder, as signoff's own decks do
     logic = os.path.join(root, "build", "logic", LOGIC)
@@ -84,7 +99,11 @@ def failed(log):
     return None
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--straps", nargs=2, type=float, metavar=("VDDA_OHM", "VSS_OHM"),
+                        help="reach ramp_core's VDDA and VSS pins through these resistances")
+    args = parser.parse_args(argv)
     root = os.getcwd()
     try:
         folder = measure.environment("SIGNOFF_DIR")
@@ -94,7 +113,7 @@ def main():
         runs = {}
         for run in RUNS:
             where = os.path.join(folder, run)
-            deck = write_deck(root, run, where)
+            deck = write_deck(root, run, where, args.straps)
             log = open(os.path.join(where, "run.log"), "w")
             runs[run] = (where, log, subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=log,
                                                       stderr=subprocess.STDOUT))

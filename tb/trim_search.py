@@ -147,12 +147,12 @@ def write_deck(folder, root):
     return deck
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--neighbours", action="store_true",
                         help="also read the codes either side of the one found, and keep the "
                              "one whose larger error, zero or code 127's move, is least")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     root = os.getcwd()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

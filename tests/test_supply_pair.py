@@ -68,4 +68,18 @@ def test_a_clean_log_passes(tmp_path):
 def test_the_bench_fails_without_signoff_settings(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert supply_pair.main() == 1
+    assert supply_pair.main([]) == 1
+
+
+def test_straps_put_resistors_between_the_pins_and_the_core():
+    text = ("* top\n.subckt gadwall_ramp VDDA VDDD VSS\nXCORE VDDA VDDD VSS VREF VRST int ramp_core\n"
+            "XBIAS VDDA VSS bias\n.ends gadwall_ramp\n")
+    strapped = supply_pair.with_straps(text, 207.0, 1.5)
+    assert "XCORE core_vdda VDDD core_vss VREF" in strapped
+    assert "XBIAS VDDA VSS bias" in strapped
+    assert "RSTRAPA VDDA core_vdda 207\nRSTRAPS VSS core_vss 1.5\n.ends gadwall_ramp" in strapped
+
+
+def test_straps_fail_without_the_core_instance():
+    with pytest.raises(supply_pair.BenchError):
+        supply_pair.with_straps("XBIAS VDDA VSS bias\n.ends gadwall_ramp\n", 1.0, 1.0)

@@ -289,6 +289,23 @@ def test_command_takes_the_nets_asked_for(tmp_path):
     assert result.stdout.splitlines()[0] == "VSS_max_ohm = 2.200"
 
 
+def test_command_wants_the_cell_in_the_netlist(tmp_path):
+    gds = supplies(tmp_path).write(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt %s VDDA VSS\n.ends\n" % db_top_name(gds))
+    assert run(gds, "--netlist", netlist).returncode == 0
+    netlist.write_text(".subckt OTHER VDDA VSS\n.ends\n")
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode != 0 and "another cell" in result.stderr
+    assert run(gds, "--netlist", tmp_path / "none.spice").returncode != 0
+
+
+def db_top_name(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout.top_cell().name
+
+
 def failing(tmp_path, change):
     sketch = supplies(tmp_path)
     change(sketch)
