@@ -20,7 +20,6 @@ XM6 OUT IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=6        ; 3 uA
 * compensation
 XRZ n1 nz VSS rppd w=0.5u l=40u b=0                         ; nulling resistor, zero near the output pole
 XCC nz OUT cap_cmim w=44.7u l=44.7u                         ; 3 pF, bottom plate on OUT
-CCCP OUT VSS 80f                                            ; wire-load estimate, XCC bottom plate to substrate
 
 * sleep
 XSD IBIAS SLEEPB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1   ; switch only, IBIAS to VDDA in sleep
