@@ -81,9 +81,8 @@ test: logic | venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, as CI runs it
-signoff: logic extracted
-	signoff run signoff/ramp_core.toml
-	signoff run $(CONFIG)
+signoff: logic layout extracted
+	for config in bias buffer crossings ramp_core gadwall_ramp; do signoff run signoff/$$config.toml || exit 1; done
 
 # one bench at one corner while designing: make bench BENCH=ramp CORNER=typ
 bench: logic extracted

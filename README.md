@@ -147,27 +147,30 @@ fast_hot, signoff sim of 2026-12-25), and says so before it starts:
 
     make conversion
 
-Draw ramp_core to `build/layout/ramp_core.gds`, extract it and print the strays on Cs's
-top plate:
+Draw ramp_core, bias and buffer to `build/layout/`, extract the core and print the
+strays on Cs's top plate:
 
     make layout
     make strays
 
-The sign-off is `signoff run signoff/gadwall_ramp.toml` for the whole circuit and
-`signoff run signoff/ramp_core.toml` for the drawn core (both by `make signoff`). The
-project needs the `signoff` command installed on the machine. Only a run whose last
-line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-pending list. CI (`.ci/run`) builds the logic and the layout, runs `make test`, prints
-the strays and then runs both sign-offs side by side.
+The sign-off is `signoff run signoff/gadwall_ramp.toml` for the whole circuit,
+`signoff run signoff/NAME.toml` for each drawn block (ramp_core, bias, buffer) and
+`signoff run signoff/crossings.toml` for the blocks' short benches at six crossings of
+process, temperature, supply and passives (all five by `make signoff`). The project
+needs the `signoff` command installed on the machine. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
+list. CI (`.ci/run`) builds the logic and the layouts, runs `make test`, prints the
+strays and then runs the five sign-offs side by side.
 
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
 configuration at one corner, `make codes CODES=0,1,127` converts a list of codes at
 typ, `make views` runs the power bench's conversion with both views of the logic, and
 `make long BENCH=supply_order CORNER=typ` runs one bench of tb/long_benches.toml at one
 corner. The mode-change runs are `make wake`, `make supply_order`, `make step_mismatch`
-and `make crossings`. The first three run their corners or samples in parallel on up to
+and `make crossings` (the design runs at the crossings: the trim search, the OTA's trim
+sweep and code 1). The first three run their corners or samples in parallel on up to
 six cores, and wake and supply_order take about half an hour each. crossings runs one
-bench at a time, in about 20 minutes. `make flow` and `make logic_bench` run the flow and
+bench at a time. `make flow` and `make logic_bench` run the flow and
 the logic bench in build/, in about 2 minutes and 5 seconds.
 
 ## Run time
@@ -194,6 +197,10 @@ the whole-circuit benches' CPU time (doc/verification.md keeps the history).
 ## Tools
 
 ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog 13, Yosys with
-read_slang, Python 3 with pytest and the klayout module (installed from PyPI by CI), the
-IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, and `signoff`. `make conversion`
-also installs matplotlib from PyPI.
+read_slang, the machine's python3 with its venv module, the IHP SG13G2 kit under
+`$PDK_ROOT` with its KLayout PCells, and `signoff`. The Python packages that the project
+imports (requirements.txt: klayout, psutil for the kit's PCells, pytest, matplotlib,
+numpy and scipy) are installed from PyPI into `build/venv` by `make venv`, which every
+target that runs Python asks for first, because the machine's python3 refuses pip
+installs. make puts that environment first on PATH, so the benches' `python3` is its
+own. CI passes with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin.

@@ -1,4 +1,10 @@
-# Layout of ramp_core
+# Layout
+
+The analog macro is drawn block by block, each by a short klayout.db script that places
+the kit's PCells one at a time and imports the shared helpers of `layout/draw.py`
+(PCell placement, via stacks, rows with their channels, trunks, pins). There is no router.
+
+## ramp_core
 
 ![ramp_core as drawn](ramp_core.png)
 
@@ -62,3 +68,46 @@ on Magic's netlist itself.
 
 The layout fault, tests/faults/cs_plates_swapped.patch, swaps Cs's two plate wires in the
 script, and LVS fails on it.
+
+## bias
+
+![bias as drawn](bias.png)
+
+`layout/bias.py` draws the bias block in 48.3 x 100.3 um. The rppd legs stand at the
+left edge, XR1 to XR3 between two dummy legs whose heads go to VSS. XR2 is drawn with its
+terminals swapped, so that the series links run head to head, and one salicide block and
+one extraction block cover all five legs, because the PCells' own blocks would sit 0.3 um
+apart. To their right, from the bottom, come the output cascodes, the outputs and the
+mirror (a dummy, four fingers of XMN2, XMN1, four more of XMN2 and a dummy, so that the
+1:8 pair shares one centroid). Above them are the cascode reference with the NMOS sleep
+switches, and the PMOS row with XMP1 and XMP2 side by side between dummies. The start-up
+devices sit at the top, with XCST beside XMK, away from the mirror.
+
+Each row sits on a Metal1 plate of its bulk net, and every supply strip and dummy gate
+reaches it through wide Metal1 instead of a single via. A plate does not run under the
+tracks of the other rail's mirror nodes (pb under VSS, nb, ns, nk and ncas under VDDA).
+The VSS plates join a 7 um Metal1 and Metal2 spine beside the legs, and the VDDA plate
+ends in a 10 x 10 via stack under XCST's bottom plate.
+
+## buffer
+
+![buffer as drawn](buffer.png)
+
+`layout/buffer.py` draws the buffer in 130.2 x 52.7 um: three transistor rows on the
+left and the Miller capacitor on the right, with the nulling resistor and a VSS spine
+between them. From the bottom come the VDDA row (XMD, XMT, XM6 and XSD), the input pair,
+and the NMOS row with the mirror, the second stage and the sleep and preset switches.
+XM1 and XM2 are interdigitated as A2 B4 A4 B4 A2 with a dummy at each end, in one NWell
+tied to tail. XM3, XM4 and XM5 are 16 identical 5/2 um units, every source on the left,
+with XM3 and XM4 in the middle in ABBA order, six units of XM5 on each side and a dummy
+at each end. XRZ is the middle of three rppd legs whose outer legs have both heads on
+VSS. XCC takes OUT on its bottom plate through a via stack in its lower left corner, and
+its top plate runs to nz on TopMetal1.
+
+Each supply row has a rail over its tie. Every source strip reaches the tie through wide
+Metal1, and via stacks between the gate stubs take the tie up to a 2.2 um TopMetal1 strap
+with two rows of TopVia1 along it. The VDDA pin sits in the middle of its strap. The VSS
+strap runs to a 4.5 um TopMetal1 spine beside the resistor. The straps stay on the ties,
+clear of the pair, the mirror's drains and gates and XCC's plates. Only the n3 and n1
+trunks cross under the VSS strap, for about 2 um each.
+
