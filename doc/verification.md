@@ -129,9 +129,12 @@ falling CLK edge and the rising edge after it.
 ## Mode changes
 
 These runs are kept out of CI (tb/long_benches.toml and tb/crossings.toml) and run by
-make targets. Every figure is from the schematic core, run on this machine on
-2026-12-24, before the bias start-up was bounded (doc/failures/wake_pulse.md); none was
-rerun since.
+make targets. The wake after a code-127 hold and the supply order were rerun once on the
+extracted macro (bias, buffer and ramp_core drawn, the core before its supply straps),
+signoff sim of 2026-12-26, with `make wake` less its 10 ms run and `make supply_order`.
+The tables give those runs first. The older figures below them are from the schematic
+core, run on 2026-12-24 before the bias start-up was bounded
+(doc/failures/wake_pulse.md).
 
 ### Wake
 
@@ -142,6 +145,21 @@ held at VSS and its first stage preset to its working level (doc/failures/buffer
 `make wake` converts code 127, holds, takes EN low for two clocks, wakes and converts
 code 127 again, with the logic co-simulated. The highest OUT while the reset line is
 high is given against VRST (0.400 V).
+
+On the extracted macro the wake figure is the largest departure of OUT in RESET (from
+VSS in the preset clock, above VRST after the release), with VDDA's current averaged over
+100 ns in RESET's first microsecond, its sample peak at the level shifters' edges and the
+charge drawn there:
+
+| Corner | Departure after the hold, first conversion | VDDA current, 100 ns average | Sample peak, charge | Held level before and after | Transfers after |
+|---|---|---|---|---|---|
+| typ | 0.471, 0.487 LSB | 50.5 uA | 407 uA, 14.4 pC | 1.66325 V, 1.66325 V | 127 |
+| slow_cold | 0.276, 0.279 LSB | 40.4 uA | 259 uA, 10.2 pC | 1.66439 V, 1.66439 V | 127 |
+| fast_hot | 0.681, 0.703 LSB | 62.7 uA | 580 uA, 20.4 pC | 1.66168 V, 1.66168 V | 127 |
+
+Every wake after the hold comes back with 127 transfers, and the held levels before and
+after EN's pulse agree within 0.0001 LSB, so the drawn bias starts at every corner. The
+departures stay within the 1 LSB of the own row wake_departure. The older runs on the schematic core:
 
 | Run | Highest OUT in RESET after the hold | Same, first conversion | Held level before and after | Transfers after |
 |---|---|---|---|---|
@@ -172,6 +190,20 @@ until 2 ms, then brings it up in 2 us and converts code 3. VREF and VRST follow 
 6 us after it is up. The logic is co-simulated, and its lines reach the shifters through
 kit buffers powered from VDDD. The figures without VDDD are taken over the last 100 us
 before it comes up.
+
+On the extracted macro:
+
+| Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error | Highest OUT in RESET |
+|---|---|---|---|---|---|---|
+| typ, 2 us | 11.6 pA | 0.72 nV | 3.30 V | 0.06 nV | 0.43023 V, 0.023 LSB | 0.40012 V |
+| typ, 1 ms | 12.1 pA | 0.72 nV | 3.30 V | below 0 V | 0.43023 V, 0.023 LSB | 0.40012 V |
+| slow_cold, 2 us | 0.67 pA | 8.1 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
+| slow_cold, 1 ms | 1.11 pA | 7.8 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
+| fast_hot, 2 us | 0.91 nA | 52 nV | 3.60 V | 54 nV | 0.43029 V, 0.029 LSB | 0.40009 V |
+| fast_hot, 1 ms | 0.91 nA | 52 nV | 3.60 V | 54 nV | 0.43029 V, 0.029 LSB | 0.40009 V |
+
+Without VDDD the macro stays asleep as before, and every run converts code 3 once VDDD is
+up. The older runs on the schematic core:
 
 | Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error |
 |---|---|---|---|---|---|
