@@ -28,6 +28,30 @@ XM12 OUTB n VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1    ; as XM10
 .ends level_shifter
 
 
+* The phase lines use only OUTB, so this variant leaves out the OUT driver.
+.subckt level_shifter_outb VDDD VDDA VSS IN OUTB
+
+* input buffer on VDDD
+XM1 inb IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; as in level_shifter
+XM2 inb IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as in level_shifter
+XM3 inbuf inb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; as in level_shifter
+XM4 inbuf inb VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1  ; as in level_shifter
+
+* latch
+XM5 nb inbuf VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2     ; as in level_shifter
+XM6 n inb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2        ; as in level_shifter
+XM7 nb n VDDA VDDA sg13_hv_pmos w=0.4u l=5u ng=1        ; as in level_shifter
+XM8 n nb VDDA VDDA sg13_hv_pmos w=0.3u l=5u ng=1        ; as in level_shifter
+XM13 nb n VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1         ; as in level_shifter
+XM14 n nb VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1         ; as in level_shifter
+
+* output driver
+XM11 OUTB n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    ; as in level_shifter
+XM12 OUTB n VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1    ; as in level_shifter
+
+.ends level_shifter_outb
+
+
 .subckt level_shifter_sleep VDDD VDDA VSS IN OUT OUTB
 
 * input buffer on VDDD

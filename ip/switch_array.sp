@@ -6,10 +6,10 @@
 + T0_HV T1_HV T2_HV T3_HV T0B_HV T1B_HV T2B_HV T3B_HV
 
 * level shifters from the logic rail
-XLS_PH1  VDDD VDDA VSS PH1  ph1_hv  ph1_hvb  level_shifter
-XLS_PH1E VDDD VDDA VSS PH1E ph1e_hv ph1e_hvb level_shifter
-XLS_PH2  VDDD VDDA VSS PH2  ph2_hv  ph2_hvb  level_shifter
-XLS_PH2E VDDD VDDA VSS PH2E ph2e_hv ph2e_hvb level_shifter
+XLS_PH1  VDDD VDDA VSS PH1  ph1_hvb  level_shifter_outb
+XLS_PH1E VDDD VDDA VSS PH1E ph1e_hvb level_shifter_outb
+XLS_PH2  VDDD VDDA VSS PH2  ph2_hvb  level_shifter_outb
+XLS_PH2E VDDD VDDA VSS PH2E ph2e_hvb level_shifter_outb
 XLS_RST  VDDD VDDA VSS RST  rst_hv  rst_hvb  level_shifter
 XLS_T0   VDDD VDDA VSS T0   T0_HV   T0B_HV   level_shifter
 XLS_T1   VDDD VDDA VSS T1   T1_HV   T1B_HV   level_shifter

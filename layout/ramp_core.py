@@ -138,9 +138,15 @@ GATES = {"PH1": ["XG1", "XG1B"], "PH1E": ["XG1E", "XG1EB"], "PH2": ["XG2"], "PH2
 TWO = {"XG1", "XG1E", "XG2", "XG2E", "XG5S", "XG5H"}
 
 
+# the phase shifters have no OUT driver
+PHASES = {"PH1", "PH1E", "PH2", "PH2E"}
+OUT_DRIVER = {"XM9", "XM10"}
+
+
 def shifter_rows(names, devices):
     """One row a device kind; in each row a column a shifter."""
-    return [[["XSW/XLS_%s/%s" % (name, d) for d in row] for name in names] for row in devices]
+    return [[["XSW/XLS_%s/%s" % (name, d) for d in row if name not in PHASES or d not in OUT_DRIVER]
+             for name in names] for row in devices]
 
 
 SHIFTER_ROWS = [["XM1", "XM3"], ["XM2", "XM4"], ["XM5", "XM6", "XM13", "XM14", "XM9", "XM11"],
