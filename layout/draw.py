@@ -227,9 +227,11 @@ def gate_nets(devices, entries):
     return nets
 
 
-def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
+def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=(), record=None):
     """Place one row of transistors of one kind from X0; returns its two channels and
-    its right edge. ORDER puts those source and drain tracks first, shields included."""
+    its right edge. ORDER puts those source and drain tracks first, shields included.
+    RECORD, if a list, receives (net, box) of every source and drain strip's Metal1,
+    and last of the tie's."""
     parts = []
     models = set()
     spots, right = positions(drawing, devices, entries, x0)
@@ -260,6 +262,8 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
             drawing.box("Metal1", xc - 0.105, y0 + strip.top - PAD, xc + 0.105, y0 + strip.top + 0.14)
             drawing.via("Metal1", xc, yc)
             up.add(nets["s" if index % 2 == 0 else "d"], xc, yc)
+            if record is not None:
+                record.append((nets["s" if index % 2 == 0 else "d"], strip.moved(xp, y0)))
 
         gates = sorted(drawing.shapes(cell, "GatPoly"), key=lambda b: b.left)
         xg = xp + gates[len(gates) // 2].center().x
@@ -272,8 +276,10 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=()):
         down.add(nets["g"], xg, yg)
 
     # tie strip, reached at its left end
-    drawing.pcell("ptap1" if polarity == "n" else "ntap1",
-                  {"w": um(right - x0 + 1.2), "l": um(TIE[1] - TIE[0])}, x0 - 1.2, y0 + TIE[0])
+    tie = drawing.pcell("ptap1" if polarity == "n" else "ntap1",
+                        {"w": um(right - x0 + 1.2), "l": um(TIE[1] - TIE[0])}, x0 - 1.2, y0 + TIE[0])
+    if record is not None:
+        record += [(bulk, box.moved(x0 - 1.2, y0 + TIE[0])) for box in drawing.shapes(tie, "Metal1")]
     drawing.via("Metal1", x0 - 0.8, y0 + (TIE[0] + TIE[1]) / 2)
     down.add(bulk, x0 - 0.8, y0 + (TIE[0] + TIE[1]) / 2)
 
@@ -477,3 +483,135 @@ def draw_resistors(drawing, devices, x0, y0, entries, pitch=RESISTOR_PITCH):
         heads.append(((nets[0], middle, y0 - 0.28), (nets[1], middle, y0 + values["l"] + 0.28)))
     return heads
 
+
+
+# supply straps: spaces and enclosures kept by the fill, um
+STRAP_SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.6,
+               "TopMetal1": 1.64, "TopMetal2": 2.0}
+STRAP_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
+               "TopMetal1": 1.64, "TopMetal2": 2.0}
+# cut: lower metal, upper metal, size, space, lower and upper enclosure
+STRAP_CUTS = {
+    "Via1": ("Metal1", "Metal2", 0.19, 0.22, 0.05, 0.05),
+    "Via2": ("Metal2", "Metal3", 0.19, 0.22, 0.05, 0.05),
+    "Via3": ("Metal3", "Metal4", 0.19, 0.22, 0.05, 0.05),
+    "Via4": ("Metal4", "Metal5", 0.19, 0.22, 0.05, 0.05),
+    "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42, 0.10, 0.42),
+    "TopVia2": ("TopMetal1", "TopMetal2", 0.90, 1.06, 0.50, 0.50),
+}
+
+# Arrays of more than three rows and columns need wider spaces in one direction, the rows'.
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def region(boxes):
+    """A Region in database units from DBoxes or (x1, y1, x2, y2) in um."""
+    result = db.Region()
+    for box in boxes:
+        if not isinstance(box, db.DBox):
+            box = db.DBox(*box)
+        result.insert(db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top)))
+    return result.merged()
+
+
+def existing(drawing, layer, near):
+    """Every shape on LAYER, flattened, that touches the Region NEAR grown by 2 um."""
+    box = near.bbox().enlarged(2000, 2000)
+    shapes = db.Region(drawing.top.begin_shapes_rec_touching(drawing.layers[layer], box))
+    return shapes.merged()
+
+
+def opened(shapes, layer):
+    half = nm(STRAP_WIDTH[layer] / 2)
+    return shapes.sized(-half).sized(half) & shapes
+
+
+def insert(drawing, layer, shapes):
+    target = drawing.top.shapes(drawing.layers[layer])
+    for polygon in shapes.each():
+        target.insert(polygon)
+
+
+def cut_sites(cut, allowed):
+    """Cuts in each piece of ALLOWED, wholly inside it and clear of the other pieces'
+    cuts: in columns on one grid for the whole cell, so that the cuts of a stack line
+    up, and in rows from the piece's bottom."""
+    size, space = nm(STRAP_CUTS[cut][2]), nm(STRAP_CUTS[cut][3])
+    pitch = size + space
+    rise = size + nm(ARRAY_SPACE.get(cut, STRAP_CUTS[cut][3]))
+    sites = db.Region()
+    for piece in allowed.each():
+        box = piece.bbox()
+        found = db.Region()
+        first = -(-box.left // pitch) * pitch
+        for i in range((box.right - size - first) // pitch + 1):
+            for j in range((box.height() - size) // rise + 1):
+                x, y = first + i * pitch, box.bottom + j * rise
+                found.insert(db.Box(x, y, x + size, y + size))
+        found = found.inside(db.Region(piece))
+        if not sites.is_empty():
+            found = found.not_interacting(sites.sized(space - 1))
+        sites += found
+    return sites
+
+
+def strap_layer(drawing, cut, below, area):
+    """Fill AREA (a Region) on the metal above CUT, clear of every shape already there,
+    and join it to the Region BELOW with as many cuts as fit. Only pieces that get a cut
+    are drawn. Returns the drawn metal."""
+    lower, upper, _, space, low_enclosure, up_enclosure = STRAP_CUTS[cut]
+    free = area - existing(drawing, upper, area).sized(nm(STRAP_SPACE[upper]))
+    free = opened(free, upper)
+    allowed = below.sized(-nm(low_enclosure)) & free.sized(-nm(up_enclosure))
+    allowed -= existing(drawing, cut, area).sized(nm(space))
+    sites = cut_sites(cut, allowed)
+    kept = free.interacting(sites)
+    insert(drawing, cut, sites)
+    insert(drawing, upper, kept)
+    return kept
+
+
+def strap_stack(drawing, metal1, areas):
+    """Supply fill from Metal1 up: AREAS maps Metal2 and the metals above, as far as
+    wanted, to the Region each may take. Returns the drawn metal of each."""
+    kept = {"Metal1": metal1}
+    for cut, (lower, upper, *_) in STRAP_CUTS.items():
+        if upper not in areas:
+            break
+        kept[upper] = strap_layer(drawing, cut, kept[lower], areas[upper])
+    return kept
+
+
+def strap_drops(drawing, strips, net, reach=0.5):
+    """Metal1 from each strip of NET in STRIPS down to the tie (the last entry) and
+    to its sides, clear of the other nets' Metal1. Returns the net's Metal1 Region."""
+    own = region([box for each, box in strips if each == net])
+    tie = strips[-1][1]
+    near = existing(drawing, "Metal1", own)
+    blocked = near.not_interacting(own).sized(nm(STRAP_SPACE["Metal1"]))
+    drops = db.Region()
+    for each, box in strips[:-1]:
+        if each != net:
+            continue
+        reach_box = region([(box.left - reach, tie.top - 0.3, box.right + reach, box.top)])
+        piece = opened(reach_box - blocked, "Metal1")
+        drops += piece.interacting(region([box]))
+    drops.merge()
+    insert(drawing, "Metal1", drops)
+    return (drops + own).merged()
+
+
+def strap_cuts(drawing, cut, lower, upper):
+    """As many cuts as fit between two Regions already drawn."""
+    _, _, _, space, low_enclosure, up_enclosure = STRAP_CUTS[cut]
+    allowed = lower.sized(-nm(low_enclosure)) & upper.sized(-nm(up_enclosure))
+    if allowed.is_empty():
+        return db.Region()
+    allowed -= existing(drawing, cut, allowed).sized(nm(space))
+    sites = cut_sites(cut, allowed)
+    insert(drawing, cut, sites)
+    return sites

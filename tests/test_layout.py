@@ -50,7 +50,7 @@ def test_the_rows_hold_every_finger_once():
             placed.update(item[1])
             continue
         for entry in row_entries(item):
-            if entry.startswith("dummy:"):
+            if entry.startswith(("dummy:", "gap:")):
                 continue
             path, _, fingers, _, _, _ = draw.resolve(devices, entry)
             placed[path] += fingers
