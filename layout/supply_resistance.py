@@ -21,13 +21,17 @@ import os
 import re
 import sys
 
-import klayout.db as db
-import numpy as np
-import scipy.sparse as sparse
-from scipy.sparse import csgraph
-from scipy.sparse.linalg import splu
+# One thread for the solver: numpy's BLAS would take every core, and each bench gets one.
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
-from kit_rules import RuleError, check_cell, figure
+import klayout.db as db  # noqa: E402
+import numpy as np  # noqa: E402
+import scipy.sparse as sparse  # noqa: E402
+from scipy.sparse import csgraph  # noqa: E402
+from scipy.sparse.linalg import splu  # noqa: E402
+
+from kit_rules import RuleError, check_cell, figure  # noqa: E402
 
 # name, layer, ohm per square (typical)
 METALS = [
