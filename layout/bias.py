@@ -5,7 +5,7 @@ import os
 import klayout.db as db
 
 from draw import (GATE_TRACK, MODELS, RESISTOR_PITCH, ROW_GAP, TIE, TRACK, Drawing, draw_resistors, draw_row,
-                  flatten, plan_local, plan_trunks, positions, read_subcircuits, row_width, um, wire)
+                  plan_local, plan_trunks, positions, read_block, row_width, um, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -221,9 +221,7 @@ def main():
     parser.add_argument("gds", nargs="?", default=os.path.join(ROOT, "build", "layout", "bias.gds"))
     args = parser.parse_args()
 
-    subcircuits = read_subcircuits([os.path.join(ROOT, "ip", "bias.sp")])
-    devices = {d[0]: d for d in flatten(subcircuits, "bias")}
-    ports = subcircuits["bias"]["ports"]
+    devices, ports = read_block(ROOT, "bias", ["bias"])
     signals = [p for p in ports if p not in SUPPLIES]
     drawing = Drawing("bias")
 
@@ -290,9 +288,7 @@ def main():
         drawing.pin("Metal4", port, trunk_x[port], edge)
     drawing.pin("Metal1", "VSS", (spine[0] + spine[1]) / 2, (legs_bottom + block_top) / 2)
     drawing.pin("Metal1", "VDDA", round(x0 + VDDA_PIN * (vdda_x - x0), 2), vdda_y)
-    drawing.write(args.gds)
-    box = drawing.top.dbbox()
-    print("bias: %.1f x %.1f um, %d devices, written to %s" % (box.width(), box.height(), len(devices), args.gds))
+    drawing.finish(args.gds, devices)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import argparse
 import os
 
 from draw import (GATE_TRACK, M3_LENGTH, MODELS, ROW_GAP, TRACK, Drawing, cut_array, draw_resistors, draw_row,
-                  flatten, gate_nets, pair, plan_local, plan_trunks, positions, read_subcircuits, row_width,
+                  gate_nets, pair, plan_local, plan_trunks, positions, read_block, row_width,
                   snap, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -114,9 +114,7 @@ def main():
     parser.add_argument("gds", nargs="?", default=os.path.join(ROOT, "build", "layout", "buffer.gds"))
     args = parser.parse_args()
 
-    subcircuits = read_subcircuits([os.path.join(ROOT, "ip", "buffer.sp")])
-    devices = {d[0]: d for d in flatten(subcircuits, "buffer")}
-    ports = subcircuits["buffer"]["ports"]
+    devices, ports = read_block(ROOT, "buffer", ["buffer"])
     drawing = Drawing("buffer")
 
     # transistor rows, right-aligned towards the trunks
@@ -216,9 +214,7 @@ def main():
 
     for port in signal:
         drawing.pin("Metal4", port, trunk_x[port], max(spans[port]))
-    drawing.write(args.gds)
-    box = drawing.top.dbbox()
-    print("buffer: %.1f x %.1f um, %d devices, written to %s" % (box.width(), box.height(), len(devices), args.gds))
+    drawing.finish(args.gds, devices)
 
 
 if __name__ == "__main__":

@@ -96,6 +96,12 @@ def flatten(subcircuits, name, prefix="", nets=None):
     return devices
 
 
+def read_block(root, name, files):
+    """NAME's kit devices by path, from the schematics FILES in ip/, and NAME's ports."""
+    subcircuits = read_subcircuits([os.path.join(root, "ip", file + ".sp") for file in files])
+    return {d[0]: d for d in flatten(subcircuits, name)}, subcircuits[name]["ports"]
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -161,6 +167,13 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
+
+    def finish(self, path, devices):
+        """Write the GDS and say what it holds."""
+        self.write(path)
+        box = self.top.dbbox()
+        print("%s: %.1f x %.1f um, %d devices, written to %s"
+              % (self.top.name, box.width(), box.height(), len(devices), path))
 
 
 

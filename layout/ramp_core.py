@@ -6,7 +6,7 @@ import os
 import klayout.db as db
 
 from draw import (GATE_TRACK, ROW_GAP, TRACK, Drawing, align, draw_cap_row, draw_row, existing,
-                  flatten, gate_nets, insert, nm, opened, pair, plan_local, plan_trunks, read_subcircuits,
+                  gate_nets, insert, nm, opened, pair, plan_local, plan_trunks, read_block,
                   region, row_width, strap_cuts, strap_drops, strap_stack, um, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -421,9 +421,7 @@ def main():
     parser.add_argument("gds", nargs="?", default=os.path.join(ROOT, "build", "layout", "ramp_core.gds"))
     args = parser.parse_args()
 
-    subcircuits = read_subcircuits([os.path.join(ROOT, "ip", name + ".sp") for name in SCHEMATICS])
-    devices = {d[0]: d for d in flatten(subcircuits, "ramp_core")}
-    ports = subcircuits["ramp_core"]["ports"]
+    devices, ports = read_block(ROOT, "ramp_core", SCHEMATICS)
     drawing = Drawing("ramp_core")
 
     # transistor rows: the aligned blocks become rows, and the caps go over SLP's column
@@ -493,9 +491,7 @@ def main():
     for port in ports:
         if port not in SUPPLIES:
             drawing.pin("Metal4", port, trunk_x[port], max(spans[port]))
-    drawing.write(args.gds)
-    box = drawing.top.dbbox()
-    print("ramp_core: %.1f x %.1f um, %d devices, written to %s" % (box.width(), box.height(), len(devices), args.gds))
+    drawing.finish(args.gds, devices)
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ import scipy.sparse as sparse  # noqa: E402
 from scipy.sparse import csgraph  # noqa: E402
 from scipy.sparse.linalg import splu  # noqa: E402
 
-from kit_rules import RuleError, check_cell, figure  # noqa: E402
+from kit_rules import RuleError, check_cell, figure, load  # noqa: E402
 
 # name, layer, ohm per square (typical)
 METALS = [
@@ -77,30 +77,8 @@ BUCKET_UM = 2.0
 BATCH = 64
 
 
-class SupplyError(Exception):
-    pass
-
-
-def load(path, cell_name=None):
-    if not os.path.isfile(path):
-        raise SupplyError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as err:
-        raise SupplyError(f"{path}: not a readable GDS ({err})") from None
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise SupplyError(f"{path}: no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise SupplyError(f"{path}: no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(c.name for c in tops))
-        raise SupplyError(f"{path}: several top cells ({names}); name one with --cell")
-    return layout, tops[0]
+# the kit rules' script reads the GDS the same way, and fails with the same error
+SupplyError = RuleError
 
 
 def flat(layout, cell, layer):
@@ -608,7 +586,7 @@ def main(argv):
             check_cell(args.netlist, cell)
         context = Context(layout, cell)
         results = [(net, resistance(layout, cell, net, context)) for net in args.nets]
-    except (SupplyError, RuleError) as err:
+    except RuleError as err:
         sys.exit(f"supply_resistance: {err}")
     for net, result in results:
         x, y = result.where
