@@ -111,3 +111,51 @@ strap runs to a 4.5 um TopMetal1 spine beside the resistor. The straps stay on t
 clear of the pair, the mirror's drains and gates and XCC's plates. Only the n3 and n1
 trunks cross under the VSS strap, for about 2 um each.
 
+## Supply straps
+
+VDDA and VSS reach the devices of every block on straps of their own, not on the
+channels' tracks, and `layout/supply_resistance.py` measures the largest resistance from
+each supply pin to a device's tap on the drawn geometry, with the kit's typical sheet and
+via resistances (a device terminal counts as one node, a tie's contacts each as a tap on
+the tie's resistive Metal1). The rows vdda_strap and vss_strap of each block's
+configuration hold it to 2 ohms.
+
+In ramp_core every row on a supply has Metal2 to Metal4 over its tie and Metal5 and
+TopMetal1 above them, joined by as many cuts as fit, and each source strip on the row's
+supply is brought down to the tie on Metal1. The rows' TopMetal1 meets TopMetal2 spines,
+which alternate VDDA and VSS over the rows. The level shifters, down-shifters and HV
+gating have spines of their own, apart from those of the OTA, the switches and the
+capacitor grid, so the shifters' edge currents do not flow in the ground at S2's source.
+The two straps of each net meet only at its pin (checked by cutting the TopMetal2 at each
+pin label, which leaves the shifters' metal and the analog metal apart), and the
+shifters' supply tracks stay within their own channels to keep it so. The trim's dump
+switches drain to VSS from a row on VDDA, so each has room beside it for a stack of its
+own. The grid's guard ring is strapped up to Metal5 along its whole length and bridged
+to the dummies' bottom plates. The four phase shifters lost their unused OUT drivers
+(level_shifter_outb), 8 devices, because nothing reads ph1_hv to ph2e_hv.
+
+| Block, net | Before the straps | Drawn | Worst tap, drawn |
+|---|---|---|---|
+| ramp_core, VDDA | 207.0 ohm | 1.849 ohm | tie of the S1 and S5 PMOS row |
+| ramp_core, VSS | 286.0 ohm | 1.763 ohm | tie of the switch row |
+| bias, VDDA | | 0.813 ohm | XCST's bottom plate |
+| bias, VSS | | 0.927 ohm | a tie of the start-up row |
+| buffer, VDDA | | 0.680 ohm | a PMOS strip of the VDDA row |
+| buffer, VSS | | 1.001 ohm | the left dummy of the NMOS row |
+
+The benches extract capacitance only, so no bench sees the straps' resistance. One design
+run of the supply bench at typ (`signoff sim tb/long_benches.toml supply_straps`, signoff
+sim of 2026-12-26, all three blocks extracted) reaches ramp_core's VDDA and VSS pins
+through resistors of the worst figures above. Before the straps (207.0 and 286.0 ohms,
+core of commit 95e84ec) and after them (1.849 and 1.763 ohms):
+
+| Core | Code 127 at 3.0 V, 3.6 V | Shift | Step at 3.0 V, 3.6 V | Step change over 127 steps | Wake's edge peak, charge |
+|---|---|---|---|---|---|
+| before the straps, through 207.0 and 286.0 ohms | 1.6559 V, 1.6546 V | 0.129 LSB | 9.8887 mV, 9.8785 mV | 0.130 LSB | 350 uA, 16.0 pC |
+| with the straps, through 1.849 and 1.763 ohms | 1.6632 V, 1.6622 V | 0.098 LSB | 9.9458 mV, 9.9379 mV | 0.100 LSB | 407 uA, 16.5 pC |
+
+A lumped resistor is the worst tap's path for every device at once, so the first row is
+a bound. It still shows the old trunks costing 7 mV at code 127 (the level falls as the
+core's own current lifts its ground) and a third more supply shift. With the straps the
+levels and steps are within 0.1 mV and 0.006 mV of the run without resistors.
+

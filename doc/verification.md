@@ -195,15 +195,16 @@ On the extracted macro:
 
 | Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error | Highest OUT in RESET |
 |---|---|---|---|---|---|---|
-| typ, 2 us | 11.6 pA | 0.72 nV | 3.30 V | 0.06 nV | 0.43023 V, 0.023 LSB | 0.40012 V |
-| typ, 1 ms | 12.1 pA | 0.72 nV | 3.30 V | below 0 V | 0.43023 V, 0.023 LSB | 0.40012 V |
-| slow_cold, 2 us | 0.67 pA | 8.1 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
-| slow_cold, 1 ms | 1.11 pA | 7.8 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
-| fast_hot, 2 us | 0.91 nA | 52 nV | 3.60 V | 54 nV | 0.43029 V, 0.029 LSB | 0.40009 V |
-| fast_hot, 1 ms | 0.91 nA | 52 nV | 3.60 V | 54 nV | 0.43029 V, 0.029 LSB | 0.40009 V |
+| typ, 2 us | 11.0 pA | 0.72 nV | 3.30 V | 0.06 nV | 0.43022 V, 0.022 LSB | 0.40012 V |
+| typ, 1 ms | 11.2 pA | 0.72 nV | 3.30 V | below 0 V | 0.43022 V, 0.022 LSB | 0.40012 V |
+| slow_cold, 2 us | 0.61 pA | 7.2 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
+| slow_cold, 1 ms | 0.96 pA | 6.1 pV | 3.00 V | below 0 V | 0.43018 V, 0.018 LSB | 0.40018 V |
+| fast_hot, 2 us | 0.87 nA | 52 nV | 3.60 V | 54 nV | 0.43028 V, 0.028 LSB | 0.40009 V |
+| fast_hot, 1 ms | 0.87 nA | 52 nV | 3.60 V | 54 nV | 0.43028 V, 0.028 LSB | 0.40009 V |
 
 Without VDDD the macro stays asleep as before, and every run converts code 3 once VDDD is
-up. The older runs on the schematic core:
+up. The same run on the macro before the core's straps (shifters with both drivers) gave
+the same figures within 0.001 LSB and 0.05 nA. The older runs on the schematic core:
 
 | Corner, VDDA ramp | VDDA current without VDDD | S1 to S4 gates, highest | S5 gates, lowest | OUT, highest | Code 3 held, error |
 |---|---|---|---|---|---|
