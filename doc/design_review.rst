@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, again for two cases found later by
 reading the plan and the specification (S1, S2), and a second time once the first
-transistor version had run (R12 to R18), and a third time on the whole circuit at three
-corners (R19 to R23). Each fault below has a failing case, a
+transistor version had run (R12 to R18), a third time on the whole circuit at three
+corners (R19 to R23), and a fourth time on the drawn core and the plan beyond the
+specification (R24 to R26 here; R27 to R32 belong to the stimulation driver). Each fault below has a failing case, a
 severity, the fix taken and the bench or test that covers it. The last column says
 whether that coverage has been run, and how.
 
@@ -301,3 +302,44 @@ whether that coverage has been run, and how.
        bench; before the fix, wake slices by hand gave 8.6 to 16.8 LSB and 157 to 245 uA.
        Met. The level shifters' edges (385 to 580 uA for a few nanoseconds, printed as
        wake_ivdda_edge_ua) are not judged and stand in signoff/pending.
+   * - R24
+     - ramp_core's VDDA and VSS were single 0.20 um Metal4 trunks with single-cut vias,
+       207 and 286 ohms from the pins to the farthest tap, with the level shifters' and
+       gating's returns on the trunk that S2's source sits on.
+     - a binding row could fail on silicon while every run passes
+     - Every drawn block has supply straps (tie strips stacked up to TopMetal1, TopMetal2
+       spines, supply source strips brought down to the ties on Metal1). In ramp_core the
+       shifters and HV gating have their own VDDA and VSS spines, which meet the
+       analog ones only at the pins. The four phase shifters lost their unused OUT
+       drivers (level_shifter_outb).
+     - Own rows vdda_strap and vss_strap in each block's configuration
+       (layout/supply_resistance.py): ramp_core 1.849 and 1.763 ohms, bias 0.813 and
+       0.927, buffer 0.680 and 1.001, in the CI run of commit 7b06753. Supply bench at
+       typ through the worst strap resistances (design run, doc/layout.md): code-127
+       shift 0.129 LSB through the old trunks' 207 and 286 ohms, 0.098 LSB through the
+       straps'. The shifters' edges at wake fell from 407, 259 and 580 uA to 338, 253 and
+       439 uA (wake runs, doc/verification.md), not enough to mend them, so
+       shifter_edge_current stays in signoff/pending.
+   * - R25
+     - Trim nulls OUT in RESET, so the trimmed OTA carries the opposite of the buffer's
+       offset into every step, and code 127 moved by up to 1.26 LSB after trim. The
+       datasheet said trim nulls S5's charge, which arrives after the reading.
+     - a user-facing accuracy figure is unbounded
+     - Own stretch row full_scale_trimmed on the trim bench. One attempt, a search that
+       also reads the codes either side and keeps the one whose larger error is least,
+       met it in a design run (0.61, 0.63 and 0.58 LSB, zero at most 0.34 LSB) but reads
+       int, which is no pin, so it was not adopted (doc/failures/full_scale_trim.md). The
+       datasheet's sentence is corrected.
+     - full_scale_trimmed printed at every corner in CI, unmet and in signoff/pending.
+   * - R26
+     - The crossings, the supply order and the wake after a hold had last run on the
+       schematic core before the bias start-up was bounded.
+     - a mode change is vouched for by runs of an older circuit
+     - signoff/crossings.toml runs startup, ota_loop, buffer_loop and level_shift at the
+       six crossings in CI, with bias and buffer extracted. Supply order and the wake
+       after a code-127 hold were rerun on the extracted macro.
+     - Crossings in the CI run of commit 7b06753: phase margins at least 81.6 degrees,
+       start-up within 0.67 us, shifter loop within 6.5 ns, all met. Supply order: code 3
+       within 0.028 LSB, VDDA at most 0.87 nA without VDDD. Wake after the hold: 127
+       transfers at every corner, departures 0.28 to 0.68 LSB (doc/verification.md).
+

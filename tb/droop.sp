@@ -4,7 +4,7 @@ gadwall-ramp droop bench: 127 steps at 1 MHz, then 1 ms of static hold
 .include $ROOT/tb/core_fixture.inc
 
 .options method=gear reltol=1e-4
-.tran 20n {tstop} 0 1u
+.tran 10n {tstop} 0 1u
 .csparam hold_begin = {hold_start}
 
 .control

@@ -129,9 +129,10 @@ falling CLK edge and the rising edge after it.
 ## Mode changes
 
 These runs are kept out of CI (tb/long_benches.toml and tb/crossings.toml) and run by
-make targets. The wake after a code-127 hold and the supply order were rerun once on the
-extracted macro (bias, buffer and ramp_core drawn, the core before its supply straps),
-signoff sim of 2026-12-26, with `make wake` less its 10 ms run and `make supply_order`.
+make targets. The wake after a code-127 hold and the supply order were rerun on the
+extracted macro (bias, buffer and ramp_core drawn, the core with its supply straps),
+signoff sim of 2026-12-26, with `make wake` less its 10 ms run and `make supply_order`,
+once before the core's straps and once after.
 The tables give those runs first. The older figures below them are from the schematic
 core, run on 2026-12-24 before the bias start-up was bounded
 (doc/failures/wake_pulse.md).
@@ -153,9 +154,15 @@ charge drawn there:
 
 | Corner | Departure after the hold, first conversion | VDDA current, 100 ns average | Sample peak, charge | Held level before and after | Transfers after |
 |---|---|---|---|---|---|
-| typ | 0.471, 0.487 LSB | 50.5 uA | 407 uA, 14.4 pC | 1.66325 V, 1.66325 V | 127 |
-| slow_cold | 0.276, 0.279 LSB | 40.4 uA | 259 uA, 10.2 pC | 1.66439 V, 1.66439 V | 127 |
-| fast_hot | 0.681, 0.703 LSB | 62.7 uA | 580 uA, 20.4 pC | 1.66168 V, 1.66168 V | 127 |
+| typ | 0.471, 0.488 LSB | 53.4 uA | 338 uA, 14.6 pC | 1.66301 V, 1.66301 V | 127 |
+| slow_cold | 0.276, 0.279 LSB | 42.1 uA | 253 uA, 10.3 pC | 1.66418 V, 1.66418 V | 127 |
+| fast_hot | 0.682, 0.704 LSB | 66.8 uA | 439 uA, 20.4 pC | 1.66140 V, 1.66140 V | 127 |
+
+On the macro before the core's straps, with the four phase shifters' unused drivers still
+in, the same run gave departures within 0.002 LSB of these, 100 ns averages of 50.5,
+40.4 and 62.7 uA and sample peaks of 407, 259 and 580 uA (typ, slow_cold, fast_hot). With
+the drivers gone and the straps drawn the peak fell by 2 to 24% and the average rose by
+4 to 7%. The two changes were not run apart.
 
 Every wake after the hold comes back with 127 transfers, and the held levels before and
 after EN's pulse agree within 0.0001 LSB, so the drawn bias starts at every corner. The
@@ -262,13 +269,34 @@ Run with the old buffer, that level was 0.19 mV higher, and the change 0.097 LSB
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at six corners of tb/crossings.toml
-outside the locked three: ss at -20 C and 3.0 V (passives typical), ff at 70 C and
-3.0 V, the sf and fs skews at -20 C (sf at 3.6 V, fs at 3.0 V, both with VDDD at
-1.08 V), and passives against devices (ff at 70 C and 3.6 V with wcs resistors and
-capacitors, ss at -20 C and 3.0 V with bcs). That file does not include the locked
-limits, so signoff judges nothing there and each figure below was compared with its row
-by reading it. Schematic, runs of 2026-12-24 (buffer_loop rerun after its nodeset fix).
+signoff/crossings.toml runs the blocks' short benches in CI at six corners outside the
+locked three: ss at -20 C and 3.0 V (passives typical), ff at 70 C and 3.0 V, the sf and
+fs skews at -20 C (sf at 3.6 V, fs at 3.0 V, both with VDDD at 1.08 V), and passives
+against devices (ff at 70 C and 3.6 V with wcs resistors and capacitors, ss at -20 C and
+3.0 V with bcs). It does not include the locked limits, whose rows would then hold at
+these corners too, and its own rows take the limits of the locked rows of the same
+figures, with the project's own bound on the shifters' loop (1% of the 5 us half clock).
+bias and buffer are their extractions. The OTA and the level shifters are drawn only
+inside the core, so their benches simulate the schematic. CI run of commit 7b06753 on a
+clean clone:
+
+| Crossing | ota_loop pm (schematic) | buffer_loop pm (extracted) | startup (extracted) | shifter loop, slower edge (schematic) |
+|---|---|---|---|---|
+| ss, -20 C, 3.0 V | 86.3 deg | 82.4 deg | 0.59 us | 6.47 ns |
+| ff, 70 C, 3.0 V | 86.7 deg | 82.8 deg | 0.55 us | 6.44 ns |
+| sf, -20 C, 3.6 V | 86.2 deg | 82.4 deg | 0.60 us | 5.03 ns |
+| fs, -20 C, 3.0 V | 86.3 deg | 82.7 deg | 0.46 us | 5.74 ns |
+| ff, wcs passives, 70 C, 3.6 V | 86.9 deg | 83.5 deg | 0.67 us | 5.01 ns |
+| ss, bcs passives, -20 C, 3.0 V | 86.0 deg | 81.6 deg | 0.57 us | 6.47 ns |
+
+Every figure meets its row (phase margins at least 60 degrees, start-up within 15 us,
+the loop within 50 ns), and the bias starts at every crossing.
+
+`make crossings` makes the design runs at the same corners (tb/crossings.toml, which
+includes the configuration above): the OTA's trim sweep, the trim search on two samples
+and the switch gating at code 1. Each figure below was compared with its row by reading
+it. Schematic, runs of 2026-12-24 (buffer_loop rerun after its nodeset fix), before the
+bias start-up was bounded and before bias and buffer were drawn.
 
 | Crossing | ota_loop pm | buffer_loop pm | startup | level shifter, slowest edge, sleep shifter | ota_trim, codes 0000 and 1111 | trim, worst of 2 samples, trimmed and untrimmed | codes at code 1 |
 |---|---|---|---|---|---|---|---|
