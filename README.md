@@ -32,54 +32,61 @@ by `layout/ramp_core.py` (doc/layout.md).
 
 Every row below is run by `.ci/run` at every landing, on ngspice 45 with the kit's
 models, at typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and
-fast_hot (ff, 3.6 V, 1.32 V, 70 C). Every bench that holds ramp_core simulates its
-extraction (capacitance only) with the schematic bias, buffer and logic around it; the
-bias, buffer and block rows hold no part of the core and are schematic. The figures are
-from the CI run of commit ba2b43d on a clean clone (48.3 minutes on 8 cores), which
-ended SIGNOFF PASS for the whole circuit and SIGNOFF OPEN for the drawn core, whose one
-open row is the 'tool:' row below. signoff's table calls
-every row "met on the schematic" because bias and buffer have no layout.
+fast_hot (ff, 3.6 V, 1.32 V, 70 C). ramp_core, bias and buffer are drawn, and every bench
+that holds them simulates their extractions (capacitance only), with the logic around
+them as transistors or co-simulated. The OTA's and the level shifters' own block benches
+simulate their schematics, because those blocks are drawn only inside the core. The
+figures are from the CI run of commit aa0ccd6 on a clean clone, which ended SIGNOFF PASS
+for the whole circuit, each drawn block and the crossings. The two stretch rows below
+are unmet, gate nothing and stand in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | View | Bench |
 |---|---|---|---|---|---|---|
 | ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | schematic | ota_loop |
-| buffer_stability | at least 60 deg | 83.5 | 83.7 | 83.0 | schematic | buffer_loop |
-| bias_startup | at most 15 us | 0.38 | 0.74 | 0.48 | schematic | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.129 | 0.130 | 0.174 | extracted | trim |
-| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.637 | 0.625 | 0.642 | extracted | trim |
-| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0000 | 0.0001 | 0.0007 | extracted | droop |
-| conversion_power | at most 100 uW | 48.2 | | | extracted | power |
+| buffer_stability | at least 60 deg | 82.7 | 83.0 | 82.2 | extracted | buffer_loop |
+| bias_startup | at most 15 us | 0.58 | 0.57 | 0.58 | extracted | startup |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.103 | 0.220 | 0.187 | extracted | trim |
+| zero_untrimmed, worst of 10 samples (stretch, unmet) | at most 1 LSB | 1.032 | 1.014 | 1.047 | extracted | trim |
+| full_scale_trimmed, worst of 10 samples (own stretch row, unmet) | at most 1 LSB | 1.657 | 1.203 | 2.257 | extracted | trim |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0003 | 0.0004 | 0.0003 | extracted | droop |
+| conversion_power | at most 100 uW | 48.1 | | | extracted | power |
 | sleep_power | at most 100 nW | 19.7 | | | extracted | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.420 | | | extracted | match |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.438 | | | extracted | match |
 | match_steps | exactly 85 | 85 | 85 | 85 | extracted | match |
 | dnl, codes 0 to 127 | at most 0.5 LSB | 0.009 | 0.006 | 0.012 | extracted | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2958 | 1.2960 | 1.2958 | extracted | ramp |
-| supply_shift | at most 1 LSB | 0.096 | 0.086 | 0.114 | extracted | supply |
-| wake_departure (own row) | at most 1 LSB | 0.56 | 0.46 | 0.66 | extracted | supply |
-| wake_current (own row) | at most 100 uA | 57.9 | 54.6 | 62.5 | extracted | supply |
-| wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.46, 50.3 | | | extracted | power |
-| core_supply_shift (ramp_core) | at most 1 LSB | 0.085 | 0.057 | 0.116 | extracted | step |
-| lu_b_margin, wide_space_margin (own rows, drawn core) | at least 0 um | 13.39, 0.34 | | | layout | kit_rules |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | extracted | ramp |
+| supply_shift | at most 1 LSB | 0.098 | 0.091 | 0.116 | extracted | supply |
+| wake_departure (own row) | at most 1 LSB | 0.59 | 0.47 | 0.70 | extracted | supply |
+| wake_current (own row) | at most 100 uA | 61.5 | 57.1 | 66.9 | extracted | supply |
+| wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.49, 53.5 | | | extracted | power |
+| core_supply_shift (ramp_core) | at most 1 LSB | 0.094 | 0.084 | 0.112 | extracted | step |
+| vdda_strap, vss_strap (own rows): ramp_core, bias, buffer | at most 2 ohm | 1.849, 1.763; 0.813, 0.927; 0.680, 1.001 | | | layout | straps |
+| lu_b_margin (own row): ramp_core, bias, buffer | at least 0 um | 13.39, 8.70, 13.70 | | | layout | kit_rules |
+| wide_space_margin (own row): ramp_core, bias, buffer | at least 0 um | 0.00, 0.08, 0.06 | | | layout | kit_rules |
 | ota_gain, lower of int at 0.40 and 1.74 V (own row) | at least 60 dB | 69.3 | 70.5 | 66.5 | schematic | ota_loop |
-| model_agreement, codes 0 to 127 (typ only) | at most 0.25 LSB | 0.005 | | | model, extracted | model |
+| model_agreement, codes 0 to 127 (typ only) | at most 0.25 LSB | 0.007 | | | model, extracted | model |
 | model_inl, end-point (stretch) | at most 0.5 LSB | 0.012 | 0.012 | 0.012 | model | model |
 | logic_bench, logic_reset (typ only) | 0 failures, 0 outputs | 0, 0 | | | RTL, mapped netlist | logic |
 | flow_slack, setup and hold at slow and fast, 5% derate (typ only) | at least 0 ns | 0.158 | | | routed layout | flow |
 | flow_violations, routing DRC and antennas (typ only) | at most 0 | 0 | | | routed layout | flow |
 
-signoff fails core_supply_shift because its bench holds bias and buffer, which have no
-layout, as the row asks. Its item core_supply_shift/schematic judges the same figures
-against the same limit and passes, and the row stands in `signoff/pending` with a reason
-that begins with 'tool:'. Every row or part not met stands there, and CI prints it.
+signoff/crossings.toml runs ota_stability, buffer_stability and bias_startup, and the
+project's own shifter_loop (at most 50 ns), at six crossings of process, temperature,
+supply and passives; every figure is met (doc/verification.md). The strap rows are the
+largest resistance from each supply pin to a device's tap, from the project's own
+`layout/supply_resistance.py` (doc/layout.md). Both trim stretch rows moved with the
+mismatch draws when bias and buffer became extractions: zero_untrimmed was 0.637, 0.625
+and 0.642 LSB and code 127's move 0.95, 0.84 and 1.26 LSB on the schematic bias and
+buffer (doc/failures/full_scale_trim.md).
 
 The wake rows are the project's own: OUT's largest excursion in RESET (from VSS while the
 buffer holds it there, above VRST after the release) and VDDA's current averaged over
 100 ns in RESET's first microsecond (doc/failures/wake_pulse.md). The level shifters'
-own edges of a few nanoseconds (385 to 580 uA) are printed beside it, judged by no row,
+own edges of a few nanoseconds (up to 440 uA) are printed beside it, judged by no row,
 and stand in `signoff/pending`.
 
-The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6633 V
-at typ, run above). doc/verification.md gives that comparison, the decks' start, both views of the
+The extracted core is about 0.5% lower in gain than the schematic (code 127 at 1.6632 V
+at typ and 3.0 V in the supply bench). doc/verification.md gives that comparison, the decks' start, both views of the
 logic, other codes, the mode changes, the trim rows' samples, the model's block runs,
 the planted faults and the run-time history, each with its run.
 
@@ -115,23 +122,31 @@ falling CLK edge and the rising edge after it.
 The datasheet (doc/datasheet.md) gives the trim procedure, power at all three corners
 and a .noise estimate; `scripts/plot_datasheet.py RUN --label NAME` draws its plots.
 
-## Layout of ramp_core
+## Layout
 
 ![ramp_core as drawn](doc/ramp_core.png)
 
-The OTA, the switch array with its level shifters and gating, the capacitor grid and the
-1 pF on int are placed one device at a time from the kit's PCells, in rows of one device
+ramp_core (the OTA, the switch array with its level shifters and gating, the capacitor
+grid and the 1 pF on int), bias and buffer are each placed one device at a time from the
+kit's PCells by a short script of their own (`layout/ramp_core.py`, `layout/bias.py`,
+`layout/buffer.py`) with the shared helpers of `layout/draw.py`, in rows of one device
 kind with a channel of Metal3 tracks each and a Metal4 trunk for a net that leaves its
-channel; there is no router. Cs sits at the grid's inner corner nearest the switches
-with dummies on all four sides (doc/layout.md). From the CI run of commit ba2b43d
-(signoff/ramp_core.toml, and `make strays`):
+channel. There is no router. Cs sits at the grid's inner corner nearest the switches
+with dummies on all four sides, the bias's 1:8 pair is common-centroid and the buffer's
+input pair interdigitated, each with dummies. VDDA and VSS run on straps within 2 ohms of
+every tap, and in ramp_core the level shifters' and gating's supplies meet the analog
+ones only at the pins (doc/layout.md, with bias.png and buffer.png). From the CI run of
+commit aa0ccd6 (the blocks' configurations, and `make strays`):
 
-| Figure | Value |
-|---|---|
-| size (bounding box) | 262.7 x 485.6 um (127,540 um2) |
-| DRC (kit deck), LVS (Magic and netgen) | clean |
-| LU.b margin, wide-metal spacing margin (own script) | 13.39 um, 0.34 um |
-| strays on Cs's top plate: swinging lines, S3 against S4, plate to plate | -0.0049 fF, 0.0001 fF, 1.08 fF |
+| Figure | ramp_core | bias | buffer |
+|---|---|---|---|
+| size (bounding box) | 262.6 x 489.5 um (128,523 um2) | 48.3 x 100.3 um (4,843 um2) | 130.2 x 52.7 um (6,866 um2) |
+| DRC (kit deck), LVS (Magic and netgen) | clean | clean | clean |
+| LU.b margin, wide-metal spacing margin (own script) | 13.39 um, 0.00 um | 8.70 um, 0.08 um | 13.70 um, 0.06 um |
+| largest pin-to-tap resistance, VDDA and VSS (own script) | 1.849, 1.763 ohm | 0.813, 0.927 ohm | 0.680, 1.001 ohm |
+
+The strays on Cs's top plate are 0.0004 fF from the lines that swing while it floats,
+-0.0001 fF between S3's and S4's gate wires, and 1.08 fF to its own bottom plate.
 
 ## Commands
 
@@ -175,24 +190,30 @@ the logic bench in build/, in about 2 minutes and 5 seconds.
 
 ## Run time
 
-The CI run of commit ba2b43d on a clean clone took 48.3 minutes (2,895 s) on 8 cores,
-with both configurations side by side and the drawn core's sign-off given one job slot
-(`-j 1`). The longest job was the supply bench at slow_cold, 29.4 minutes. Job times from
-the times of each run's files:
+The CI run of commit 7b06753 on a clean clone took 54.0 minutes (3,240 s) on 8 cores,
+with the five configurations side by side, the drawn core's sign-off given one job slot
+(`-j 1`) and the blocks' and crossings' two each. One design run of the wake bench shared
+the machine for its first 9 minutes. The longest job was the supply bench at slow_cold,
+36.8 minutes. Job times from the times of each run's files:
 
-| Bench (extracted core) | typ | slow_cold | fast_hot |
+| Bench (three extractions) | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| supply (two ngspice processes, side by side) | 25.6 min | 29.4 min | 24.8 min |
-| ramp | 25.9 min | 28.7 min | 24.5 min |
-| match | 20.2 min | 19.9 min | 19.2 min |
-| power (KLU) | 16.9 min | | |
-| droop | 15.8 min | 17.9 min | 11.5 min |
-| model (the transistor ramp at typ only) | 10.2 min | 2.5 min | 1.6 min |
-| flow, logic (no corner) | 2.9 min, 0.1 min | | |
+| supply (two ngspice processes, side by side) | 31.0 min | 36.8 min | 31.2 min |
+| ramp | 31.0 min | 34.8 min | 30.7 min |
+| step (ramp_core's configuration) | 32.5 min | 17.8 min | 24.6 min |
+| match | 21.3 min | 21.6 min | 22.0 min |
+| droop | 19.8 min | stopped at 0.1 min | 20.4 min |
+| power (KLU) | 18.5 min | | |
+| model (the transistor ramp at typ only) | 12.2 min | 2.3 min | 2.0 min |
 
-The power deck on KLU (22.1 minutes before) more than paid for the model and flow
-benches. CI stays 18 minutes over the 30-minute aim, under the 60-minute bound, bound by
-the whole-circuit benches' CPU time (doc/verification.md keeps the history).
+That run stopped in the droop bench at slow_cold (doc/failures/droop_start_stop.md).
+The CI run of its fix, commit aa0ccd6, took 63.1 minutes (3,788 s) and passed, with two
+design runs of the droop bench on the machine for its first 27 minutes. Each bench now
+simulates three extractions and the core's strapped netlist, which is larger, so the
+supply and ramp jobs take 20 to 25% longer than on the schematic bias and buffer (48.3
+minutes for the CI run of commit ba2b43d). Under 60 minutes on an idle machine is not
+shown by either run, and stands in `signoff/pending` (doc/verification.md keeps the
+history).
 
 ## Tools
 

@@ -9,7 +9,9 @@ steps, and holds. The step does not depend on VDDA, so the held level stays with
 The stepping core is drawn and simulated from its extraction (capacitance only), with the
 schematic bias, buffer and logic around it. Most figures come from the CI run of commit
 62eade6 at typ (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -20 C) and fast_hot
-(ff, 3.6 V, 1.32 V, 70 C). `scripts/plot_datasheet.py` draws the plots from its folder.
+(ff, 3.6 V, 1.32 V, 70 C). `scripts/plot_datasheet.py` draws the plots from its folder. The bias
+and buffer blocks have since been drawn as well, and the README's results table gives every row on
+the three extractions, from a later CI run.
 
 ## Pins
 

@@ -157,5 +157,6 @@ core of commit 95e84ec) and after them (1.849 and 1.763 ohms):
 A lumped resistor is the worst tap's path for every device at once, so the first row is
 a bound. It still shows the old trunks costing 7 mV at code 127 (the level falls as the
 core's own current lifts its ground) and a third more supply shift. With the straps the
-levels and steps are within 0.1 mV and 0.006 mV of the run without resistors.
+levels and steps are within 0.1 mV and 0.001 mV of the supply bench without resistors
+(CI run of commit 7b06753, typ, 0.098 LSB).
 

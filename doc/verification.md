@@ -394,6 +394,13 @@ run on the patched copy.
 
 ## Run-time history
 
+With bias and buffer drawn and the core strapped, the CI run of commit 7b06753 on a clean
+clone took 54.0 minutes (README), with five configurations side by side. Its supply
+jobs took 31.0 to 36.8 minutes and its ramp jobs 30.7 to 34.8, against 24.8 to 29.4 and
+24.5 to 28.7 on the schematic bias and buffer, and ramp_core's sign-off on one job slot
+took 49 minutes, its step job at typ 32.5 of them. Its kit-rule script took 9.8 minutes
+on the strapped core, and the strap script 2 to 4 minutes a run.
+
 The CI run of commit ba2b43d on a clean clone took 48.3 minutes (README), with the model,
 logic and flow benches added and the power deck on KLU. The model bench at typ started
 after the block benches, 29 minutes in, and ended at 39 minutes, before match, so it did

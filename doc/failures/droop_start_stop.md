@@ -14,5 +14,6 @@ kit's models stall on one particular sequence of time steps.
 
 **Fix.** The deck's first time step is 10 ns instead of 20 ns, which changes the
 sequence of steps from the start. Slices of 4 us with that change, with a 0.5 us
-maximum step, or with a 0.2 us maximum step all pass 1.13 us. No other setting changed,
-and the CI run of the fix runs the whole deck at every corner.
+maximum step, or with a 0.2 us maximum step all pass 1.13 us, and the whole run at
+slow_cold gave a droop of 0.0004 LSB with the 10 ns step and 0.002 LSB with the 0.5 us
+maximum step (signoff sim of 2026-12-26). No other setting changed.
