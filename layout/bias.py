@@ -4,8 +4,8 @@ import os
 
 import klayout.db as db
 
-from draw import (GATE_TRACK, MODELS, RESISTOR_PITCH, ROW_GAP, TIE, TRACK, Drawing, draw_resistors, draw_row,
-                  plan_local, plan_trunks, positions, read_block, row_width, um, wire)
+from draw import (GATE_TRACK, MODELS, RESISTOR_PITCH, ROW_GAP, TIE, TRACK, Drawing, check_placed, draw_resistors,
+                  draw_row, plan_local, plan_trunks, positions, read_block, row_width, um, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -196,12 +196,7 @@ def draw_rows(drawing, devices, x0):
         previous = row_channels[1]
         y = previous.base + 4.0
 
-    # every finger drawn once
-    for path, (_, model, _, values) in devices.items():
-        if model in ("rppd", "cap_cmim"):
-            continue
-        if placed.get(path, 0) != values.get("ng", 1):
-            raise SystemExit("bias.py: %s has %d of %d fingers placed" % (path, placed.get(path, 0), values.get("ng", 1)))
+    check_placed("bias.py", devices, placed)
     return channels, plates, bases, rights, below
 
 

@@ -2,8 +2,8 @@
 import argparse
 import os
 
-from draw import (GATE_TRACK, M3_LENGTH, MODELS, ROW_GAP, TRACK, Drawing, cut_array, draw_resistors, draw_row,
-                  gate_nets, pair, plan_local, plan_trunks, positions, read_block, row_width,
+from draw import (GATE_TRACK, M3_LENGTH, MODELS, ROW_GAP, TRACK, Drawing, check_placed, cut_array, draw_resistors,
+                  draw_row, gate_nets, pair, plan_local, plan_trunks, positions, read_block, row_width,
                   snap, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -135,9 +135,7 @@ def main():
         previous = row_channels[1]
         y = previous.base + 4.0
 
-    for path, (_, model, _, values) in devices.items():
-        if model in MODELS and placed.get(path, 0) != values.get("ng", 1):
-            raise SystemExit("buffer.py: %s has %d of %d fingers placed" % (path, placed.get(path, 0), values["ng"]))
+    check_placed("buffer.py", devices, placed)
 
     # resistor and capacitor right of the trunks, the VSS spine between
     signal = [port for port in ports if port not in SUPPLY.values()]

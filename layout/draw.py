@@ -305,6 +305,15 @@ def draw_row(drawing, devices, y0, entries, placed, x0=0.0, order=(), record=Non
     return [down, up], right
 
 
+def check_placed(script, devices, placed, paths=None):
+    """Every finger of PATHS (default: every transistor) placed exactly once, a MIM once."""
+    for path in paths if paths is not None else [p for p, d in devices.items() if d[1] in MODELS]:
+        _, model, _, values = devices[path]
+        want = 1 if model == "cap_cmim" else values.get("ng", 1)
+        if placed.get(path, 0) != want:
+            raise SystemExit("%s: %s has %d of %d fingers placed" % (script, path, placed.get(path, 0), want))
+
+
 def positions(drawing, devices, entries, x0=0.0):
     """Where a row puts its devices: (x, path, model, fingers, nets, PCell parameters)
     for each, a 'gap:W' entry leaving W um, and the row's right edge."""

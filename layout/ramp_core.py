@@ -5,8 +5,8 @@ import os
 
 import klayout.db as db
 
-from draw import (GATE_TRACK, ROW_GAP, TRACK, Drawing, align, draw_cap_row, draw_row, existing,
-                  gate_nets, insert, nm, opened, pair, plan_local, plan_trunks, read_block,
+from draw import (GATE_TRACK, ROW_GAP, STRAP_SPACE, TRACK, Drawing, align, check_placed, draw_cap_row,
+                  draw_row, existing, gate_nets, insert, nm, opened, pair, plan_local, plan_trunks, read_block,
                   region, row_width, strap_cuts, strap_drops, strap_stack, um, wire)
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -301,7 +301,7 @@ def draw_supplies(drawing, devices, rows, caps, grid):
             # a short row's tie gets more Metal1 to its left, for more cuts
             tie = row.strips[-1][1]
             longer = region([(LONGER_TIE[row.index], tie.bottom, tie.left + 0.5, tie.top)])
-            longer -= existing(drawing, "Metal1", longer).not_interacting(metal1).sized(nm(0.22))
+            longer -= existing(drawing, "Metal1", longer).not_interacting(metal1).sized(nm(STRAP_SPACE["Metal1"]))
             longer = opened(longer, "Metal1").interacting(metal1)
             insert(drawing, "Metal1", longer)
             metal1 = (metal1 + longer).merged()
@@ -399,7 +399,7 @@ def draw_islands(drawing, row):
     down, up = row.channels
     own = [box for net, box in row.strips[:-1] if net == "VSS"]
     near = existing(drawing, "Metal1", region(own))
-    blocked = near.not_interacting(region(own)).sized(nm(0.22))
+    blocked = near.not_interacting(region(own)).sized(nm(STRAP_SPACE["Metal1"]))
     low = row.y0 - 1.05
     metal1 = db.Region()
     boxes = []
@@ -468,13 +468,9 @@ def main():
         previous = row_channels[1]
         y = previous.base + 4.0
 
-    # every finger drawn once
-    for path, (_, model, _, values) in devices.items():
-        if path.startswith("XCAP/") or path == "XCINT":
-            continue
-        want = values.get("ng", 1) if model != "cap_cmim" else 1
-        if placed.get(path, 0) != want:
-            raise SystemExit("ramp_core.py: %s has %d of %d fingers placed" % (path, placed.get(path, 0), want))
+    # every finger drawn once; the grid and the 1 pF are drawn apart
+    check_placed("ramp_core.py", devices, placed,
+                 [path for path in devices if not path.startswith("XCAP/") and path != "XCINT"])
 
     # capacitors above the last channel, right of the trunks that reach them
     local = plan_local(channels, ports + FIRST, width - TRACK, obstacles)

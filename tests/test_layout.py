@@ -113,3 +113,15 @@ def test_a_dummy_ties_every_terminal_to_one_net():
     assert model == "sg13_hv_pmos" and fingers == 1
     assert nets == {"d": "XOTA/tail", "g": "XOTA/tail", "s": "XOTA/tail", "b": "XOTA/tail"}
     assert (width, length) == (pytest.approx(5.0), pytest.approx(2.0))
+
+
+def test_check_placed_wants_every_finger_once():
+    devices = {"XA": ("XA", "sg13_hv_nmos", [], {"ng": 4}), "XC": ("XC", "cap_cmim", [], {"w": 4.0}),
+               "XR": ("XR", "rppd", [], {"w": 0.5})}
+    draw.check_placed("t", devices, {"XA": 4})
+    for placed in ({"XA": 3}, {"XA": 5}, {}):
+        with pytest.raises(SystemExit):
+            draw.check_placed("t", devices, placed)
+    draw.check_placed("t", devices, {"XA": 4, "XC": 1}, ["XA", "XC"])
+    with pytest.raises(SystemExit):
+        draw.check_placed("t", devices, {"XA": 4}, ["XA", "XC"])
