@@ -118,7 +118,9 @@ channels' tracks, and `layout/supply_resistance.py` measures the largest resista
 each supply pin to a device's tap on the drawn geometry, with the kit's typical sheet and
 via resistances (a device terminal counts as one node, a tie's contacts each as a tap on
 the tie's resistive Metal1). The rows vdda_strap and vss_strap of each block's
-configuration hold it to 2 ohms.
+configuration hold it to 2 ohms. The table gives the script's figures on the layout, from
+the CI run of commit aa0ccd6, and for the core before its straps from the run of the
+script on the core of commit 95e84ec.
 
 In ramp_core every row on a supply has Metal2 to Metal4 over its tie and Metal5 and
 TopMetal1 above them, joined by as many cuts as fit, and each source strip on the row's
