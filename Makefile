@@ -20,7 +20,7 @@ LAYOUTS   := $(LAYOUT) build/layout/bias.gds build/layout/buffer.gds
 EXTRACTED := build/extracted/ramp_core_merged.spice
 CORE_SP   := ip/ramp_core.sp ip/ota.sp ip/switch_array.sp ip/level_shifter.sp ip/cap_array.sp
 
-.PHONY: all venv logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion codes views phases ota_trim flow logic_bench clean
+.PHONY: all venv logic layout extracted strays test signoff bench long wake supply_order step_mismatch crossings conversion chain codes views phases ota_trim flow logic_bench clean
 
 all: logic extracted
 
@@ -120,6 +120,11 @@ conversion: logic extracted
 	signoff sim $(CONFIG) ramp --corner typ --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/ramp/typ/wave.txt doc/conversion.png
 
+# the whole chain at typical, plotted to doc/chain.png: a code-127 conversion, then one pulse
+chain: logic extracted
+	signoff sim $(LONG) chain --corner typ --out build/chain
+	$(PYTHON) scripts/plot_chain.py build/chain/spec/chain/typ/wave.txt doc/chain.png
+
 # a list of codes converted at typical, co-simulated: transfers and held error of each
 CODES ?= 0,1,2,3,64,85,126,127
 codes: logic extracted
@@ -143,6 +148,7 @@ phases: | venv
 	$(PYTHON) tb/gen_clock.py 20 1007.5 > tb/clock_power.inc
 	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
+	$(PYTHON) tb/gen_clock.py 20 5500 > tb/clock_chain.inc
 
 # ramp_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
 flow: | venv

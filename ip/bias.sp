@@ -1,5 +1,5 @@
 * bias: beta multiplier on rppd with start-up, sleep and two current sinks
-.subckt bias VDDA VSS SLEEP SLEEPB IOTA IBUF
+.subckt bias VDDA VSS SLEEP SLEEPB DSLEEPB IOTA IBUF IDRV
 
 * beta multiplier
 XMP1 ncas pb VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1      ; long for supply rejection
@@ -17,6 +17,12 @@ XMO1 no1 nb VSS VSS sg13_hv_nmos w=40u l=2u ng=4        ; 2 uA, keeps the loaded
 XMO1C IOTA ncas no1 VSS sg13_hv_nmos w=20u l=2u ng=4    ; cascode, same density as XMD
 XMO2 no2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2        ; 2 units of XMN1, 1 uA for the buffer
 XMO2C IBUF ncas no2 VSS sg13_hv_nmos w=10u l=2u ng=2    ; cascode, same density as XMD
+
+* The driver's branch, 4 units (2 uA) for v2i, is open while the driver sleeps,
+* which is most of every conversion and all of SLEEP.
+XMO3 no3 nb VSS VSS sg13_hv_nmos w=40u l=2u ng=4        ; 2 uA, as XMO1
+XMO3S no3s DSLEEPB no3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; switch only, a few mV at 2 uA
+XMO3C IDRV ncas no3s VSS sg13_hv_nmos w=20u l=2u ng=4   ; cascode, as XMO1C
 
 * start-up
 XCST st VDDA cap_cmim w=11.5u l=11.5u                   ; 0.2 pF lifts st with VDDA at power-up

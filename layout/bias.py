@@ -10,13 +10,13 @@ from draw import (GATE_TRACK, MODELS, RESISTOR_PITCH, ROW_GAP, TIE, TRACK, Drawi
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 SUPPLIES = ("VDDA", "VSS")
-OUTPUTS = ("IOTA", "IBUF")   # pins at the bottom edge, the sleep lines' at the top
+OUTPUTS = ("IOTA", "IBUF", "IDRV")   # pins at the bottom edge, the sleep lines' at the top
 
-# rows from the bottom: output cascodes, outputs, the mirror, the cascode reference
+# rows from the bottom: output cascodes with the driver branch's switch, outputs, the mirror, the cascode reference
 # with the NMOS sleep switches, the PMOS, then the start-up
 ROWS = [
-    ["XMO1C", "XMO2C"],
-    ["dummy:VSS=XMO1", "XMO1", "XMO2", "dummy:VSS=XMO1"],
+    ["XMO1C", "XMO2C", "XMO3C", "XMO3S"],
+    ["dummy:VSS=XMO1", "XMO1", "XMO2", "XMO3", "dummy:VSS=XMO1"],
     ["dummy:VSS=XMN1", "XMN2*4", "XMN1", "XMN2*4", "dummy:VSS=XMN1"],
     ["XMD", "XMC2", "XMSN", "XMSC"],
     ["dummy:VDDA=XMP1", "XMP1", "XMP2", "dummy:VDDA=XMP1", "XMSP", "XMSS"],

@@ -8,7 +8,7 @@ VSLB sleepb_s 0 {vdd}
 RSL sleep_s sleep 1k
 RSLB sleepb_s sleepb 1k
 
-XBIAS vdda 0 sleep sleepb iota ibuf bias
+XBIAS vdda 0 sleep sleepb 0 iota ibuf vdda bias
 XLA iota iota vdda vdda sg13_hv_pmos w=2u l=1u ng=1
 
 * buffer, loop broken at INN by series voltage injection into a gate

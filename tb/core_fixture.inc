@@ -25,7 +25,7 @@ VT3 trim3 0 dc {vddd*tbit3}
 XCORE vdda vddd 0 vref vrst int iota ph1 ph1e ph2 ph2e rst sleep sleep_buf
 + trim0 trim1 trim2 trim3 ph1_fb ph1e_fb ph2_fb ph2e_fb
 + sleep_hv sleepb_hv sleepbuf_hv sleepbufb_hv ramp_core
-XBIAS vdda 0 sleep_hv sleepb_hv iota ibuf bias
+XBIAS vdda 0 sleep_hv sleepb_hv 0 iota ibuf vdda bias
 XBUF vdda 0 int out out ibuf sleep_hv sleepb_hv sleepbuf_hv buffer
 
 * loads: the logic's inputs on the feedback lines, and the pin

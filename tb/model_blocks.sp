@@ -13,7 +13,7 @@ VSLEEP sleep 0 0
 ESLEEPB sleepb 0 vdda 0 1
 VPRESET preset 0 0
 
-XBIAS vdda 0 sleep sleepb iota ibuf bias
+XBIAS vdda 0 sleep sleepb 0 iota ibuf vdda bias
 
 * trim code: 0 to 15, 5 us each from 20 us, then 1000
 VCODE code 0 pwl(0 0 20u 0

@@ -8,7 +8,7 @@ VSLB sleepb_s 0 pwl(0 0 5u {vdd} 40u {vdd} 40.005u 0 60u 0 60.005u {vdd})
 RSL sleep_s sleep 1k
 RSLB sleepb_s sleepb 1k
 
-XDUT vdda_b 0 sleep sleepb iota ibuf bias
+XDUT vdda_b 0 sleep sleepb 0 iota ibuf vdda_b bias
 
 * consumer diodes
 XLA da da vdda vdda sg13_hv_pmos w=2u l=1u ng=1

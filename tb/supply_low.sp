@@ -6,6 +6,7 @@ gadwall-ramp supply bench, first run: code 127 from sleep at VDDA 3.0 V, logic c
 .param tmax = 0.5u
 .param tstop = 1.36m
 .include $ROOT/tb/ramp_ctrl_cosim.inc
+.include $ROOT/tb/stim_ctrl_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = 3.0

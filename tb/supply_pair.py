@@ -21,7 +21,7 @@ CODE = 127
 SAG_AT = 1.39e-3
 RUNS = ("low", "high")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", flags=re.M)
-LOGIC = "ramp_ctrl.vvp"
+LOGIC = ("ramp_ctrl.vvp", "stim_ctrl.vvp")
 
 
 class BenchError(Exception):
@@ -66,18 +66,19 @@ def write_deck(root, run, folder, straps=None):
     if straps:
         text = with_straps(text, *straps)
     title, body = text.split("\n", 1)
-    # d_cosim reads the logic's image from the run folder, as signoff's own decks do
-    logic = os.path.join(root, "build", "logic", LOGIC)
-    if not os.path.exists(logic):
-        raise BenchError(f"{logic}: missing, run 'make logic'")
-    body = body.replace("$ROOT/build/logic/" + LOGIC, "./" + LOGIC)
+    # d_cosim reads the logic's images from the run folder, as signoff's own decks do
+    os.makedirs(folder, exist_ok=True)
+    for image in LOGIC:
+        logic = os.path.join(root, "build", "logic", image)
+        if not os.path.exists(logic):
+            raise BenchError(f"{logic}: missing, run 'make logic'")
+        body = body.replace("$ROOT/build/logic/" + image, "./" + image)
+        link = os.path.join(folder, image)
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(logic, link)
     if "$ROOT" in body:
         raise BenchError(f"tb/supply_{run}.sp: a $ROOT outside an include line")
-    os.makedirs(folder, exist_ok=True)
-    link = os.path.join(folder, LOGIC)
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(logic, link)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(title + "\n")

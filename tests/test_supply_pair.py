@@ -34,8 +34,9 @@ def test_expand_fails_on_an_include_loop(tmp_path):
 
 @pytest.mark.parametrize("run", supply_pair.RUNS)
 def test_both_decks_are_typed_out_after_the_header_and_cells(tmp_path, monkeypatch, run):
-    if not os.path.exists(os.path.join(ROOT, "build", "logic", supply_pair.LOGIC)):
-        pytest.fail("build/logic is missing: run 'make logic' first")
+    for image in supply_pair.LOGIC:
+        if not os.path.exists(os.path.join(ROOT, "build", "logic", image)):
+            pytest.fail("build/logic is missing: run 'make logic' first")
     monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
     deck = supply_pair.write_deck(os.path.abspath(ROOT), run, str(tmp_path / run))
@@ -46,8 +47,9 @@ def test_both_decks_are_typed_out_after_the_header_and_cells(tmp_path, monkeypat
     assert lines[3].endswith("sg13g2_stdcell.spice")
     text = "\n".join(lines)
     assert "$ROOT" not in text and ".include $" not in text
-    assert 'sim_args=["./ramp_ctrl.vvp"]' in text
-    assert os.path.islink(tmp_path / run / supply_pair.LOGIC)
+    for image in supply_pair.LOGIC:
+        assert f'sim_args=["./{image}"]' in text
+        assert os.path.islink(tmp_path / run / image)
     assert text.count(".tran ") == 1 and "vdda_start" in text
 
 

@@ -73,11 +73,12 @@ script, and LVS fails on it.
 
 ![bias as drawn](bias.png)
 
-`layout/bias.py` draws the bias block in 48.3 x 100.3 um. The rppd legs stand at the
+`layout/bias.py` draws the bias block in 50.7 x 102.2 um. The rppd legs stand at the
 left edge, XR1 to XR3 between two dummy legs whose heads go to VSS. XR2 is drawn with its
 terminals swapped, so that the series links run head to head, and one salicide block and
 one extraction block cover all five legs, because the PCells' own blocks would sit 0.3 um
-apart. To their right, from the bottom, come the output cascodes, the outputs and the
+apart. To their right, from the bottom, come the output cascodes with the driver branch's
+switch XMO3S, the outputs (XMO1 for the OTA, XMO2 for the buffer and XMO3 for v2i) and the
 mirror (a dummy, four fingers of XMN2, XMN1, four more of XMN2 and a dummy, so that the
 1:8 pair shares one centroid). Above them are the cascode reference with the NMOS sleep
 switches, and the PMOS row with XMP1 and XMP2 side by side between dummies. The start-up
