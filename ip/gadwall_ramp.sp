@@ -3,8 +3,10 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 VREF VRST OUT DONE
 + STIM WIDTH0 WIDTH1 WIDTH2 WIDTH3 WIDTH4 POL BUSY E1 E2
 
-XCTRL VDDD VSS CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ ph1_fb ph1e_fb ph2_fb ph2e_fb ph1 ph1e ph2 ph2e rst sleep sleep_buf DONE ramp_ctrl
+XLOGIC VDDD VSS CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ ph1_fb ph1e_fb ph2_fb ph2e_fb STIM WIDTH0 WIDTH1 WIDTH2 WIDTH3 WIDTH4 POL
++ pha_fb phb_fb dump_fb dis_fb ph1 ph1e ph2 ph2e rst sleep sleep_buf DONE
++ pha phb dump dis dsleep BUSY gadwall_logic
 
 XCORE VDDA VDDD VSS VREF VRST int iota
 + ph1 ph1e ph2 ph2e rst sleep sleep_buf TRIM0 TRIM1 TRIM2 TRIM3
@@ -16,9 +18,6 @@ XBIAS VDDA VSS sleep_hv sleepb_hv dsleepb_hv iota ibuf idrv bias
 XBUF VDDA VSS int OUT OUT ibuf sleep_hv sleepb_hv sleepbuf_hv buffer
 
 * biphasic driver behind OUT
-XSTIM VDDD VSS CLK EN DONE STIM WIDTH0 WIDTH1 WIDTH2 WIDTH3 WIDTH4 POL
-+ pha_fb phb_fb dump_fb dis_fb pha phb dump dis dsleep BUSY stim_ctrl
-
 XV2I VDDA VSS OUT VRST idrv dsleep_hv dsleepb_hv isrc v2i
 
 XHB VDDA VDDD VSS isrc E1 E2 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb

@@ -3,8 +3,7 @@ gadwall-ramp whole chain: a code-127 conversion, then one pulse of WIDTH 10 into
 .param code = 127
 .param trim = 8
 .param tmax = 1u
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 .param stim_at = 5.1m
 .param width = 9

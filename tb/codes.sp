@@ -3,8 +3,7 @@ gadwall-ramp codes run: one conversion at the code given, held for five clocks, 
 .param trim = 8
 .param tmax = 1u
 .param tstop = {60u + (code + 9) * 10u}
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

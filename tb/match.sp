@@ -3,8 +3,7 @@ gadwall-ramp match bench: one conversion at code 85, held for five clocks, logic
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.0m
-.include $ROOT/build/logic/ramp_ctrl.sp
-.include $ROOT/build/logic/stim_ctrl.sp
+.include $ROOT/build/logic/gadwall_logic.sp
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

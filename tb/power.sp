@@ -3,8 +3,7 @@ gadwall-ramp power bench: a conversion to code 20, sleep with CLK running, then 
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.07m
-.include $ROOT/build/logic/ramp_ctrl.sp
-.include $ROOT/build/logic/stim_ctrl.sp
+.include $ROOT/build/logic/gadwall_logic.sp
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

@@ -3,8 +3,7 @@ gadwall-ramp power bench with the logic co-simulated: a conversion to code 20, s
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.07m
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

@@ -3,8 +3,7 @@ gadwall-ramp ramp bench: one conversion at code 127, logic co-simulated
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.40m
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

@@ -4,8 +4,7 @@ gadwall-ramp supply bench, second run: code 127 from sleep at VDDA 3.6 V, then a
 .param trim = 8
 .param tmax = 0.5u
 .param tstop = 1.46m
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 * 3.6 V through the conversion, 3.0 V again in its hold from 1.41 ms

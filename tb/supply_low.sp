@@ -5,8 +5,7 @@ gadwall-ramp supply bench, first run: code 127 from sleep at VDDA 3.0 V, logic c
 * At 1 us a run of the single supply deck stopped at typ with 'timestep too small'.
 .param tmax = 0.5u
 .param tstop = 1.36m
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = 3.0

@@ -3,8 +3,7 @@ gadwall-ramp supply-order run: VDDA up with VDDD at 0 V until 2 ms, then VDDD up
 .param trim = 8
 .param ramp = 2u
 .param rise = 2u
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 * VDDA ramps in 2 us or in 1 ms, and VDDD stays at 0 V for at least 1 ms after it is up.

@@ -21,7 +21,7 @@ CODE = 127
 SAG_AT = 1.39e-3
 RUNS = ("low", "high")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", flags=re.M)
-LOGIC = ("ramp_ctrl.vvp", "stim_ctrl.vvp")
+LOGIC = ("gadwall_logic.vvp",)
 
 
 class BenchError(Exception):

@@ -4,8 +4,7 @@ gadwall-ramp wake run: code 127, EN low for two clocks (or param sleep), wake an
 .param sleep = 20u
 .param tmax = 1u
 .param tstop = {1.402e-3 + sleep + 1.42e-3}
-.include $ROOT/tb/ramp_ctrl_cosim.inc
-.include $ROOT/tb/stim_ctrl_cosim.inc
+.include $ROOT/tb/logic_cosim.inc
 .include $ROOT/tb/top_fixture.inc
 
 .param vdda_start = {vdd}

@@ -1,9 +1,12 @@
-* ramp_ctrl co-simulated: Yosys's mapped netlist in Icarus through d_cosim
+* gadwall_logic co-simulated: Yosys's mapped netlist in Icarus through d_cosim
 * Same pins as the transistor netlist, so a deck includes one or the other. Every line
 * from the logic passes a kit buffer at transistor level before it reaches the analog
 * blocks, and every line into the logic is first seen by a kit buffer's input.
-.subckt ramp_ctrl VDDD VSS clk en code_0 code_1 code_2 code_3 code_4 code_5 code_6
-+ ph1_fb ph1e_fb ph2_fb ph2e_fb ph1 ph1e ph2 ph2e rst sleep sleep_buf done
+* Icarus runs once in a process, so both controllers share one image.
+.subckt gadwall_logic VDDD VSS clk en code_0 code_1 code_2 code_3 code_4 code_5 code_6
++ ph1_fb ph1e_fb ph2_fb ph2e_fb stim width_0 width_1 width_2 width_3 width_4 pol
++ pha_fb phb_fb dump_fb dis_fb ph1 ph1e ph2 ph2e rst sleep sleep_buf done
++ pha phb dump dis dsleep busy
 
 * input cells
 XI_CLK  clk_b  clk     VDDD VSS sg13g2_buf_1
@@ -19,6 +22,17 @@ XI_F1   f1_b   ph1_fb  VDDD VSS sg13g2_buf_1
 XI_F1E  f1e_b  ph1e_fb VDDD VSS sg13g2_buf_1
 XI_F2   f2_b   ph2_fb  VDDD VSS sg13g2_buf_1
 XI_F2E  f2e_b  ph2e_fb VDDD VSS sg13g2_buf_1
+XI_STIM stim_b stim    VDDD VSS sg13g2_buf_1
+XI_W0   w0_b   width_0 VDDD VSS sg13g2_buf_1
+XI_W1   w1_b   width_1 VDDD VSS sg13g2_buf_1
+XI_W2   w2_b   width_2 VDDD VSS sg13g2_buf_1
+XI_W3   w3_b   width_3 VDDD VSS sg13g2_buf_1
+XI_W4   w4_b   width_4 VDDD VSS sg13g2_buf_1
+XI_POL  pol_b  pol     VDDD VSS sg13g2_buf_1
+XI_FA   fa_b   pha_fb  VDDD VSS sg13g2_buf_1
+XI_FB   fb_b   phb_fb  VDDD VSS sg13g2_buf_1
+XI_FX   fx_b   dump_fb VDDD VSS sg13g2_buf_1
+XI_FD   fd_b   dis_fb  VDDD VSS sg13g2_buf_1
 
 * bridges into the logic
 * XSPICE bridges default to 1 ns and to thresholds that a 1.08 V rail may never cross,
@@ -37,21 +51,37 @@ AI_F1  [f1_b]  [d_f1]  to_logic
 AI_F1E [f1e_b] [d_f1e] to_logic
 AI_F2  [f2_b]  [d_f2]  to_logic
 AI_F2E [f2e_b] [d_f2e] to_logic
+AI_STIM [stim_b] [d_stim] to_logic
+AI_W0  [w0_b]  [d_w0]  to_logic
+AI_W1  [w1_b]  [d_w1]  to_logic
+AI_W2  [w2_b]  [d_w2]  to_logic
+AI_W3  [w3_b]  [d_w3]  to_logic
+AI_W4  [w4_b]  [d_w4]  to_logic
+AI_POL [pol_b] [d_pol] to_logic
+AI_FA  [fa_b]  [d_fa]  to_logic
+AI_FB  [fb_b]  [d_fb]  to_logic
+AI_FX  [fx_b]  [d_fx]  to_logic
+AI_FD  [fd_b]  [d_fd]  to_logic
 
 * the mapped netlist, inputs then outputs in the module's port order
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ramp_ctrl.vvp"] delay=10p
-ALOGIC [d_clk d_en d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_f1 d_f1e d_f2 d_f2e]
-+ [d_ph1 d_ph1e d_ph2 d_ph2e d_rst d_sleep d_sleep_buf d_done] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gadwall_logic.vvp"] delay=10p
+ALOGIC [d_clk d_en d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_f1 d_f1e d_f2 d_f2e
++ d_stim d_w0 d_w1 d_w2 d_w3 d_w4 d_pol d_fa d_fb d_fx d_fd]
++ [d_ph1 d_ph1e d_ph2 d_ph2e d_rst d_sleep d_sleep_buf d_done
++ d_pha d_phb d_dump d_dis d_dsleep d_busy] logic
 
 * SLEEP at the start
 * d_cosim holds every output at 0 until Icarus's first event, which would wake the
-* analog with every switch open and leave no operating point below 0 C. Both sleep
-* lines are forced high for the first 20 ns, where EN is low and the logic says so too.
+* analog with every switch open and leave no operating point below 0 C. The sleep lines
+* and the driver's dis are forced high for the first 20 ns, where EN is low and the
+* logic says so too.
 VINIT init 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
 AI_INIT [init] [d_init] to_logic
 .model either d_or(rise_delay=10p fall_delay=10p)
 AS_SLP  [d_sleep d_init]     d_sleep_on     either
 AS_SLPB [d_sleep_buf d_init] d_sleep_buf_on either
+AS_DSLP [d_dsleep d_init]    d_dsleep_on    either
+AS_DIS  [d_dis d_init]       d_dis_on       either
 
 * bridges out of the logic
 .model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
@@ -63,6 +93,12 @@ AO_RST  [d_rst]       [rst_d]  from_logic
 AO_SLP  [d_sleep_on]     [slp_d]  from_logic
 AO_SLPB [d_sleep_buf_on] [slpb_d] from_logic
 AO_DONE [d_done]      [done_d] from_logic
+AO_PHA  [d_pha]       [pha_d]  from_logic
+AO_PHB  [d_phb]       [phb_d]  from_logic
+AO_DUMP [d_dump]      [dump_d] from_logic
+AO_DIS  [d_dis_on]    [dis_d]  from_logic
+AO_DSLP [d_dsleep_on] [dslp_d] from_logic
+AO_BUSY [d_busy]      [busy_d] from_logic
 
 * output cells
 XO_PH1  ph1       ph1_d  VDDD VSS sg13g2_buf_1
@@ -73,4 +109,10 @@ XO_RST  rst       rst_d  VDDD VSS sg13g2_buf_1
 XO_SLP  sleep     slp_d  VDDD VSS sg13g2_buf_1
 XO_SLPB sleep_buf slpb_d VDDD VSS sg13g2_buf_1
 XO_DONE done      done_d VDDD VSS sg13g2_buf_1
-.ends ramp_ctrl
+XO_PHA  pha       pha_d  VDDD VSS sg13g2_buf_1
+XO_PHB  phb       phb_d  VDDD VSS sg13g2_buf_1
+XO_DUMP dump      dump_d VDDD VSS sg13g2_buf_1
+XO_DIS  dis       dis_d  VDDD VSS sg13g2_buf_1
+XO_DSLP dsleep    dslp_d VDDD VSS sg13g2_buf_1
+XO_BUSY busy      busy_d VDDD VSS sg13g2_buf_1
+.ends gadwall_logic
