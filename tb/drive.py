@@ -313,15 +313,20 @@ def loads_figures(wave, vddd):
 
 
 def leak_figures(wave):
-    """Each pin's current from its 1 kohm source, in dis, SLEEP and with VDDD absent."""
+    """Each pin's DC current in dis, SLEEP and with VDDD absent: the share from the driver's
+    supply (SA's or SB's drain, channel and junction), and the pin's whole current from its
+    1 kohm source, which at 0.5 V is the discharge through the closed low side."""
     time = signal(wave, "time")
     figures = {}
     worst = 0.0
     for state, start in (("dis", 0.0), ("sleep", 200e-6), ("no_vddd", 400e-6)):
         for forced, offset in (("0v", 100e-6), ("0v5", 200e-6)):
             window = (start + offset - 40e-6, start + offset - 1e-6)
-            for pin in ("1", "2"):
+            for pin, switch in (("1", "sa"), ("2", "sb")):
+                supplied = average(time, signal(wave, switch), *window)
                 into = -average(time, signal(wave, f"i(vf{pin})"), *window)
+                figures[f"e{pin}_{state}_{forced}_supplied_na"] = supplied * 1e9
+                worst = max(worst, supplied)
                 if forced == "0v":
                     figures[f"e{pin}_{state}_0v_na"] = into * 1e9
                     worst = max(worst, abs(into))

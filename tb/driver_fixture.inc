@@ -1,6 +1,8 @@
 * gadwall-ramp driver fixture: bias, v2i and hbridge behind a held OUT, stim_ctrl co-simulated
 * The deck sets width and pol, drives en_s and stim_s, includes its OUT, VDDA and load sources, and
 * instantiates drv_slice once per case. The first slice closes stim_ctrl's gate feedback.
+* VDDA rises from 0 V in 5 us, because at DC the awake bias has a second solution with no
+* current (its start-up acts through a capacitor) and the operating point failed there.
 
 .include $ROOT/tb/drv_slice.inc
 

@@ -15,7 +15,7 @@ CACC acc 0 1u
 BEN en_s 0 V = time > 1u && v(acc) < {0.5*phase_ms} ? {vddd} : 0
 
 VOUT out 0 dc {0.4 + 0.01*127}
-VVDDA vdda 0 dc {vdd}
+VVDDA vdda 0 pwl(0 0 5u {vdd})
 XS vdda vddd 0 out vrst e1 e2 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 VIL e1 l 0
 RL l c 1k

@@ -1,10 +1,10 @@
 gadwall-ramp driver: current against code in phase A, 1 kohm load, codes 0 to 127 and the zero cases
 * OUT steps every 20 us from 80 us: codes 0 to 127, then code 0 plus 0.17 code and code
 * 1 less 0.17 code, the DAC's trimmed zero error either way. The sequencer's lines are
-* held in phase A.
+* held in phase A. VDDA rises from 0 V in 5 us, as in the driver fixture.
 .include $ROOT/tb/drv_slice.inc
 
-VVDDA vdda 0 dc {vdd}
+VVDDA vdda 0 pwl(0 0 5u {vdd})
 VVDDD vddd 0 dc {vddd}
 VRST  vrst_s 0 dc 0.4
 RRST  vrst_s vrst 1k

@@ -2,7 +2,9 @@ gadwall-ramp driver: DC current into each electrode pin in dis, in SLEEP and wit
 * Each pin is forced through 1 kohm, with no capacitor, to 0 V for 100 us and then to
 * 0.5 V for 100 us, in each state in turn: dis from 0, SLEEP from 200 us, VDDD absent
 * from 400 us. The sequencer's lines are sources, as stim_ctrl holds them in each state.
-VVDDA vdda 0 dc {vdd}
+* SA's and SB's drain currents (channel and junction to their VDDA well) are the share
+* of each pin's current that comes from the driver's supply.
+VVDDA vdda 0 pwl(0 0 5u {vdd})
 VVDDD vddd 0 pwl(0 {vddd} 400u {vddd} 401u 0)
 VRST  vrst_s 0 dc 0.4
 RRST  vrst_s vrst 1k
@@ -37,9 +39,11 @@ RF2 f2 e2 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vf1) i(vf2) i(vvdda) v(e1) v(e2) v(dsleep_hv)
+save i(vf1) i(vf2) i(vvdda) v(e1) v(e2) v(dsleep_hv) @n.xhb.xsa.nsg13_hv_pmos[ids] @n.xhb.xsa.nsg13_hv_pmos[idb] @n.xhb.xsb.nsg13_hv_pmos[ids] @n.xhb.xsb.nsg13_hv_pmos[idb]
 run
 rusage totcputime
-wrdata wave.txt i(vf1) i(vf2) i(vvdda) v(e1) v(e2) v(dsleep_hv)
+let sa = abs(@n.xhb.xsa.nsg13_hv_pmos[ids]) + abs(@n.xhb.xsa.nsg13_hv_pmos[idb])
+let sb = abs(@n.xhb.xsb.nsg13_hv_pmos[ids]) + abs(@n.xhb.xsb.nsg13_hv_pmos[idb])
+wrdata wave.txt i(vf1) i(vf2) i(vvdda) v(e1) v(e2) v(dsleep_hv) sa sb
 .endc
 .end

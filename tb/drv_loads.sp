@@ -9,7 +9,7 @@ gadwall-ramp driver: code 127, WIDTH 32, into an open electrode (100 kohm + 1 uF
 VEN  en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
 VSTIM stim_s 0 pwl(0 0 {stim_at} 0 {stim_at + 0.5n} {vddd})
 VOUT out 0 dc {0.4 + 0.01*127}
-VVDDA vdda 0 dc {vdd}
+VVDDA vdda 0 pwl(0 0 5u {vdd})
 XSN vdda vddd 0 out vrst e1_n e2_n pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 XSO vdda vddd 0 out vrst e1_o e2_o pha phb dump dis dsleep fb_phao fb_phbo fb_dumpo fb_diso drv_slice
 XSS vdda vddd 0 out vrst e1_s e2_s pha phb dump dis dsleep fb_phas fb_phbs fb_dumps fb_diss drv_slice

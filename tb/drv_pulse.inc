@@ -12,8 +12,8 @@ VSTIM stim_s 0 pwl(0 0 {stim_at} 0 {stim_at + 0.5n} {vddd})
 * OUT at the DAC's levels, 0.400 V and 10.0 mV a code
 VOUT10  out10  0 dc {0.4 + 0.01*10}
 VOUT127 out127 0 dc {0.4 + 0.01*127}
-VVDDA10  vdda10  0 dc {vdd}
-VVDDA127 vdda127 0 dc {vdd}
+VVDDA10  vdda10  0 pwl(0 0 5u {vdd})
+VVDDA127 vdda127 0 pwl(0 0 5u {vdd})
 
 XS127 vdda127 vddd 0 out127 vrst e1_127 e2_127 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 XS10  vdda10  vddd 0 out10  vrst e1_10  e2_10  pha phb dump dis dsleep fb_pha10 fb_phb10 fb_dump10 fb_dis10 drv_slice

@@ -10,7 +10,7 @@ gadwall-ramp driver: VDDA sags from 3.6 to 3.0 V in 10 us in the middle of phase
 VEN  en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
 VSTIM stim_s 0 pwl(0 0 {stim_at} 0 {stim_at + 0.5n} {vddd})
 VOUT out 0 dc {0.4 + 0.01*127}
-VVDDA vdda 0 pwl(0 3.6 {sag_at} 3.6 {sag_at + 10u} 3.0)
+VVDDA vdda 0 pwl(0 0 5u 3.6 {sag_at} 3.6 {sag_at + 10u} 3.0)
 XS vdda vddd 0 out vrst e1 e2 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 VIL e1 l 0
 RL l c 1k

@@ -13,8 +13,8 @@ VSTIM stim_s 0 pwl(0 0 {stim_at} 0 {stim_at + 0.5n} {vddd})
 * code 127, and full DAC trim (OUT 1.74 V)
 VOUT127  out127  0 dc {0.4 + 0.01*127}
 VOUTFULL outfull 0 dc 1.74
-VVDDA30 vdda30 0 dc 3.0
-VVDDA36 vdda36 0 dc 3.6
+VVDDA30 vdda30 0 pwl(0 0 5u 3.0)
+VVDDA36 vdda36 0 pwl(0 0 5u 3.6)
 
 XS30 vdda30 vddd 0 out127  vrst e1_30 e2_30 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 XS36 vdda36 vddd 0 out127  vrst e1_36 e2_36 pha phb dump dis dsleep fb_pha36 fb_phb36 fb_dump36 fb_dis36 drv_slice

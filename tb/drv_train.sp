@@ -16,7 +16,7 @@ BSTIM stim_s 0 V = v(busy) < 0.5*{vddd} ? {vddd} : 0
 BEN en_s 0 V = time > 1u && v(acc) < {10.98*phase_ms} ? {vddd} : 0
 
 VOUT out 0 dc {0.4 + 0.01*127}
-VVDDA vdda 0 dc {vdd}
+VVDDA vdda 0 pwl(0 0 5u {vdd})
 XS vdda vddd 0 out vrst e1 e2 pha phb dump dis dsleep pha_fb phb_fb dump_fb dis_fb drv_slice
 
 VIL e1 l 0
