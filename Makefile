@@ -10,9 +10,7 @@ VENV    := build/venv
 PYTHON  ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LOGIC_V   := build/logic/ramp_ctrl.v
-LOGIC_SP  := build/logic/ramp_ctrl.sp
-LOGIC_VVP := build/logic/ramp_ctrl.vvp
+LOGIC     := ramp_ctrl stim_ctrl
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 LAYOUT    := build/layout/ramp_core.gds
@@ -31,23 +29,29 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# logic netlist, mapped from source, as SPICE and as an Icarus image for d_cosim
-logic: $(LOGIC_SP) $(LOGIC_VVP)
+# logic netlists, mapped from source, as SPICE and as Icarus images for d_cosim
+logic: $(foreach block,$(LOGIC),build/logic/$(block).sp build/logic/$(block).vvp)
 
-$(LOGIC_V): rtl/ramp_ctrl.sv scripts/synth_ramp_ctrl.ys
+# kept, because the benches and the reset test read them
+.PRECIOUS: build/logic/%.v build/logic/timescale.v
+
+build/logic/%.v: rtl/%.sv scripts/synth_%.ys
 	mkdir -p build/logic
-	yosys -q -s scripts/synth_ramp_ctrl.ys -l build/logic/synth.log
+	yosys -q -s scripts/synth_$*.ys -l build/logic/$*_synth.log
 
-$(LOGIC_SP): $(LOGIC_V) scripts/logic_to_spice.py | venv
-	$(PYTHON) scripts/logic_to_spice.py $(LOGIC_V) $@
+build/logic/%.sp: build/logic/%.v scripts/logic_to_spice.py | venv
+	$(PYTHON) scripts/logic_to_spice.py $< $@
 
 # d_cosim needs a timescale, which Yosys does not write. Icarus's 'sorry' notes on the
 # kit's specify blocks are expected: the cell models carry no delays.
-$(LOGIC_VVP): $(LOGIC_V)
-	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
-	iverilog -g2012 -s ramp_ctrl -o $@ build/logic/timescale.v $(LOGIC_V) \
-	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2> build/logic/iverilog.log \
-	    || { cat build/logic/iverilog.log; exit 1; }
+build/logic/timescale.v:
+	mkdir -p build/logic
+	printf '`timescale 1ns/1ps\n' > $@
+
+build/logic/%.vvp: build/logic/%.v build/logic/timescale.v
+	iverilog -g2012 -s $* -o $@ build/logic/timescale.v $< \
+	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2> build/logic/$*_iverilog.log \
+	    || { cat build/logic/$*_iverilog.log; exit 1; }
 
 # the drawn blocks, from the kit's PCells, and the strays on Cs's top plate in the core's extraction
 layout: $(LAYOUTS)
@@ -144,11 +148,11 @@ phases: | venv
 	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 
-# ramp_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
+# ramp_ctrl and stim_ctrl through the stock OpenROAD flow, timed at slow and fast, in build/flow
 flow: | venv
 	$(PYTHON) flow/run.py
 
-# the RTL bench around the model and the reset test on the mapped netlist, in build/logic_bench
+# the RTL benches and the reset test on the mapped netlists, in build/logic_bench
 logic_bench: | venv
 	$(PYTHON) tb/logic.py
 

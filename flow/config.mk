@@ -1,16 +1,19 @@
-export DESIGN_NAME = ramp_ctrl
+# flow/run.py names the block on make's command line
+export DESIGN_NAME ?= ramp_ctrl
 export PLATFORM = ihp-sg13g2
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # design
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ramp_ctrl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/$(DESIGN_NAME).sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SDC_FILE = $(FLOW_DIR)/$(DESIGN_NAME).sdc
 
-# Keep the RTL's state encoding, as scripts/synth_ramp_ctrl.ys does, so that the routed
-# netlist has the 13 registers that the benches simulate, not a one-hot re-encoding.
+# Keep the RTL's state encoding, as scripts/synth_*.ys do, so that the routed netlists
+# have the registers that the benches simulate, not a one-hot re-encoding. stim_ctrl's
+# outputs are its state bits, and a re-encoding would decode them through gates that
+# can glitch.
 export SYNTH_ARGS = -nofsm
 
 # corners, from the kit's Liberty

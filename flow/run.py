@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""ramp_ctrl through the stock OpenROAD flow, then timed on its routed layout at the slow and fast corners."""
+"""The logic blocks through the stock OpenROAD flow, each timed on its routed layout at the slow and fast corners.
+
+Usage: run.py [BLOCK ...], every block by default.
+"""
 
 import os
 import re
@@ -13,6 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 STA_SCRIPT = FLOW / "sta.tcl"
+
+# Each block is a subcircuit of its own in the top, placed by the analog block that it
+# drives (ramp_ctrl by ramp_core's level shifters, stim_ctrl by the driver's), so each
+# goes through the flow on its own floorplan with its own constraints (flow/BLOCK.sdc).
+# The figures are the worst slack and the summed violations over the blocks.
+BLOCKS = ("ramp_ctrl", "stim_ctrl")
 
 # The platform's extraction rules are nominal. As signoff does for IHP blocks, the
 # timing runs scale the routed capacitance up 12% at slow and down 12% at fast.
@@ -52,10 +61,10 @@ def work_folder():
     return Path(scratch) if scratch else ROOT / "build" / "flow"
 
 
-def make(work, targets, log):
-    """Run the flow's Makefile on our configuration in the work folder."""
+def make(work, block, targets, log):
+    """Run the flow's Makefile on our configuration for one block in the work folder."""
     command = ["make", "-f", str(Path(environment("FLOW_HOME")) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
+               f"DESIGN_NAME={block}", f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
     with open(log, "w") as out:
         try:
             done = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT, timeout=FLOW_MINUTES * 60)
@@ -66,9 +75,9 @@ def make(work, targets, log):
     return read(log)
 
 
-def flow_variables(work, names):
+def flow_variables(work, block, names):
     """The values the flow gives some of its variables, through its print-NAME targets."""
-    text = make(work, [f"print-{name}" for name in names], work / "variables.log")
+    text = make(work, block, [f"print-{name}" for name in names], work / "variables.log")
     values = dict(re.findall(r"^(\w+): (.*)$", text, re.M))
     missing = [name for name in names if not values.get(name, "").strip()]
     if missing:
@@ -87,7 +96,7 @@ def scaled_spef(text, factor):
 def time_corner(folder, odb, liberty, sdc, spef):
     """One openroad session on the routed layout with one corner loaded. Returns its log."""
     log = folder / f"{spef.stem}.log"
-    variables = {"RAMP_ODB": str(odb), "RAMP_LIBERTY": " ".join(liberty), "RAMP_SDC": str(sdc), "RAMP_SPEF": str(spef)}
+    variables = {"STA_ODB": str(odb), "STA_LIBERTY": " ".join(liberty), "STA_SDC": str(sdc), "STA_SPEF": str(spef)}
     with open(log, "w") as out:
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)],
                               cwd=folder, env=os.environ | variables, stdout=out, stderr=subprocess.STDOUT,
@@ -175,49 +184,75 @@ def route_violations(log, report):
     return listed
 
 
-def main():
+def run_block(work, block):
+    """One block through the flow and the timing runs. Returns its figures."""
+    work.mkdir(parents=True, exist_ok=True)
+    # Make goes by file dates, so a rerun would keep results from an older configuration
+    for name in ORFS_FOLDERS:
+        shutil.rmtree(work / name, ignore_errors=True)
+
+    variables = flow_variables(work, block, ["SDC_FILE", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR",
+                                             "REPORTS_DIR", "LOG_DIR"])
+    make(work, block, ["finish"], work / "flow.log")
+    results, reports, logs = (Path(variables[name][0]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
+
+    drc = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
+
+    spef = read(results / "6_final.spef")
+    folder = work / "sta"
+    folder.mkdir()
+    figures = {"routing": drc}
+    for corner, (libraries, factor) in CORNERS.items():
+        path = folder / f"{corner}.spef"
+        path.write_text(scaled_spef(spef, factor))
+        log = time_corner(folder, results / "6_final.odb", variables[libraries], variables["SDC_FILE"][0], path)
+        figures[f"setup_slack_{corner}_ns"], figures[f"hold_slack_{corner}_ns"] = corner_slacks(log)
+        if corner == "slow":
+            figures["cells"], figures["area_um2"], figures["antennas"] = layout_figures(log)
+    return figures
+
+
+def combined(figures):
+    """The figures over every block: worst slacks, summed violations, cells and area, then each block's own."""
+    blocks = list(figures.values())
+    slacks = [name for name in blocks[0] if "slack" in name]
+    total = {"slack_ns": min(block[name] for block in blocks for name in slacks),
+             "violations": sum(block["routing"] + block["antennas"] for block in blocks)}
+    total |= {name: min(block[name] for block in blocks) for name in slacks}
+    total |= {name: sum(block[name] for block in blocks) for name in ("cells", "area_um2")}
+    for block, values in figures.items():
+        total[f"{block}_slack_ns"] = min(values[name] for name in slacks)
+        total[f"{block}_violations"] = values["routing"] + values["antennas"]
+        total |= {f"{block}_{name}": values[name] for name in (*slacks, "cells", "area_um2")}
+    return total
+
+
+def main(argv):
     started = time.monotonic()
     work = work_folder()
+    blocks = argv[1:] or list(BLOCKS)
+    unknown = [block for block in blocks if block not in BLOCKS]
+    if unknown:
+        print(f"flow: no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}", file=sys.stderr)
+        return 1
+    figures = {}
     try:
         environment("PDK_ROOT")
-        work.mkdir(parents=True, exist_ok=True)
-        # Make goes by file dates, so a rerun would keep results from an older configuration
-        for name in ORFS_FOLDERS:
-            shutil.rmtree(work / name, ignore_errors=True)
-
-        variables = flow_variables(work, ["SDC_FILE", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR",
-                                          "REPORTS_DIR", "LOG_DIR"])
-        make(work, ["finish"], work / "flow.log")
-        results, reports, logs = (Path(variables[name][0]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
-
-        drc = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
-
-        spef = read(results / "6_final.spef")
-        folder = work / "sta"
-        folder.mkdir()
-        slacks = {}
-        for corner, (libraries, factor) in CORNERS.items():
-            path = folder / f"{corner}.spef"
-            path.write_text(scaled_spef(spef, factor))
-            log = time_corner(folder, results / "6_final.odb", variables[libraries], variables["SDC_FILE"][0], path)
-            slacks[corner] = corner_slacks(log)
-            if corner == "slow":
-                cells, area, antennas = layout_figures(log)
+        for block in blocks:
+            figures[block] = run_block(work / block, block)
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    figures = {"slack_ns": min(min(pair) for pair in slacks.values()), "violations": drc + antennas}
-    for corner, (setup, hold) in slacks.items():
-        figures[f"setup_slack_{corner}_ns"] = setup
-        figures[f"hold_slack_{corner}_ns"] = hold
-    figures |= {"cells": cells, "area_um2": area}
-    print(f"flow: {drc} routing and {antennas} antenna violations. cells counts every instance but fill "
-          f"(the platform places no tap cells), and area_um2 is the die. {time.monotonic() - started:.0f} s in {work}")
-    for name, value in figures.items():
+    total = combined(figures)
+    for block, values in figures.items():
+        print(f"flow: {block}, {values['routing']} routing and {values['antennas']} antenna violations")
+    print(f"flow: cells counts every instance but fill (the platform places no tap cells), and area_um2 is "
+          f"the die, summed over {', '.join(figures)}. {time.monotonic() - started:.0f} s in {work}")
+    for name, value in total.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,11 +1,11 @@
-# Routed ramp_ctrl at one corner
+# A routed logic block at one corner
 
-read_db $::env(RAMP_ODB)
-foreach lib $::env(RAMP_LIBERTY) {
+read_db $::env(STA_ODB)
+foreach lib $::env(STA_LIBERTY) {
     read_liberty $lib
 }
-read_sdc $::env(RAMP_SDC)
-read_spef $::env(RAMP_SPEF)
+read_sdc $::env(STA_SDC)
+read_spef $::env(STA_SPEF)
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write Yosys's mapped ramp_ctrl netlist as a SPICE subcircuit on the kit's cells.
+"""Write a logic block's netlist, as Yosys mapped it, as a SPICE subcircuit on the kit's cells.
 
+The subcircuit's pins are VDDD, VSS and then the netlist's ports in its header's order.
 Each cell's pins are matched by name against the .subckt line of the kit's netlist,
 because Yosys lists them in another order.
 """

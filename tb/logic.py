@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the RTL bench around the model, and the reset test on the mapped netlist."""
+"""Logic bench: the RTL benches of ramp_ctrl and stim_ctrl, and the reset test on their mapped netlists."""
 
 import os
 import re
@@ -7,9 +7,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = "scripts/synth_ramp_ctrl.ys"
-NETLIST = "build/logic/ramp_ctrl.v"
-BENCH_SOURCES = ["tb/logic_bench.sv", "model/gadwall_ramp.sv", "rtl/ramp_ctrl.sv"]
+BLOCKS = ("ramp_ctrl", "stim_ctrl")
+BENCHES = {
+    "logic_bench": ["tb/logic_bench.sv", "model/gadwall_ramp.sv", "rtl/ramp_ctrl.sv"],
+    "stim_bench": ["tb/stim_bench.sv", "rtl/stim_ctrl.sv"],
+}
 SHOWN = 20
 TIME_LIMIT = 300
 
@@ -18,11 +20,20 @@ class BenchError(Exception):
     pass
 
 
-def synth_script(text, netlist):
-    """The synthesis script with its one write_verilog sent to netlist instead of build/."""
-    pattern = re.compile(rf"^([ \t]*write_verilog\b.*\s){re.escape(NETLIST)}[ \t]*$", flags=re.M)
+def script_path(block):
+    return f"scripts/synth_{block}.ys"
+
+
+def netlist_path(block):
+    return f"build/logic/{block}.v"
+
+
+def synth_script(text, block, netlist):
+    """A block's synthesis script with its one write_verilog sent to netlist instead of build/."""
+    built = netlist_path(block)
+    pattern = re.compile(rf"^([ \t]*write_verilog\b.*\s){re.escape(built)}[ \t]*$", flags=re.M)
     if len(pattern.findall(text)) != 1:
-        raise BenchError(f"{SCRIPT}: expected one 'write_verilog ... {NETLIST}' line")
+        raise BenchError(f"{script_path(block)}: expected one 'write_verilog ... {built}' line")
     return pattern.sub(lambda match: match.group(1) + netlist, text)
 
 
@@ -46,6 +57,14 @@ def parse_bench(text):
         raise BenchError(f"{failures} failures out of {checks} checks")
     if len(listed) != failures:
         raise BenchError(f"the bench counted {failures} failures but listed {len(listed)}")
+    return checks, failures, listed
+
+
+def combine(results):
+    """(checks, failures, failure lines) over several benches' parse_bench results."""
+    checks = sum(result[0] for result in results)
+    failures = sum(result[1] for result in results)
+    listed = [line for result in results for line in result[2]]
     return checks, failures, listed
 
 
@@ -83,30 +102,37 @@ def cell_models():
     return paths
 
 
-def run_bench(root, folder):
-    """Compile and run the RTL bench. Returns its output."""
-    for path in BENCH_SOURCES:
+def run_bench(root, folder, bench):
+    """Compile and run one RTL bench. Returns its output."""
+    sources = BENCHES[bench]
+    for path in sources:
         if not os.path.exists(os.path.join(root, path)):
             raise BenchError(f"{path}: missing")
-    image = os.path.join(folder, "logic_bench.vvp")
-    run(["iverilog", "-g2012", "-s", "logic_bench", "-o", image, *BENCH_SOURCES],
-        os.path.join(folder, "logic_bench_iverilog.log"), root)
-    return run(["vvp", "-n", image], os.path.join(folder, "logic_bench.log"), root)
+    image = os.path.join(folder, f"{bench}.vvp")
+    run(["iverilog", "-g2012", "-s", bench, "-o", image, *sources],
+        os.path.join(folder, f"{bench}_iverilog.log"), root)
+    return run(["vvp", "-n", image], os.path.join(folder, f"{bench}.log"), root)
+
+
+def map_block(root, folder, block):
+    """Map this copy's RTL of one block into folder. Returns the netlist's path."""
+    script = os.path.join(root, script_path(block))
+    if not os.path.exists(script):
+        raise BenchError(f"{script_path(block)}: missing")
+    netlist = os.path.join(folder, f"{block}.v")
+    copy = os.path.join(folder, f"synth_{block}.ys")
+    with open(copy, "w") as handle:
+        handle.write(synth_script(open(script).read(), block, netlist))
+    run(["yosys", "-q", "-s", copy, "-l", os.path.join(folder, f"{block}_synth.log")],
+        os.path.join(folder, f"{block}_yosys.log"), root)
+    if not os.path.exists(netlist):
+        raise BenchError(f"yosys wrote no {netlist}")
+    return netlist
 
 
 def run_reset(root, folder):
     """Map this copy's RTL into folder and run the reset test on it. Returns its output."""
-    script = os.path.join(root, SCRIPT)
-    if not os.path.exists(script):
-        raise BenchError(f"{SCRIPT}: missing")
-    netlist = os.path.join(folder, "ramp_ctrl.v")
-    copy = os.path.join(folder, "synth_ramp_ctrl.ys")
-    with open(copy, "w") as handle:
-        handle.write(synth_script(open(script).read(), netlist))
-    run(["yosys", "-q", "-s", copy, "-l", os.path.join(folder, "synth.log")],
-        os.path.join(folder, "yosys.log"), root)
-    if not os.path.exists(netlist):
-        raise BenchError(f"yosys wrote no {netlist}")
+    netlists = [map_block(root, folder, block) for block in BLOCKS]
 
     # Yosys writes no timescale, so one goes in front of the netlist. The cells' specify
     # blocks give Icarus 'sorry' notes, which are expected.
@@ -114,7 +140,7 @@ def run_reset(root, folder):
     with open(timescale, "w") as handle:
         handle.write("`timescale 1ns/1ps\n")
     image = os.path.join(folder, "reset_test.vvp")
-    run(["iverilog", "-g2012", "-s", "reset_test", "-o", image, "tb/reset_test.sv", timescale, netlist, *cell_models()],
+    run(["iverilog", "-g2012", "-s", "reset_test", "-o", image, "tb/reset_test.sv", timescale, *netlists, *cell_models()],
         os.path.join(folder, "reset_test_iverilog.log"), root)
     return run(["vvp", "-n", image], os.path.join(folder, "reset_test.log"), root)
 
@@ -123,7 +149,7 @@ def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic_bench"))
     os.makedirs(folder, exist_ok=True)
     try:
-        checks, failures, misses = parse_bench(run_bench(ROOT, folder))
+        checks, failures, misses = combine([parse_bench(run_bench(ROOT, folder, bench)) for bench in BENCHES])
         unknowns, unknown_lines = parse_reset(run_reset(ROOT, folder))
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
@@ -132,7 +158,7 @@ def main():
     for line in misses[:SHOWN]:
         print(line)
     if len(misses) > SHOWN:
-        print(f"... and {len(misses) - SHOWN} more failed checks in {os.path.join(folder, 'logic_bench.log')}")
+        print(f"... and {len(misses) - SHOWN} more failed checks in the bench logs in {folder}")
     for line in unknown_lines:
         print(line)
     print(f"checks = {checks}")

@@ -84,3 +84,35 @@ def test_spef_capacitance_scaled():
 def test_spef_without_unit_fails():
     with pytest.raises(run.FlowError):
         run.scaled_spef(parasitics("1 FF"), 1.12)
+
+
+# figures over the blocks
+
+def block_figures(setup, hold, routing, antennas, cells, area):
+    return {"routing": routing, "setup_slack_slow_ns": setup, "hold_slack_slow_ns": hold,
+            "setup_slack_fast_ns": setup + 10.0, "hold_slack_fast_ns": hold + 0.1,
+            "cells": cells, "area_um2": area, "antennas": antennas}
+
+
+def test_blocks_combine_into_worst_slack_and_summed_violations():
+    total = run.combined({"ramp_ctrl": block_figures(38.9, 0.16, 0, 0, 139, 9028.0),
+                          "stim_ctrl": block_figures(40.0, 0.12, 1, 2, 200, 12000.0)})
+    assert total["slack_ns"] == pytest.approx(0.12)
+    assert total["violations"] == 3
+    assert total["setup_slack_slow_ns"] == pytest.approx(38.9)
+    assert total["hold_slack_fast_ns"] == pytest.approx(0.22)
+    assert (total["cells"], total["area_um2"]) == (339, pytest.approx(21028.0))
+    assert total["ramp_ctrl_slack_ns"] == pytest.approx(0.16)
+    assert total["stim_ctrl_violations"] == 3
+    assert total["ramp_ctrl_violations"] == 0
+
+
+def test_a_negative_slack_in_one_block_is_the_figure():
+    total = run.combined({"ramp_ctrl": block_figures(38.9, 0.16, 0, 0, 139, 9028.0),
+                          "stim_ctrl": block_figures(-0.5, 0.12, 0, 0, 200, 12000.0)})
+    assert total["slack_ns"] == pytest.approx(-0.5)
+
+
+def test_an_unknown_block_runs_nothing(capsys):
+    assert run.main(["run.py", "ramp_core"]) != 0
+    assert "slack_ns" not in capsys.readouterr().out

@@ -51,6 +51,26 @@ def test_a_missing_or_garbled_bench_line_fails(output):
         logic.parse_bench(output)
 
 
+STIM_OUTPUT = """FAIL 5345.014 us [slow dis] expected no overlap of the pha, phb, dump and dis gates but dump with dis (pha 1 phb 0 dump 0 dis 1)
+checks = 552845
+failures = 1
+tb/stim_bench.sv:387: $finish called at 604180000000 (1ps)
+"""
+
+
+def test_the_benches_add_into_one_figure():
+    checks, failures, listed = logic.combine([logic.parse_bench(BENCH_OUTPUT), logic.parse_bench(STIM_OUTPUT)])
+    assert (checks, failures) == (5120 + 552845, 3)
+    assert len(listed) == 3
+    assert listed[2].startswith("FAIL 5345.014 us [slow dis]")
+
+
+def test_every_block_has_a_bench_and_a_script():
+    for block in logic.BLOCKS:
+        assert any(f"rtl/{block}.sv" in sources for sources in logic.BENCHES.values())
+        assert os.path.exists(os.path.join(ROOT, logic.script_path(block)))
+
+
 @pytest.mark.parametrize("output", [
     RESET_OUTPUT.replace("unknowns = 1\n", ""),
     RESET_OUTPUT.replace("unknowns = 1", "unknowns = x"),
@@ -61,18 +81,25 @@ def test_a_missing_or_garbled_reset_line_fails(output):
         logic.parse_reset(output)
 
 
-# synthesis script
-def test_the_netlist_goes_to_the_run_folder():
-    text = open(os.path.join(ROOT, logic.SCRIPT)).read()
-    copy = logic.synth_script(text, "/run/ramp_ctrl.v")
+# synthesis scripts
+@pytest.mark.parametrize("block", logic.BLOCKS)
+def test_the_netlist_goes_to_the_run_folder(block):
+    text = open(os.path.join(ROOT, logic.script_path(block))).read()
+    copy = logic.synth_script(text, block, f"/run/{block}.v")
     assert "build/" not in copy
-    assert copy.count("/run/ramp_ctrl.v") == 1
-    assert copy.replace("/run/ramp_ctrl.v", logic.NETLIST) == text
+    assert copy.count(f"/run/{block}.v") == 1
+    assert copy.replace(f"/run/{block}.v", logic.netlist_path(block)) == text
 
 
 def test_a_script_without_its_write_verilog_fails():
     with pytest.raises(logic.BenchError):
-        logic.synth_script("read_slang rtl/ramp_ctrl.sv\nsynth -top ramp_ctrl\n", "/run/ramp_ctrl.v")
+        logic.synth_script("read_slang rtl/ramp_ctrl.sv\nsynth -top ramp_ctrl\n", "ramp_ctrl", "/run/ramp_ctrl.v")
+
+
+def test_a_script_writing_another_block_fails():
+    text = open(os.path.join(ROOT, logic.script_path("ramp_ctrl"))).read()
+    with pytest.raises(logic.BenchError):
+        logic.synth_script(text, "stim_ctrl", "/run/stim_ctrl.v")
 
 
 def test_a_missing_tool_prints_no_figures(tmp_path, monkeypatch, capsys):
@@ -82,19 +109,23 @@ def test_a_missing_tool_prints_no_figures(tmp_path, monkeypatch, capsys):
     assert "checks" not in capsys.readouterr().out
 
 
-# planted fault
-def test_the_logic_fault_fails_the_bench(tmp_path):
+# planted faults
+@pytest.mark.parametrize("fault, bench, message", [
+    ("ph2e_early.patch", "logic_bench", "no overlap of ph1/ph1e and ph2/ph2e gates"),
+    ("pha_over_dis.patch", "stim_bench", "no overlap of the pha, phb, dump and dis gates"),
+])
+def test_the_logic_fault_fails_the_bench(tmp_path, fault, bench, message):
     for tool in ("patch", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is missing")
     for folder in ("rtl", "model"):
         shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder)
     (tmp_path / "tb").mkdir()
-    shutil.copy(os.path.join(ROOT, "tb", "logic_bench.sv"), tmp_path / "tb")
-    with open(os.path.join(ROOT, "tests", "faults", "ph2e_early.patch")) as patch:
+    shutil.copy(os.path.join(ROOT, "tb", f"{bench}.sv"), tmp_path / "tb")
+    with open(os.path.join(ROOT, "tests", "faults", fault)) as patch:
         subprocess.run(["patch", "-p1"], stdin=patch, cwd=tmp_path, check=True, capture_output=True)
     run = tmp_path / "run"
     run.mkdir()
-    checks, failures, listed = logic.parse_bench(logic.run_bench(str(tmp_path), str(run)))
+    checks, failures, listed = logic.parse_bench(logic.run_bench(str(tmp_path), str(run), bench))
     assert failures > 0
-    assert any("no overlap of ph1/ph1e and ph2/ph2e gates" in line for line in listed)
+    assert any(message in line for line in listed)

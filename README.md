@@ -106,12 +106,24 @@ figures and those below are from the CI run above (model, extracted core and RTL
 The logic bench (tb/logic_bench.sv) runs ramp_ctrl inside the model in Icarus with ten
 sets of shifter delays and checks every code, the phases' non-overlap at the gates, CODE
 capture, EN low with the clock parked, short EN pulses and the wake from hold (822,472
-checks). The reset test maps rtl/ramp_ctrl.sv with Yosys and holds every output of the
-netlist known after EN falls with no clock edge. The flow bench (flow/run.py) takes
-ramp_ctrl through the kit's stock OpenROAD flow with the slow and fast Liberty, keeping
-the RTL's state encoding, and times the routed layout one corner at a time in OpenSTA
-with a 5% derate (routed layout): a die of 95.0 x 95.0 um (9,028 um2), 139 cells besides fill, setup
-slack 39.0 ns and hold slack 0.16 ns at worst, no routing or antenna violation.
+checks). The driver's pulse sequencer, stim_ctrl, has a bench of its own
+(tb/stim_bench.sv) with nine sets of shifter delays on its switch and sleep lines. It
+checks every WIDTH with both POL clock by clock, WIDTH and POL changed in mid-pulse, STIM
+while DONE is low and while BUSY, the 500-clock hold after every pulse and every abort,
+EN low in each part of a pulse with the clock parked high, parked low and running, the
+gates' non-overlap and that the sequencer's clock stops when idle or with EN low
+(552,845 checks). Both benches add into the same figures. The reset test maps
+rtl/ramp_ctrl.sv and rtl/stim_ctrl.sv with Yosys and holds every output of both netlists
+known after EN falls with no clock edge. The flow bench (flow/run.py) takes each block
+through the kit's stock OpenROAD flow on its own floorplan with the slow and fast
+Liberty, keeping the RTL's state encoding, and times the routed layout one corner at a
+time in OpenSTA with a 5% derate. Its figures are the worst slack and the summed
+violations over both blocks.
+
+| Block | Die | Cells besides fill | Setup slack | Hold slack | Violations |
+|---|---|---|---|---|---|
+| ramp_ctrl | 95.0 x 95.0 um (9,028 um2) | 139 | 39.0 ns | 0.16 ns | none |
+| stim_ctrl | 117.6 x 117.6 um (13,836 um2) | 206 | 39.1 ns | 0.15 ns | none |
 
 ![A co-simulated conversion at typ](doc/conversion.png)
 
