@@ -10,7 +10,9 @@ VENV    := build/venv
 PYTHON  ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LOGIC     := ramp_ctrl stim_ctrl
+# Each controller is mapped on its own for its reset test and its flow. The benches take
+# gadwall_logic, both mapped together, because Icarus runs once in an ngspice process.
+LOGIC     := ramp_ctrl stim_ctrl gadwall_logic
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 LAYOUT    := build/layout/ramp_core.gds
@@ -38,6 +40,8 @@ logic: $(foreach block,$(LOGIC),build/logic/$(block).sp build/logic/$(block).vvp
 build/logic/%.v: rtl/%.sv scripts/synth_%.ys
 	mkdir -p build/logic
 	yosys -q -s scripts/synth_$*.ys -l build/logic/$*_synth.log
+
+build/logic/gadwall_logic.v: rtl/ramp_ctrl.sv rtl/stim_ctrl.sv
 
 build/logic/%.sp: build/logic/%.v scripts/logic_to_spice.py | venv
 	$(PYTHON) scripts/logic_to_spice.py $< $@

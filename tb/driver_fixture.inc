@@ -13,10 +13,13 @@ VRST  vrst_s 0 dc 0.4
 RRST  vrst_s vrst 1k
 CRST  vrst 0 2p
 
-* CLK, and the deck's EN and STIM, through the pads' source impedance, DONE high as in HOLD
-VCLK clk_s 0 pulse(0 {vddd} 10u 0.5n 0.5n 5u 10u)
-RCLK clk_s clk 1k
-CCLK clk 0 100f
+* CLK as a digital clock at 100 kHz, rising every 10 us from 10 us (stim_ctrl_cosim.inc)
+VCLKCTL clk_control 0 dc 0
+.model clock d_osc(cntl_array=[-1 1] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
+ACLK clk_control clk clock
+
+* the deck's EN and STIM through the pads' source impedance, DONE high as in HOLD
 REN  en_s en 1k
 CEN  en 0 100f
 VDONE done 0 dc {vddd}

@@ -21,7 +21,7 @@ RLO lo co 100k
 CLO co e2_o 1u
 VILS e1_s e2_s 0
 
-.options method=gear reltol=1e-4 xtrtol=4
+.options method=gear reltol=1e-4 abstol=1e-9 xtrtol=4
 .tran 20n {tstop} {stim_at - 100u} 1u
 
 .control

@@ -26,7 +26,11 @@ VIL10 e1_10 l10 0
 RL10 l10 c10 1k
 CL10 c10 e2_10 1u
 
-.options method=gear reltol=1e-4 xtrtol=4
+* With ngspice's abstol of 1 pA the changes between the phases stopped with 'timestep
+* too small' on a VDDA branch at every corner, and at 100 pA still at slow_cold. These
+* benches read currents of 10 uA and more, so 1 nA is taken. The driver's other pulse
+* benches do the same.
+.options method=gear reltol=1e-4 abstol=1e-9 xtrtol=4
 .tran 20n {tstop} {stim_at - 100u} 1u
 
 .control

@@ -35,7 +35,7 @@ VILR e1_r lr 0
 RLR lr cr 100
 CLR cr e2_r 1u
 
-.options method=gear reltol=1e-4 xtrtol=4
+.options method=gear reltol=1e-4 abstol=1e-9 xtrtol=4
 .tran 20n {tstop} {stim_at - 100u} 1u
 
 .control

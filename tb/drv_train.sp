@@ -23,7 +23,7 @@ VIL e1 l 0
 RL l c 1k
 CL c e2 1u
 
-.options method=gear reltol=1e-4 xtrtol=4
+.options method=gear reltol=1e-4 abstol=1e-9 xtrtol=4
 .tran 20n {tstop} 0 2u
 
 .control

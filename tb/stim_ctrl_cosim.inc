@@ -1,12 +1,14 @@
-* stim_ctrl co-simulated: Yosys's mapped netlist in Icarus through d_cosim
-* Same pins as the transistor netlist, so a deck includes one or the other. Every line
-* from the logic passes a kit buffer at transistor level before it reaches the analog
-* blocks, and every line into the logic is first seen by a kit buffer's input.
+* stim_ctrl co-simulated: Yosys's mapped netlist in Icarus through d_cosim, for the driver's benches
+* Same pins as the transistor netlist. Every line from the logic passes a kit buffer at
+* transistor level before it reaches the analog blocks, and every line into the logic but
+* CLK is first seen by a kit buffer's input. CLK is a digital node, which the bench drives
+* from a digital clock: an analog clock edge cost the driver's benches about 0.5 s of CPU,
+* because the time step restarts from its floor at each one, and the 500 clocks of each
+* hold made a one-pulse bench take ten minutes.
 .subckt stim_ctrl VDDD VSS clk en done stim width_0 width_1 width_2 width_3 width_4 pol
 + pha_fb phb_fb dump_fb dis_fb pha phb dump dis dsleep busy
 
 * input cells
-XI_CLK  clk_b  clk     VDDD VSS sg13g2_buf_1
 XI_EN   en_b   en      VDDD VSS sg13g2_buf_1
 XI_DONE done_b done    VDDD VSS sg13g2_buf_1
 XI_STIM stim_b stim    VDDD VSS sg13g2_buf_1
@@ -25,7 +27,6 @@ XI_FD   fd_b   dis_fb  VDDD VSS sg13g2_buf_1
 * XSPICE bridges default to 1 ns and to thresholds that a 1.08 V rail may never cross,
 * so both are set here.
 .model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-AI_CLK  [clk_b]  [d_clk]  to_logic
 AI_EN   [en_b]   [d_en]   to_logic
 AI_DONE [done_b] [d_done] to_logic
 AI_STIM [stim_b] [d_stim] to_logic
@@ -42,7 +43,7 @@ AI_FD   [fd_b]   [d_fd]   to_logic
 
 * the mapped netlist, inputs then outputs in the module's port order
 .model stim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/stim_ctrl.vvp"] delay=10p
-ASTIM [d_clk d_en d_done d_stim d_w0 d_w1 d_w2 d_w3 d_w4 d_pol d_fa d_fb d_fx d_fd]
+ASTIM [clk d_en d_done d_stim d_w0 d_w1 d_w2 d_w3 d_w4 d_pol d_fa d_fb d_fx d_fd]
 + [d_pha d_phb d_dump d_dis d_dsleep d_busy] stim_logic
 
 * Discharge and sleep at the start

@@ -30,3 +30,10 @@
 .ic v(xdut.xcore.xsw_g1)=0 v(xdut.xcore.xsw_g1e)=0 v(xdut.xcore.xsw_g2)=0 v(xdut.xcore.xsw_g2e)=0
 .ic v(xdut.xcore.xsw_g1b)={vdda_start} v(xdut.xcore.xsw_g1eb)={vdda_start} v(xdut.xcore.xsw_g2eb)={vdda_start}
 .ic v(xdut.xcore.xsw_g5s)={vdda_start} v(xdut.xcore.xsw_g5sb)=0 v(xdut.xcore.xsw_g5h)={vdda_start}
+* v2i asleep leaves Rset, its amplifiers' tails and inner nodes, the mirror's drains and
+* ISRC between devices that are all off; each is held where sleep leaves it. Rset's middle
+* node is left out: with it held, KLU stopped at the start ('out of memory').
+.ic v(xdut.xv2i.net_a)=0 v(xdut.xv2i.net_b)=0 v(xdut.xv2i.nd)=0
++ v(xdut.xv2i.y1)=0 v(xdut.xv2i.y1d)=0 v(xdut.xv2i.c1)=0 v(xdut.isrc)=0
+.ic v(xdut.xv2i.t1)={vdda_start} v(xdut.xv2i.t2)={vdda_start} v(xdut.xv2i.pd)={vdda_start}
++ v(xdut.xv2i.od)={vdda_start}
