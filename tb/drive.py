@@ -259,10 +259,14 @@ def abort_figures(wave, vddd, after=5e-3):
     abort = falls[0]
     if abort + after > time[-1]:
         raise MeasureError("the run ends less than 5 ms after EN fell")
+    inside = [name for name in ("v(pha)", "v(phb)") if value_at(time, signal(wave, name), abort - 10e-9) > threshold]
+    if not inside:
+        raise MeasureError("EN fell outside both phases")
     dis = [t for t in crossings(time, signal(wave, "v(dis)"), threshold) if t > abort]
     cap, low, high = signal(wave, "v(c)"), signal(wave, "v(e2)"), signal(wave, "v(e1)")
     return {
         "current_before_ua": value_at(time, current, abort - 1e-6) * 1e6,
+        "current_after_100ns_ua": value_at(time, current, abort + 100e-9) * 1e6,
         "current_after_1us_ua": value_at(time, current, abort + 1e-6) * 1e6,
         "dis_after_ns": (dis[0] - abort) * 1e9 if dis else float("nan"),
         "cap_at_abort_mv": (value_at(time, cap, abort) - value_at(time, low, abort)) * 1e3,

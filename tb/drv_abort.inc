@@ -1,18 +1,15 @@
-* one pulse at code 127 cut short by EN in the middle of phase abort_in (1 for A, 2 for B)
-* acc counts the time spent in that phase, in ms.
+* one pulse at code 127 cut short by EN at abort_at, which the deck sets to the middle of
+* phase A or B (with STIM at 5.1 ms, phase A runs from 5.14 to 5.46 ms and B from 5.47 to
+* 5.79 ms); the post checks that EN fell inside a phase
 .param width = 31
 .param pol = 0
 .param stim_at = 5.1m
-.param phase_ms = {(width + 1) * 0.01}
 .param tstop = {stim_at + 6m}
 .include $ROOT/tb/stim_ctrl_cosim.inc
 .include $ROOT/tb/driver_fixture.inc
 
 VSTIM stim_s 0 pwl(0 0 {stim_at} 0 {stim_at + 0.5n} {vddd})
-BACC 0 acc I = (abort_in == 1 ? v(pha) : v(phb)) > 0.5*{vddd} ? 1m : 0
-CACC acc 0 1u
-.ic v(acc)=0
-BEN en_s 0 V = time > 1u && v(acc) < {0.5*phase_ms} ? {vddd} : 0
+VEN en_s 0 pwl(0 0 1u 0 1.0005u {vddd} {abort_at} {vddd} {abort_at + 0.5n} 0)
 
 VOUT out 0 dc {0.4 + 0.01*127}
 VVDDA vdda 0 pwl(0 0 5u {vdd})

@@ -1,4 +1,4 @@
 gadwall-ramp driver: EN falls in the middle of phase B
-.param abort_in = 2
+.param abort_at = 5.63m
 .include $ROOT/tb/drv_abort.inc
 .end

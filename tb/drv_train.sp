@@ -1,6 +1,6 @@
 gadwall-ramp driver: ten pulses at the minimum spacing, then one aborted by EN at the end of phase A
 * code 127, WIDTH 32. STIM rises whenever BUSY is low, so each pulse starts as soon as the
-* sequencer takes one. acc counts the time spent in phase A, in ms, and EN falls 2 us
+* sequencer takes one. acc counts the time spent in phase A, in ms, and EN falls 32 us
 * before the eleventh phase A would end.
 .param width = 31
 .param pol = 0
@@ -13,7 +13,7 @@ BACC 0 acc I = v(pha) > 0.5*{vddd} ? 1m : 0
 CACC acc 0 1u
 .ic v(acc)=0
 BSTIM stim_s 0 V = v(busy) < 0.5*{vddd} ? {vddd} : 0
-BEN en_s 0 V = time > 1u && v(acc) < {10.98*phase_ms} ? {vddd} : 0
+BEN en_s 0 V = time > 1u && v(acc) < {10.9*phase_ms} ? {vddd} : 0
 
 VOUT out 0 dc {0.4 + 0.01*127}
 VVDDA vdda 0 pwl(0 0 5u {vdd})

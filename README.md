@@ -20,12 +20,24 @@ step is a packet of charge and not a fraction of the supply, the code-127 level
                                                |                   VRST--|+/ ota            |    (Miller)    2 pF
                                                |        S5, a T-switch on rst, from vg to int    |
                                                +------------------------------------------+
-                 bias: beta multiplier, start-up, sleep ----> ota, buffer
+                 bias: beta multiplier, start-up, sleep ----> ota, buffer, v2i (IDRV)
+
+                              biphasic current driver, behind OUT
+           +-----------+  pha phb dump dis     +-----------------------------------+
+ STIM ---->| stim_ctrl |  dsleep               | v2i: I = G (OUT - VRST), G 1 mS   |
+ WIDTH[4:0]| (in the   |---------------------->|   amplifiers, Rset 50 kohm, 1:50  |
+ POL ----->| logic,    |<----------------------|          |  ISRC                  |
+ BUSY <----| DONE, EN) |  gate feedback (4)    | hbridge: SA  SB  SX (to VSS)       |
+           +-----------+                       |          E1          E2            |
+                                               |          SC  SD (to VSS, also dis) |
+                                               +----------|-----------|------------+
+                                                          E1 -[1 kohm + 1 uF]- E2
 ```
 
 The blocks are hand-written SPICE in `ip/`, one a file, with the reason for each size
-beside the device. The logic is `rtl/ramp_ctrl.sv`, mapped onto sg13g2 cells by Yosys
-in the build and written out as SPICE by `scripts/logic_to_spice.py`. ramp_core is drawn
+beside the device. The logic is `rtl/ramp_ctrl.sv` and the driver's sequencer
+`rtl/stim_ctrl.sv`, held together by `rtl/gadwall_logic.sv` and mapped onto sg13g2 cells
+by Yosys in the build, then written out as SPICE by `scripts/logic_to_spice.py`. ramp_core is drawn
 by `layout/ramp_core.py` (doc/layout.md).
 
 ## Results

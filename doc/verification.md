@@ -437,7 +437,7 @@ this section is of the schematic core.
 The whole-circuit benches start with both rails up and EN low, from an operating point
 that the fixture guides (doc/failures/convergence.md), and share one set of simulator
 settings (tb/conversion.inc). ramp, supply, codes and power_cosim include
-tb/ramp_ctrl_cosim.inc, which runs the mapped gate netlist in Icarus through ngspice's
+tb/ramp_ctrl_cosim.inc (now tb/logic_cosim.inc), which runs the mapped gate netlist in Icarus through ngspice's
 d_cosim. Every line from the logic leaves a kit buffer at transistor level, every line
 into it first drives a kit buffer's input, and the bridges and d_cosim's outputs are
 set to 10 to 50 ps. match and power include the transistor netlist of the same mapped

@@ -9,7 +9,7 @@ operating point the sleep lines read 0 although EN is low. The analog blocks are
 awake with every switch open: the OTA runs open loop, vg and both plates of Cs float,
 and the point depends on femtoamperes of leakage.
 
-**Fix.** The co-simulation wrapper (tb/ramp_ctrl_cosim.inc) ORs both sleep lines with a
+**Fix.** The co-simulation wrapper (then tb/ramp_ctrl_cosim.inc, now tb/logic_cosim.inc) ORs both sleep lines with a
 pulse that is high for the first 20 ns, before any bench edge, so the analog starts in
 SLEEP as the logic itself puts it 10 ps later. The fixture's starting state (see the
 convergence note) does the rest.
