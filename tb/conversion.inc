@@ -9,7 +9,10 @@
 * co-simulated slice. At 7, ngspice's default, the extracted core at fast_hot made
 * ngspice reject steps just after the logic had moved on, and Icarus reported a time
 * reversal at every clock. xtrtol=4 had none on the same slice, at 10% more CPU.
-.options method=gear reltol=1e-4 xtrtol=4
+* With the driver in the top the operating point at slow_cold (and at typ with VDDA at
+* 3.6 V) ran out of iterations in gmin and source stepping, although it converged with any
+* one of the H-bridge's parts left out. More iterations and source steps find it.
+.options method=gear reltol=1e-4 xtrtol=4 itl1=1000 itl6=500
 .tran 20n {tstop} 0 {tmax}
 
 .control

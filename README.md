@@ -102,6 +102,74 @@ at typ and 3.0 V in the supply bench). doc/verification.md gives that comparison
 logic, other codes, the mode changes, the trim rows' samples, the model's block runs,
 the planted faults and the run-time history, each with its run.
 
+## Biphasic current driver
+
+Behind OUT, the driver turns the held amplitude into a charge-balanced biphasic current
+pulse between two electrodes. v2i (ip/v2i.sp) makes I = G (OUT - VRST): a two-stage
+amplifier forces OUT onto the top of a 50 kohm rppd resistor, a second one holds its foot
+at VRST and sinks the current, and a cascoded PMOS mirror of 1:50 delivers 50 times that
+current to ISRC, so G is 1.000 mS and the reference branches cost 4% of I. Neither OUT nor
+VRST sees more than a gate. hbridge (ip/hbridge.sp) steers ISRC: SA and SB (PMOS, 160 um)
+to E1 or E2, SC and SD (NMOS, 80 um) from E1 or E2 to VSS, and SX (NMOS, 20 um) to VSS.
+Its lines come through the project's level shifters, its gates are fed back to the logic
+for break-before-make, and its sleep line (level_shifter_sleep, which comes up asleep
+without VDDD) holds SC and SD closed and SA, SB and SX open. stim_ctrl (rtl/stim_ctrl.sv)
+sequences a pulse on CLK: STIM's rising edge, taken only while DONE is high and BUSY low,
+latches WIDTH and POL, wakes the driver for two clocks of lead-in into SX, then runs phase
+A for WIDTH + 1 clocks, one clock of gap on SX and phase B for as long, and then holds dis
+(SC and SD closed) for 500 clocks with BUSY high. EN low ends a pulse at once into dis and
+restarts the 500 clocks. The driver sleeps (v2i, its bias branch IDRV and the switches'
+drive) except from STIM to the end of phase B.
+
+| Pin | Direction | Function |
+|---|---|---|
+| STIM | in, VDDD | a rising edge starts one pulse, taken while DONE is high and BUSY low |
+| WIDTH[4:0] | in, VDDD | phase length, WIDTH + 1 clocks (10 to 320 us), taken two clock edges after STIM rises |
+| POL | in, VDDD | low: E1 leads (current from E1 to E2 first); high: E2 leads |
+| BUSY | out, VDDD | high from the accepted STIM to the end of the 500-clock hold, and for 500 clocks after EN rises |
+| E1, E2 | analog | the electrodes; held at VSS while the driver is idle or asleep, and without VDDD |
+
+The rows below are the driver's own (signoff/driver.toml), on its blocks' schematics with
+bias drawn, OUT as a source at the DAC's levels, stim_ctrl co-simulated and the electrode
+model (1 kohm in series with 1 uF) as the load. The figures are from `signoff run
+signoff/driver.toml` of 2026-12-26; G, the gain at each corner, follows the rppd resistor
+and is reported, not held: 0.999, 0.910 and 1.105 mS (typ, slow_cold, fast_hot).
+
+| Row | Limit | typ | slow_cold | fast_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| drv_supply_shift, code 127 at VDDA 3.0 against 3.6 V | at most 1 code | 0.209 | 0.243 | 0.203 | schematic | drv_supply |
+| drv_compliance, full trim at 3.0 V, 1 kohm against 100 ohm | at most 1 code | 0.018 | 0.010 | 0.028 | schematic | drv_supply |
+| drv_balance, codes 10 and 127, WIDTH 32 | at most 1% | 0.0028 | 0.0017 | 0.0045 | schematic | drv_pulse_w32 |
+| drv_balance_w1, as drv_balance, WIDTH 1 | at most 1% | 0.016 | 0.0011 | 0.022 | schematic | drv_pulse_w1 |
+| drv_residual, ten pulses at the minimum spacing and 5 ms after an abort | at most 20 mV | 2.92 | 2.65 | 3.26 | schematic | drv_train |
+| drv_dnl, codes 0 to 127 | at most 0.5 code | 0.042 | 0.035 | 0.032 | schematic | drv_dnl |
+| drv_zero, code 0 and code 1 with the DAC's 0.17-code zero error | at most 0.5 code | 0.248 | 0.236 | 0.266 | schematic | drv_dnl |
+| drv_idle_leak, from the driver's supply into a pin, dis, SLEEP, no VDDD | at most 10 nA | | | 1.82 | schematic | drv_leak |
+| drv_edge, 10 to 90% of the current at code 127 | at most 5 us | 0.0005 | 0.0005 | 0.0004 | schematic | drv_pulse_w32 |
+| drv_overhead, drv_overhead_w1 (typ), of 20 uA + 5% of I | at most 1 | 0.716, 0.718 | | | schematic | drv_pulse_w32, _w1 |
+| drv_sleep (typ, unmet) | at most 10 nW | 32.2 | | | schematic, logic as transistors | drv_sleep |
+| conversion_power, sleep_power with the driver in the top (typ) | at most 100 uW, 100 nW | 48.2, 51.8 | | | extracted core, bias and buffer | power |
+
+drv_sleep is unmet and stands in `signoff/pending`: the mapped stim_ctrl (140 cells, 24
+flip-flops) leaks 22 nA from VDDD at typ with EN low, and its clock adds about 4 nA
+(doc/failures/driver_sleep.md). drv_idle_leak takes the current that reaches each pin
+from the driver's supply (SA's or SB's drain), with the pin forced to 0 and 0.5 V through
+1 kohm, and the pin's whole current at 0 V (0.03 nA). A pin forced to 0.5 V draws 491 uA
+through SC or SD, which dis closes by design, and that case of the plan's wording is in
+`signoff/pending` too. At code 127 the pulse draws 60 uA from VDDA beyond the load's and
+dumps 35 nC into SX in its three dump clocks (typ). doc/verification.md has the mode
+changes, the faults at the pins and the whole chain.
+
+![The whole chain at typ](doc/chain.png)
+
+The plot is from `make chain` (typ, extracted core, bias and buffer, logic
+co-simulated): a code-127 conversion, the 500-clock hold that EN's rise starts, and one
+pulse of WIDTH 10 into the electrode model. OUT held 1.663 V when the driver woke and
+moved by 0.0005 mV during the pulse. The current was 1264.5 uA at the start and 1262.2 uA
+at the end of each phase (G 0.999 mS), and the net charge -0.79 pC against 126.2 nC in
+phase A (0.0006%). The spikes at each phase's start are the charge parked on ISRC
+during the 8 ns of break-before-make, about 3 pC, equal in both phases.
+
 ## Model, logic and flow
 
 model/gadwall_ramp.sv is a real-number model of the whole IP: ramp_ctrl as it is, each
