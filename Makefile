@@ -90,7 +90,7 @@ test: logic | venv
 
 # the whole sign-off, as CI runs it
 signoff: logic layout extracted
-	for config in bias buffer crossings ramp_core gadwall_ramp; do signoff run signoff/$$config.toml || exit 1; done
+	for config in bias buffer crossings driver ramp_core gadwall_ramp; do signoff run signoff/$$config.toml || exit 1; done
 
 # one bench at one corner while designing: make bench BENCH=ramp CORNER=typ
 bench: logic extracted

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, again for two cases found late
 reading the plan and the specification (S1, S2), and a second time once the first
 transistor version had run (R12 to R18), a third time on the whole circuit at three
 corners (R19 to R23), and a fourth time on the drawn core and the plan beyond the
-specification (R24 to R26 here; R27 to R32 belong to the stimulation driver). Each fault below has a failing case, a
+specification (R24 to R26, and R27 to R32 for the stimulation driver). Each fault below has a failing case, a
 severity, the fix taken and the bench or test that covers it. The last column says
 whether that coverage has been run, and how.
 
@@ -343,3 +343,68 @@ whether that coverage has been run, and how.
        within 0.028 LSB, VDDA at most 0.87 nA without VDDD. Wake after the hold: 127
        transfers at every corner, departures 0.28 to 0.68 LSB (doc/verification.md).
 
+   * - R27
+     - VREF and VRST have no specification: each transfer draws 80 fC from VREF and
+       returns it into VRST, SLEEP from code 127 dumps about 1.4 pC into VRST, and the
+       hold's time limit (0.5 LSB in about 0.7 s at fast_hot) is stated nowhere.
+     - a user-facing figure is missing
+     - Carried by the driver's datasheet, which states each reference pin's charge and
+       allowed source impedance and the hold time at each corner.
+     - Open: waits for the datasheet. v2i adds no load to VRST (gates only).
+   * - R28
+     - A driver that takes the next STIM a few clocks after phase B, with WIDTH and POL
+       unlatched, builds DC on the electrodes (0.13 V from back-to-back pulses at 1%
+       imbalance, 0.41 V left by an abort) and can give two phases of one sign.
+     - tissue safety: DC on the electrodes
+     - stim_ctrl latches WIDTH and POL at the pulse's start and holds dis for 500 clocks
+       after every pulse and every EN low, with BUSY high and STIM ignored.
+     - drv_residual (drv_train: ten pulses at the minimum spacing, then an abort 32 us
+       before phase A's end), signoff run of signoff/driver.toml of 2026-12-26: 2.92,
+       2.65 and 3.26 mV (typ, slow_cold, fast_hot) 5 ms after the abort, under 0.0002 mV
+       at the train's pulses. Met. The stim_ctrl bench changes WIDTH and POL in
+       mid-pulse and checks the hold after every pulse and abort (552,845 checks, no
+       failure, tb/logic.py).
+   * - R29
+     - Headroom was worked at nominal current into 1.5 kohm; at full trim and G 20% high
+       the source clipped, phase A harder than B.
+     - breaks the promised current
+     - The promised load is 1 kohm + 1 uF. v2i's output pair and cascode are 2400 um
+       wide, with 0.3 V each at 1.6 mA, and SA and SB drop 0.10 V.
+     - drv_compliance (drv_supply, full trim, VDDA 3.0 V, WIDTH 32): 0.018, 0.010 and
+       0.028 code; E1 at phase A's end 1.79, 1.63 and 1.98 V with 1.09, 1.21 and 0.92 V
+       left across the source (same run as R28). Met. G is 0.999, 0.910 and 1.105 mS,
+       so full trim reached 1.48 mA at fast_hot, not the plan's 1.61 mA.
+   * - R30
+     - A source that pushes one way clips a negative net offset, so code 1 can go
+       missing.
+     - breaks the smallest stimulus steps
+     - v2i takes VRST as its reference with no trim of its own in this first cut, its
+       input amplifier's first stage sized at the second stage's density so that it has
+       no systematic offset.
+     - drv_zero (code 0 with OUT 0.17 code high, code 1 with OUT 0.17 code low, the
+       DAC's trimmed zero error): 0.248, 0.236 and 0.266 code; drv_dnl 0.042, 0.035 and
+       0.032 code (same run). Met without mismatch. Under mismatch it waits for the
+       driver's drawing.
+   * - R31
+     - The idle-leak row measured the current through the electrode capacitor, which is
+       zero at any leakage, and the driver's lines had no HV gating to hold them
+       without VDDD.
+     - tissue safety: a row that proves nothing
+     - hbridge's sleep line (level_shifter_sleep) closes SC and SD and opens SA, SB and
+       SX by itself, and comes up asleep without VDDD.
+     - drv_idle_leak at fast_hot: 1.82 nA from the driver's supply into a pin, 0.03 nA
+       of whole pin current at 0 V (same run). Met. The pin's whole current forced to
+       0.5 V is dis's own discharge, 491 uA, and that case stands in signoff/pending
+       (drv_idle_leak_half_volt).
+   * - R32
+     - A driver biased through every conversion breaks conversion_power, a 1:1 mirror
+       doubles its current, and the dump's clocks cost over 10% of I at small WIDTH.
+     - breaks a locked row
+     - The driver sleeps but from STIM to the end of phase B, including the bias's
+       IDRV branch. v2i's mirror is 1:50 and its reference branches take 4% of I.
+     - drv_overhead 0.716 and drv_overhead_w1 0.718 of their budget at typ, with 35 nC
+       of dump charge a pulse at code 127 (same run). conversion_power 48.2 uW and
+       sleep_power 51.8 nW with the driver in the top (power bench, typ, signoff sim of
+       2026-12-26), both met. drv_sleep 32.2 nW against 10 nW is unmet: the mapped
+       stim_ctrl leaks 22 nA from VDDD (doc/failures/driver_sleep.md), and it stands in
+       signoff/pending.

@@ -49,7 +49,8 @@ that holds them simulates their extractions (capacitance only), with the logic a
 them as transistors or co-simulated. The OTA's and the level shifters' own block benches
 simulate their schematics, because those blocks are drawn only inside the core. The
 figures are from the CI run of commit aa0ccd6 on a clean clone, which ended SIGNOFF PASS
-for the whole circuit, each drawn block and the crossings. The two stretch rows below
+for the whole circuit, each drawn block and the crossings, before the driver was in the
+top (the power rows with the driver in the top are in its section below). The two stretch rows below
 are unmet, gate nothing and stand in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | View | Bench |
@@ -263,11 +264,17 @@ strays on Cs's top plate:
 The sign-off is `signoff run signoff/gadwall_ramp.toml` for the whole circuit,
 `signoff run signoff/NAME.toml` for each drawn block (ramp_core, bias, buffer) and
 `signoff run signoff/crossings.toml` for the blocks' short benches at six crossings of
-process, temperature, supply and passives (all five by `make signoff`). The project
+process, temperature, supply and passives (all six, with the driver's, by `make signoff`). The project
 needs the `signoff` command installed on the machine. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
 list. CI (`.ci/run`) builds the logic and the layouts, runs `make test`, prints the
-strays and then runs the five sign-offs side by side.
+strays and then runs the six sign-offs side by side.
+
+`signoff run signoff/driver.toml` is the driver's sign-off, which CI runs beside the
+others. `make chain` runs the whole chain at typ and plots it to `doc/chain.png` (about
+45 minutes of one core), and `signoff sim tb/driver_runs.toml BENCH --corner typ` runs
+one of the driver's mode-change runs (drv_abort_a, drv_abort_b, drv_sag, drv_loads) or
+its blocks' own benches (v2i_dc, v2i_wake, hbridge_switch, hbridge_leak).
 
 Other targets: `make bench BENCH=ota_loop CORNER=typ` runs one bench of the sign-off
 configuration at one corner, `make codes CODES=0,1,127` converts a list of codes at
@@ -306,6 +313,12 @@ supply and ramp jobs take 20 to 25% longer than on the schematic bias and buffer
 minutes for the CI run of commit ba2b43d). Under 60 minutes on an idle machine is not
 shown by either run, and stands in `signoff/pending` (doc/verification.md keeps the
 history).
+
+The driver adds its own sign-off, 10.1 minutes on three cores with 24 minutes of CPU
+(`signoff run signoff/driver.toml` of 2026-12-26), and makes the whole-circuit benches
+slower: with both controllers mapped into the top, the match bench at typ ran past 60
+minutes against 21.3 before, because the logic it simulates as transistors is about 2.7
+times ramp_ctrl's alone.
 
 ## Tools
 

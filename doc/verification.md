@@ -325,6 +325,70 @@ phase gates apart. No case failed, and none was mended. Three notes:
 - At 70 C the level shifters draw 7.4 to 9.2 nA from VDDD in the bench's three cells,
   against under 0.1 nA cold. sleep_power is a row at typ only.
 
+## The driver
+
+The driver's rows and their benches are in the README. Their benches hold the driver's
+blocks (v2i and hbridge as schematics, bias drawn) with OUT as a source, the electrode
+model as the load and stim_ctrl co-simulated on a digital clock
+(doc/failures/driver_clock_edges.md). Each starts with VDDA rising in 5 us
+(doc/failures/driver_operating_point.md) and EN low for 1 us, so the first STIM comes
+after the 500-clock hold, at 5.1 ms. With STIM at 5.1 ms the driver wakes at 5.12 ms,
+phase A runs from 5.14 to 5.46 ms at WIDTH 32 and phase B from 5.47 to 5.79 ms.
+
+| Figure (code 127, WIDTH 32) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| G, from the current against code | 0.999 mS | 0.910 mS | 1.105 mS |
+| current 1 us into phase A and at its end | 1271.4, 1269.1 uA | 1158.6, 1155.9 uA | 1406.5, 1404.3 uA |
+| the same in phase B | 1271.4, 1269.2 uA | 1158.6, 1156.0 uA | 1406.5, 1404.5 uA |
+| net charge over the pulse (phase A 406, 370, 449 nC) | -11.5 pC | -6.1 pC | -20.4 pC |
+| VDDA less E1 at the end of phase A | 1.60 V | 1.46 V | 1.72 V |
+| full trim at VDDA 3.0 V: E1, and VDDA less ISRC, at the end of phase A | 1.79, 1.09 V | 1.63, 1.21 V | 1.98, 0.92 V |
+| VDDA current beyond the load's, code 127 and code 10 | 59.8, 13.0 uA | 53.3, 10.6 uA | 67.4, 15.8 uA |
+| dump's charge a pulse, code 127 and code 10 | 35.2, 3.0 nC | 29.9, 2.5 nC | 40.7, 3.5 nC |
+| capacitor's voltage at the abort (EN 32 us before phase A's end), and 5 ms later | 365, 2.9 mV | 334, 2.7 mV | 405, 3.3 mV |
+
+From drv_pulse_w32, drv_dnl, drv_supply and drv_train in `signoff run
+signoff/driver.toml` of 2026-12-26 (schematic). Over the ten pulses of the train the
+capacitor's voltage at each pulse's start stayed under 0.0002 mV, and the pulses came
+5.69 ms apart.
+
+### Mode changes and faults at the pins
+
+Design runs of tb/driver_runs.toml at typ (`signoff sim tb/driver_runs.toml BENCH
+--corner typ`, 2026-12-26, schematic), code 127 and WIDTH 32 unless said.
+
+| Run | What was seen |
+|---|---|
+| EN falls in the middle of phase A (drv_abort_a) | dis closed 2.4 ns after EN fell, and within 100 ns the current was the capacitor's discharge through dis (-196 uA from 203 mV). 5 ms later the capacitor held 1.62 mV and E1 - E2 was 0.05 mV. |
+| EN falls in the middle of phase B (drv_abort_b) | the same: dis after 2.4 ns, 203 mV at the abort, 1.61 mV 5 ms later |
+| VDDA from 3.6 to 3.0 V in 10 us in phase A (drv_sag) | the current moved from 1270.4 to 1268.5 uA, -0.18 code 60 us later, and no further than 0.22 code in between |
+| open electrode, 100 kohm + 1 uF (drv_loads) | the source saturates: 32.9 uA in phase A with E1 - E2 at 3.30 V. Its largest current after phase A, through the gap and phase B, was 35.8 uA, so no spike on recovery. |
+| shorted electrode, 0 ohm (drv_loads) | 1269.2 uA against 1269.1 uA into the electrode model, 0.004 code |
+| VDDD absent, VDDA up (drv_leak) | both pins held at VSS: a pin forced to 0.5 V through 1 kohm draws 491 uA through SC or SD. VDDA draws 0.079 nA at typ and 4.59 nA at fast_hot, the driver and the sleeping bias together. |
+
+The largest current into the electrode model in drv_loads is 2.40 mA for under a
+nanosecond at each phase's start, the charge parked on ISRC while it is open during
+break-before-make, equal in both phases.
+
+### The whole chain
+
+`make chain` (typ, extracted core, bias and buffer, logic co-simulated, 2026-12-26):
+a code-127 conversion, then one pulse of WIDTH 10. OUT held 1.663 V when the driver woke
+and moved by 0.0005 mV during the pulse. The current was 1264.5 uA 1 us into each phase
+and 1262.2 uA at each end (G 0.999 mS on the extracted DAC's OUT), phase A carried
+126.2 nC and the net charge was -0.79 pC (0.0006%). The block benches give 1271.4 and
+1269.1 uA for OUT at exactly 1.670 V, and the extracted DAC's code 127 is 7 mV lower.
+
+### The driver's planted fault and the logic's
+
+tests/faults/v2i_no_cascode.patch takes out v2i's output cascode, which drv_compliance
+must catch (signoff/driver.toml). On the patched copy (`signoff run signoff/driver.toml
+--only faults`, 2026-12-26) drv_compliance read 0.81 code at slow_cold and 2.58 at
+fast_hot, and the run at typ stopped with 'timestep too small', so the row fails; the
+supply shift there was 2.19 and 2.49 code against 0.24 and 0.20 without the fault. tests/faults/pha_over_dis.patch lets pha rise without
+waiting for dis's gate feedback, and the stim_ctrl bench must fail on it
+(tests/test_logic.py).
+
 ## The trim rows' samples
 
 The trim rows are taken on 10 mismatch samples a corner. Against the CI run of commit
