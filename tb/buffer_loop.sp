@@ -8,7 +8,7 @@ VSLB sleepb_s 0 {vdd}
 RSL sleep_s sleep 1k
 RSLB sleepb_s sleepb 1k
 
-XBIAS vdda 0 sleep sleepb 0 iota ibuf vdda bias
+XBIAS vdda 0 sleep sleepb vdda iota ibuf vdda bias
 XLA iota iota vdda vdda sg13_hv_pmos w=2u l=1u ng=1
 
 * buffer, loop broken at INN by series voltage injection into a gate
@@ -27,13 +27,17 @@ XREP drep ibuf vdda vdda sg13_hv_pmos w=8u l=2u ng=2
 * guess at every node of the bias and the buffer. With it the point converges directly at
 * the three corners and the six crossings of tb/crossings.toml. With the guess on the
 * bias's nb, pb and ncas alone, slow_cold (and later fs at -20 C, and ss with bcs
-* passives) fell back to ngspice's transient operating point.
+* passives) fell back to ngspice's transient operating point. With the bias's driver
+* branch drawn, fast_hot fell back to it again and lost the loop, with that branch off or
+* on, until Newton had more iterations and source steps (itl1, itl6). The branch is on
+* here, into VDDA, so that none of its nodes floats.
 .nodeset v(xbias.nb)=0.62 v(xbias.nk)=0.62 v(xbias.no1)=0.62 v(xbias.no2)=0.62 v(xbias.nx)=0.62
 + v(xbias.pb)={vdd-0.9} v(xbias.st)=0 v(xbias.ncas)=1.45
 + v(xbias.ns)=0.06 v(xbias.r1)=0.04 v(xbias.r2)=0.02 v(ibuf)={vdd-0.8} v(iota)={vdd-0.9}
++ v(xbias.no3)=0.62 v(xbias.no3s)=0.62
 + v(out)={lvl} v(inn)={lvl} v(xdut.tail)={lvl+0.68} v(xdut.n1)=0.6 v(xdut.n3)=0.6 v(xdut.nz)=0.6
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl6=500
 .control
 set num_threads=1
 
