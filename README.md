@@ -318,7 +318,15 @@ The driver adds its own sign-off, 10.1 minutes on three cores with 24 minutes of
 (`signoff run signoff/driver.toml` of 2026-12-26), and makes the whole-circuit benches
 slower: with both controllers mapped into the top, the match bench at typ ran past 60
 minutes against 21.3 before, because the logic it simulates as transistors is about 2.7
-times ramp_ctrl's alone.
+times ramp_ctrl's alone. The CI run of commit 72d2180 on a clean clone, the first with
+the driver, was stopped after 73 minutes with the whole circuit's and the core's
+sign-offs unfinished. By then bias, buffer and the crossings had ended SIGNOFF PASS, the
+driver SIGNOFF FAIL on its planted cascode fault (now in `signoff/pending`, with a second
+fault that is caught), ramp and supply had finished at typ and fast_hot (DNL 0.009 and
+0.012 LSB, ramp 1.2959 and 1.2958 ms, supply shift 0.099 and 0.117 LSB, wake departure
+0.59 and 0.68 LSB), ramp and supply at slow_cold were still running after 73 minutes,
+and match had run for 10 minutes at each corner. CI with the driver is well over 60
+minutes.
 
 ## Tools
 

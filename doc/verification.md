@@ -385,7 +385,12 @@ tests/faults/v2i_no_cascode.patch takes out v2i's output cascode, which drv_comp
 must catch (signoff/driver.toml). On the patched copy (`signoff run signoff/driver.toml
 --only faults`, 2026-12-26) drv_compliance read 0.81 code at slow_cold and 2.58 at
 fast_hot, and the run at typ stopped with 'timestep too small', so the row fails; the
-supply shift there was 2.19 and 2.49 code against 0.24 and 0.20 without the fault. tests/faults/pha_over_dis.patch lets pha rise without
+supply shift there was 2.19 and 2.49 code against 0.24 and 0.20 without the fault.
+Because the typ run gave no value, signoff does not count the fault as caught (CI run of
+commit 72d2180), and it stands in `signoff/pending`. tests/faults/v2i_no_bleed.patch
+leaves out v2i's bleed XMK, and drv_dnl reads 2.80 code at typ and 4.32 at slow_cold
+against 0.04 without it (0.031 at fast_hot, where the fault does not show; signoff sim
+on a patched copy, 2026-12-26). tests/faults/pha_over_dis.patch lets pha rise without
 waiting for dis's gate feedback, and the stim_ctrl bench must fail on it
 (tests/test_logic.py).
 
@@ -563,3 +568,13 @@ The mode-change runs of 2026-12-24 took, in wall time with other jobs on the mac
 the wake run 29 to 30 minutes at each corner and 44 minutes with 10 ms of sleep, the
 step bench 3 to 5 minutes a mismatch sample, the supply-order run 1.5 to 3 minutes a
 case, and each crossing's bench under 3 minutes.
+
+The first CI run with the driver in the top (commit 72d2180, clean clone, 8 cores, the
+six configurations side by side) was stopped after 73 minutes. bias, buffer and the
+crossings had passed within the first 15 minutes and the driver's sign-off had ended
+(its cascode fault not counted as caught, see the driver's faults above). Of the whole
+circuit's benches ramp, supply, droop, ota_loop, buffer_loop, startup and the trim's typ
+samples had finished at typ and fast_hot, ramp and supply at slow_cold were still
+running after 73 minutes (against about 35 before the driver), and match and power had
+started about 10 minutes earlier. The load was 13 to 14 jobs on 8 cores for most of the
+run.
