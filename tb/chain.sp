@@ -16,6 +16,7 @@ VVDDD vddd 0 dc {vddd}
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 
 .include $ROOT/tb/top_start.inc
+.include $ROOT/tb/driver_start.inc
 .options method=gear reltol=1e-4 xtrtol=4 itl1=1000 itl6=500
 .tran 20n {tstop} 0 {tmax}
 

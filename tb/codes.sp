@@ -14,4 +14,5 @@ VVDDD vddd 0 dc {vddd}
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd})
 
 .include $ROOT/tb/conversion.inc
+.include $ROOT/tb/driver_start.inc
 .end

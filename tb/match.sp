@@ -1,10 +1,10 @@
-gadwall-ramp match bench: one conversion at code 85, held for five clocks, logic as transistors
+gadwall-ramp match bench: one conversion at code 85, held for five clocks, DAC macro with ramp_ctrl as transistors
 .param code = 85
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.0m
-.include $ROOT/build/logic/gadwall_logic.sp
-.include $ROOT/tb/top_fixture.inc
+.include $ROOT/build/logic/ramp_ctrl.sp
+.include $ROOT/tb/dac_fixture.inc
 
 .param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}

@@ -18,4 +18,5 @@ VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.000
 .options klu
 
 .include $ROOT/tb/conversion.inc
+.include $ROOT/tb/driver_start.inc
 .end

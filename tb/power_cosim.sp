@@ -13,4 +13,5 @@ VVDDD vddd 0 dc {vddd}
 VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 300u {vddd} 300.0005u 0 612u 0 612.0005u {vddd} 1007.5u {vddd} 1007.5005u 0)
 
 .include $ROOT/tb/conversion.inc
+.include $ROOT/tb/driver_start.inc
 .end

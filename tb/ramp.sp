@@ -1,10 +1,10 @@
-gadwall-ramp ramp bench: one conversion at code 127, logic co-simulated
+gadwall-ramp ramp bench: one conversion at code 127, DAC macro, ramp_ctrl co-simulated
 .param code = 127
 .param trim = 8
 .param tmax = 1u
 .param tstop = 1.40m
-.include $ROOT/tb/logic_cosim.inc
-.include $ROOT/tb/top_fixture.inc
+.include $ROOT/tb/ramp_ctrl_cosim.inc
+.include $ROOT/tb/dac_fixture.inc
 
 .param vdda_start = {vdd}
 VVDDA vdda 0 dc {vdd}

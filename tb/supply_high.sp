@@ -1,11 +1,11 @@
-gadwall-ramp supply bench, second run: code 127 from sleep at VDDA 3.6 V, then a sag to 3.0 V in hold, logic co-simulated
+gadwall-ramp supply bench, second run: code 127 from sleep at VDDA 3.6 V, then a sag to 3.0 V in hold, DAC macro, ramp_ctrl co-simulated
 * Run by tb/supply_pair.py beside tb/supply_low.sp; the two are one bench.
 .param code = 127
 .param trim = 8
 .param tmax = 0.5u
 .param tstop = 1.46m
-.include $ROOT/tb/logic_cosim.inc
-.include $ROOT/tb/top_fixture.inc
+.include $ROOT/tb/ramp_ctrl_cosim.inc
+.include $ROOT/tb/dac_fixture.inc
 
 * 3.6 V through the conversion, 3.0 V again in its hold from 1.41 ms
 .param vdda_start = 3.6

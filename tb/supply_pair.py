@@ -21,7 +21,7 @@ CODE = 127
 SAG_AT = 1.39e-3
 RUNS = ("low", "high")
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", flags=re.M)
-LOGIC = ("gadwall_logic.vvp",)
+LOGIC = ("ramp_ctrl.vvp",)
 
 
 class BenchError(Exception):
@@ -53,11 +53,11 @@ CORE_SUPPLIES = "XCORE VDDA VDDD VSS "
 
 def with_straps(text, vdda_ohm, vss_ohm):
     """TEXT with ramp_core's VDDA and VSS reached through resistors of the drawn straps."""
-    if text.count(CORE_SUPPLIES) != 1 or text.count(".ends gadwall_ramp") != 1:
-        raise BenchError("the top level's ramp_core instance or its end was not found once")
+    if text.count(CORE_SUPPLIES) != 1 or text.count(".ends gadwall_dac") != 1:
+        raise BenchError("the DAC macro's ramp_core instance or its end was not found once")
     text = text.replace(CORE_SUPPLIES, "XCORE core_vdda VDDD core_vss ")
     straps = f"RSTRAPA VDDA core_vdda {vdda_ohm:g}\nRSTRAPS VSS core_vss {vss_ohm:g}\n"
-    return text.replace(".ends gadwall_ramp", straps + ".ends gadwall_ramp")
+    return text.replace(".ends gadwall_dac", straps + ".ends gadwall_dac")
 
 
 def write_deck(root, run, folder, straps=None):

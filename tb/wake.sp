@@ -15,4 +15,5 @@ VEN  en_s 0 pwl(0 0 32u 0 32.0005u {vddd} 1402u {vddd} 1402.0005u 0
 + {1.402e-3 + sleep} 0 {1.4020005e-3 + sleep} {vddd})
 
 .include $ROOT/tb/conversion.inc
+.include $ROOT/tb/driver_start.inc
 .end

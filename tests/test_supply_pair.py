@@ -74,14 +74,14 @@ def test_the_bench_fails_without_signoff_settings(monkeypatch):
 
 
 def test_straps_put_resistors_between_the_pins_and_the_core():
-    text = ("* top\n.subckt gadwall_ramp VDDA VDDD VSS\nXCORE VDDA VDDD VSS VREF VRST int ramp_core\n"
-            "XBIAS VDDA VSS bias\n.ends gadwall_ramp\n")
+    text = ("* top\n.subckt gadwall_dac VDDA VDDD VSS\nXCORE VDDA VDDD VSS VREF VRST int ramp_core\n"
+            "XBIAS VDDA VSS bias\n.ends gadwall_dac\n")
     strapped = supply_pair.with_straps(text, 207.0, 1.5)
     assert "XCORE core_vdda VDDD core_vss VREF" in strapped
     assert "XBIAS VDDA VSS bias" in strapped
-    assert "RSTRAPA VDDA core_vdda 207\nRSTRAPS VSS core_vss 1.5\n.ends gadwall_ramp" in strapped
+    assert "RSTRAPA VDDA core_vdda 207\nRSTRAPS VSS core_vss 1.5\n.ends gadwall_dac" in strapped
 
 
 def test_straps_fail_without_the_core_instance():
     with pytest.raises(supply_pair.BenchError):
-        supply_pair.with_straps("XBIAS VDDA VSS bias\n.ends gadwall_ramp\n", 1.0, 1.0)
+        supply_pair.with_straps("XBIAS VDDA VSS bias\n.ends gadwall_dac\n", 1.0, 1.0)
