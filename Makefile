@@ -154,6 +154,7 @@ phases: | venv
 	$(PYTHON) tb/gen_clock.py 20 1000 > tb/clock_match.inc
 	$(PYTHON) tb/gen_clock.py 20 1460 > tb/clock_supply_high.inc
 	$(PYTHON) tb/gen_clock.py 20 1007.5 > tb/clock_power.inc
+	$(PYTHON) tb/gen_clock.py 20 427.5 > tb/clock_power_stop.inc
 	$(PYTHON) tb/gen_clock.py 2020 2150 > tb/clock_supply_order.inc
 	$(PYTHON) tb/gen_clock.py 20 12900 > tb/clock_wake.inc
 	$(PYTHON) tb/gen_clock.py 20 5500 > tb/clock_chain.inc

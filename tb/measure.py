@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit benches, from the waveforms their decks write. The supply
-bench's two runs are measured by tb/supply_pair.py with supply_figures."""
+bench's two runs are measured by tb/supply_pair.py with supply_figures, the power bench's
+two by tb/power_pair.py with power_figures."""
 
 import bisect
 import math
@@ -381,8 +382,10 @@ def wake_figures(wave, code, vddd, extra):
     return figures
 
 
-def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
-    """Both rails' power over the transfers of a conversion, and in sleep after it."""
+def power_figures(wave, code, vdd, vddd, sleep_window, stop_at, stop_wave=None):
+    """Both rails' power over the transfers of a conversion, and in sleep after it. With
+    stop_wave, VDDA's current after the clock's stop is read from that second run, and
+    each wake figure is the worse of the two runs'."""
     threshold = vddd / 2
     time = signal(wave, "time")
     analog, logic = signal(wave, "i(vvdda)"), signal(wave, "i(vvddd)")
@@ -395,16 +398,18 @@ def power_figures(wave, code, vdd, vddd, sleep_window, stop_at):
     def watts(begin, end):
         return -(vdd * average(time, analog, begin, end) + vddd * average(time, logic, begin, end))
 
+    stopped = wave if stop_wave is None else stop_wave
     figures = {
         "conversion_uw": watts(first, last) * 1e6,
         "sleep_nw": watts(*sleep_window) * 1e9,
-        "ivdda_stopped_na": -value_at(time, analog, stop_at) * 1e9,
+        "ivdda_stopped_na": -value_at(signal(stopped, "time"), signal(stopped, "i(vvdda)"), stop_at) * 1e9,
     }
     held = conversion_figures(wave, code, vddd, VRST + code * LSB, 2)
     del held["wake_departure_lsb"]
     figures.update({f"first_{name}": value for name, value in held.items()})
-    # taken over every RESET of the run, so it covers both conversions
-    figures.update(wake_set(wave, threshold))
+    # taken over every RESET of the run (or both runs), so it covers every wake
+    wakes = [wake_set(run, threshold) for run in ([wave] if stop_wave is None else [wave, stop_wave])]
+    figures.update({name: max(one[name] for one in wakes) for name in wakes[0]})
     return figures
 
 

@@ -60,15 +60,17 @@ def with_straps(text, vdda_ohm, vss_ohm):
     return text.replace(".ends gadwall_dac", straps + ".ends gadwall_dac")
 
 
-def write_deck(root, run, folder, straps=None):
-    """tb/supply_RUN.sp with the corner's header and the cells in front of its body."""
-    text = expand(root, f"tb/supply_{run}.sp")
+def write_deck(root, run, folder, straps=None, deck=None, images=LOGIC):
+    """DECK (tb/supply_RUN.sp by default) with the corner's header and the cells in front of
+    its body; IMAGES are the logic's Icarus images that it co-simulates."""
+    deck = deck or f"tb/supply_{run}.sp"
+    text = expand(root, deck)
     if straps:
         text = with_straps(text, *straps)
     title, body = text.split("\n", 1)
     # d_cosim reads the logic's images from the run folder, as signoff's own decks do
     os.makedirs(folder, exist_ok=True)
-    for image in LOGIC:
+    for image in images:
         logic = os.path.join(root, "build", "logic", image)
         if not os.path.exists(logic):
             raise BenchError(f"{logic}: missing, run 'make logic'")
@@ -78,15 +80,15 @@ def write_deck(root, run, folder, straps=None):
             os.remove(link)
         os.symlink(logic, link)
     if "$ROOT" in body:
-        raise BenchError(f"tb/supply_{run}.sp: a $ROOT outside an include line")
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
+        raise BenchError(f"{deck}: a $ROOT outside an include line")
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
         handle.write(title + "\n")
         handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         handle.write(f".include {cell_library()}\n")
         handle.write(body)
-    return deck
+    return path
 
 
 def failed(log):
@@ -100,6 +102,26 @@ def failed(log):
     return None
 
 
+def run_side_by_side(decks):
+    """Run each {name: deck} as an ngspice process in the deck's folder, all at once; raise
+    BenchError with every run that failed."""
+    runs = {}
+    for run, deck in decks.items():
+        where = os.path.dirname(deck)
+        log = open(os.path.join(where, "run.log"), "w")
+        runs[run] = (where, log, subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=log,
+                                                  stderr=subprocess.STDOUT))
+    problems = []
+    for run, (where, log, process) in runs.items():
+        code = process.wait()
+        log.close()
+        reason = failed(os.path.join(where, "run.log"))
+        if code != 0 or reason:
+            problems.append(f"{run}: ngspice exit {code}" + (f", {reason}" if reason else ""))
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--straps", nargs=2, type=float, metavar=("VDDA_OHM", "VSS_OHM"),
@@ -111,22 +133,8 @@ def main(argv=None):
         vddd = float(measure.environment("SIGNOFF_VDDD"))
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             measure.environment(name)
-        runs = {}
-        for run in RUNS:
-            where = os.path.join(folder, run)
-            deck = write_deck(root, run, where, args.straps)
-            log = open(os.path.join(where, "run.log"), "w")
-            runs[run] = (where, log, subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=log,
-                                                      stderr=subprocess.STDOUT))
-        problems = []
-        for run, (where, log, process) in runs.items():
-            code = process.wait()
-            log.close()
-            reason = failed(os.path.join(where, "run.log"))
-            if code != 0 or reason:
-                problems.append(f"{run}: ngspice exit {code}" + (f", {reason}" if reason else ""))
-        if problems:
-            raise BenchError("; ".join(problems))
+        decks = {run: write_deck(root, run, os.path.join(folder, run), args.straps) for run in RUNS}
+        run_side_by_side(decks)
         waves = {run: measure.load(os.path.join(folder, run, "wave.txt")) for run in RUNS}
         figures = measure.supply_figures(waves["low"], waves["high"], CODE, vddd, SAG_AT)
     except (BenchError, measure.MeasureError) as error:

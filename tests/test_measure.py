@@ -143,6 +143,23 @@ def test_power_sign_and_windows():
     assert figures["first_error_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_power_takes_the_stop_from_the_second_run_and_the_worse_wake():
+    wave = conversion(4, hold=80)
+    time = wave["time"]
+    wave["i(vvdda)"] = [-10e-6 if t < 0.5e-3 else -20e-9 for t in time]
+    wave["i(vvddd)"] = [-1e-6 if t < 0.5e-3 else -5e-9 for t in time]
+    stop = conversion(4, hold=80)
+    stop["i(vvdda)"] = [-30e-6 if t < 0.5e-3 else -7e-9 for t in stop["time"]]
+    stop["i(vvddd)"] = [0.0 for _ in stop["time"]]
+    alone = measure.power_figures(wave, 4, 3.3, VDDD, (0.6e-3, 0.7e-3), 0.65e-3)
+    both = measure.power_figures(wave, 4, 3.3, VDDD, (0.6e-3, 0.7e-3), 0.65e-3, stop_wave=stop)
+    assert both["ivdda_stopped_na"] == pytest.approx(7, rel=1e-6)
+    assert both["conversion_uw"] == alone["conversion_uw"]
+    assert both["sleep_nw"] == alone["sleep_nw"]
+    assert both["wake_ivdda_ua"] == pytest.approx(30, rel=1e-3)
+    assert both["wake_ivdda_ua"] > alone["wake_ivdda_ua"]
+
+
 def test_conversion_gap_of_the_staircase():
     wave = conversion(6)
     figures = measure.conversion_figures(wave, 6, VDDD, 0.460, 2)

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "tb"))
+import power_pair  # noqa: E402
 import supply_pair  # noqa: E402
 
 
@@ -85,3 +86,26 @@ def test_straps_put_resistors_between_the_pins_and_the_core():
 def test_straps_fail_without_the_core_instance():
     with pytest.raises(supply_pair.BenchError):
         supply_pair.with_straps("XBIAS VDDA VSS bias\n.ends gadwall_dac\n", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("run", power_pair.RUNS)
+def test_both_power_decks_are_typed_out_with_the_transistor_logic(tmp_path, monkeypatch, run):
+    if not os.path.exists(os.path.join(ROOT, "build", "logic", "gadwall_logic.sp")):
+        pytest.fail("build/logic is missing: run 'make logic' first")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    deck = supply_pair.write_deck(os.path.abspath(ROOT), run, str(tmp_path / run), deck=f"tb/power_{run}.sp",
+                                  images=())
+    lines = open(deck).read().splitlines()
+    assert lines[0].startswith("gadwall-ramp power bench")
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    text = "\n".join(lines)
+    assert "$ROOT" not in text and "ivlng" not in text
+    assert ".subckt gadwall_logic " in text and ".subckt gadwall_ramp " in text
+    assert text.count(".tran ") == 1 and "v(xdut.xhb.ga)" in text
+
+
+def test_the_power_bench_fails_without_signoff_settings(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert power_pair.main() == 1
