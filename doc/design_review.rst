@@ -224,7 +224,15 @@ whether that coverage has been run, and how.
        over the 30-minute aim; the run is bound by the benches' CPU time (README). With
        the model, logic and flow benches added and the power deck on KLU, the CI run of
        commit ba2b43d on a clean clone took 48.3 minutes, its longest job supply at
-       slow_cold 29.4 minutes. Met under 60, 18 minutes over the aim.
+       slow_cold 29.4 minutes. Met under 60, 18 minutes over the aim. With the driver in
+       the top, the CI runs of commits 72d2180 and 9ca6723 did not end (the sleeping
+       driver made every whole-circuit run 1.5 to 1.7 times longer, and both controllers
+       as transistors the match bench 2.5 times; doc/failures/ci_time_driver.md). With
+       the specification's rows but power judged on the DAC macro, the CI run of commit
+       776161c took 104.2 minutes; its longest job, power on the top level, 61.5 minutes.
+       With the power bench as two decks side by side, the CI run of commit a6452a4
+       took 82.5 minutes; its longest job, the power bench's first deck, 39.5 minutes.
+       Not met under 60 with the driver: ci_wall_time stands in signoff/pending.
    * - R18
      - The plan named the wrong strays on Cs's top plate; the drawn core could fail
        match_level or pass its own row with a bad layout.
@@ -405,6 +413,8 @@ whether that coverage has been run, and how.
      - drv_overhead 0.716 and drv_overhead_w1 0.718 of their budget at typ, with 35 nC
        of dump charge a pulse at code 127 (same run). conversion_power 48.2 uW and
        sleep_power 51.8 nW with the driver in the top (power bench, typ, signoff sim of
-       2026-12-26), both met. drv_sleep 32.2 nW against 10 nW is unmet: the mapped
+       2026-12-26; 48.2 uW and 51.8 nW in the CI run of commit 776161c), both met. The
+       other rows of the specification are judged on the DAC macro, whose figures the
+       sleeping driver moved by at most 0.001 LSB (doc/verification.md). drv_sleep 32.2 nW against 10 nW is unmet: the mapped
        stim_ctrl leaks 22 nA from VDDD (doc/failures/driver_sleep.md), and it stands in
        signoff/pending.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power bench: tb/power.sp cut in two decks run side by side, as two ngspice processes.
+"""Power bench: two decks run side by side, as two ngspice processes.
 
 tb/power_sleep.sp holds the conversion to code 20, the sleep with CLK running and the wake
 after it; tb/power_stop.sp a conversion to code 20, its hold and the stop of EN and CLK

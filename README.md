@@ -38,7 +38,9 @@ The blocks are hand-written SPICE in `ip/`, one a file, with the reason for each
 beside the device. The logic is `rtl/ramp_ctrl.sv` and the driver's sequencer
 `rtl/stim_ctrl.sv`, held together by `rtl/gadwall_logic.sv` and mapped onto sg13g2 cells
 by Yosys in the build, then written out as SPICE by `scripts/logic_to_spice.py`. ramp_core is drawn
-by `layout/ramp_core.py` (doc/layout.md).
+by `layout/ramp_core.py` (doc/layout.md). The top level is `ip/gadwall_ramp.sp`; `ip/gadwall_dac.sp` is
+the DAC macro, the same DAC blocks wired alike without the driver, with ramp_ctrl as its
+logic.
 
 ## Results
 
@@ -48,39 +50,44 @@ fast_hot (ff, 3.6 V, 1.32 V, 70 C). ramp_core, bias and buffer are drawn, and ev
 that holds them simulates their extractions (capacitance only), with the logic around
 them as transistors or co-simulated. The OTA's and the level shifters' own block benches
 simulate their schematics, because those blocks are drawn only inside the core. The
-figures are from the CI run of commit aa0ccd6 on a clean clone, which ended SIGNOFF PASS
-for the whole circuit, each drawn block and the crossings, before the driver was in the
-top (the power rows with the driver in the top are in its section below). The two stretch rows below
-are unmet, gate nothing and stand in `signoff/pending`.
+rows on ramp, supply and match are judged on the DAC macro (ip/gadwall_dac.sp, the top
+level's DAC blocks wired alike, with ramp_ctrl alone as the logic and the driver left
+out), the power rows on the top level with the driver asleep; the sleeping driver moved
+supply_shift by 0.001 LSB and nothing else (doc/verification.md), and it had made each
+whole-circuit run 1.5 to 1.7 times longer (doc/failures/ci_time_driver.md). The
+figures are from the CI runs of commits 776161c and a6452a4 on clean clones (the same
+figures in both), which ended SIGNOFF PASS
+for the whole circuit, each drawn block and the crossings. The stretch row
+full_scale_trimmed is unmet, gates nothing and stands in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot | View | Bench |
 |---|---|---|---|---|---|---|
 | ota_stability | at least 60 deg | 86.5 | 86.6 | 86.3 | schematic | ota_loop |
 | buffer_stability | at least 60 deg | 82.7 | 83.0 | 82.2 | extracted | buffer_loop |
-| bias_startup | at most 15 us | 0.58 | 0.57 | 0.58 | extracted | startup |
-| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.103 | 0.220 | 0.187 | extracted | trim |
-| zero_untrimmed, worst of 10 samples (stretch, unmet) | at most 1 LSB | 1.032 | 1.014 | 1.047 | extracted | trim |
-| full_scale_trimmed, worst of 10 samples (own stretch row, unmet) | at most 1 LSB | 1.657 | 1.203 | 2.257 | extracted | trim |
-| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0003 | 0.0004 | 0.0003 | extracted | droop |
-| conversion_power | at most 100 uW | 48.1 | | | extracted | power |
-| sleep_power | at most 100 nW | 19.7 | | | extracted | power |
-| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.438 | | | extracted | match |
-| match_steps | exactly 85 | 85 | 85 | 85 | extracted | match |
-| dnl, codes 0 to 127 | at most 0.5 LSB | 0.009 | 0.006 | 0.012 | extracted | ramp |
-| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | extracted | ramp |
-| supply_shift | at most 1 LSB | 0.098 | 0.091 | 0.116 | extracted | supply |
-| wake_departure (own row) | at most 1 LSB | 0.59 | 0.47 | 0.70 | extracted | supply |
-| wake_current (own row) | at most 100 uA | 61.5 | 57.1 | 66.9 | extracted | supply |
-| wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.49, 53.5 | | | extracted | power |
+| bias_startup | at most 15 us | 0.78 | 0.68 | 0.73 | extracted | startup |
+| zero_trimmed, worst of 10 samples | at most 1 LSB | 0.142 | 0.126 | 0.248 | extracted | trim |
+| zero_untrimmed, worst of 10 samples (stretch) | at most 1 LSB | 0.755 | 0.738 | 0.771 | extracted | trim |
+| full_scale_trimmed, worst of 10 samples (own stretch row, unmet) | at most 1 LSB | 2.267 | 2.105 | 2.427 | extracted | trim |
+| droop, change over 1 ms of hold at code 127 | at most 0.5 LSB | 0.0004 | 0.0004 | 0.0004 | extracted | droop |
+| conversion_power (top level, driver asleep) | at most 100 uW | 48.2 | | | extracted | power |
+| sleep_power (top level, driver asleep) | at most 100 nW | 51.8 | | | extracted | power |
+| match_level, code 85 against 1.250 V (typ only) | at most 2 LSB | 0.438 | | | extracted, DAC macro | match |
+| match_steps | exactly 85 | 85 | 85 | 85 | extracted, DAC macro | match |
+| dnl, codes 0 to 127 | at most 0.5 LSB | 0.009 | 0.006 | 0.012 | extracted, DAC macro | ramp |
+| ramp_time, first reset edge to within 0.25 LSB of code 127 | at most 1.35 ms | 1.2959 | 1.2961 | 1.2958 | extracted, DAC macro | ramp |
+| supply_shift | at most 1 LSB | 0.098 | 0.091 | 0.116 | extracted, DAC macro | supply |
+| wake_departure (own row) | at most 1 LSB | 0.59 | 0.47 | 0.68 | extracted, DAC macro | supply |
+| wake_current (own row) | at most 100 uA | 61.5 | 57.2 | 66.9 | extracted, DAC macro | supply |
+| wake_departure_power, wake_current_power (own rows, typ only) | at most 1 LSB, 100 uA | 0.48, 53.5 | | | extracted, top level | power |
 | core_supply_shift (ramp_core) | at most 1 LSB | 0.094 | 0.084 | 0.112 | extracted | step |
-| vdda_strap, vss_strap (own rows): ramp_core, bias, buffer | at most 2 ohm | 1.849, 1.763; 0.813, 0.927; 0.680, 1.001 | | | layout | straps |
+| vdda_strap, vss_strap (own rows): ramp_core, bias, buffer | at most 2 ohm | 1.849, 1.763; 0.813, 0.934; 0.680, 1.001 | | | layout | straps |
 | lu_b_margin (own row): ramp_core, bias, buffer | at least 0 um | 13.39, 8.70, 13.70 | | | layout | kit_rules |
 | wide_space_margin (own row): ramp_core, bias, buffer | at least 0 um | 0.00, 0.08, 0.06 | | | layout | kit_rules |
 | ota_gain, lower of int at 0.40 and 1.74 V (own row) | at least 60 dB | 69.3 | 70.5 | 66.5 | schematic | ota_loop |
 | model_agreement, codes 0 to 127 (typ only) | at most 0.25 LSB | 0.007 | | | model, extracted | model |
 | model_inl, end-point (stretch) | at most 0.5 LSB | 0.012 | 0.012 | 0.012 | model | model |
 | logic_bench, logic_reset (typ only) | 0 failures, 0 outputs | 0, 0 | | | RTL, mapped netlist | logic |
-| flow_slack, setup and hold at slow and fast, 5% derate (typ only) | at least 0 ns | 0.158 | | | routed layout | flow |
+| flow_slack, setup and hold at slow and fast, 5% derate (typ only) | at least 0 ns | 0.146 | | | routed layout | flow |
 | flow_violations, routing DRC and antennas (typ only) | at most 0 | 0 | | | routed layout | flow |
 
 signoff/crossings.toml runs ota_stability, buffer_stability and bias_startup, and the
@@ -90,7 +97,10 @@ largest resistance from each supply pin to a device's tap, from the project's ow
 `layout/supply_resistance.py` (doc/layout.md). Both trim stretch rows moved with the
 mismatch draws when bias and buffer became extractions: zero_untrimmed was 0.637, 0.625
 and 0.642 LSB and code 127's move 0.95, 0.84 and 1.26 LSB on the schematic bias and
-buffer (doc/failures/full_scale_trim.md).
+buffer (doc/failures/full_scale_trim.md). They moved again when the bias gained its
+driver branch, which changed its netlist and so the draws: zero_untrimmed from 1.03, 1.01
+and 1.05 LSB to 0.755, 0.738 and 0.771 (met), code 127's move from 1.66, 1.20 and 2.26 LSB
+to 2.27, 2.10 and 2.43 (CI run of commit 776161c).
 
 The wake rows are the project's own: OUT's largest excursion in RESET (from VSS while the
 buffer holds it there, above VRST after the release) and VDDA's current averaged over
@@ -314,19 +324,32 @@ minutes for the CI run of commit ba2b43d). Under 60 minutes on an idle machine i
 shown by either run, and stands in `signoff/pending` (doc/verification.md keeps the
 history).
 
-The driver adds its own sign-off, 10.1 minutes on three cores with 24 minutes of CPU
-(`signoff run signoff/driver.toml` of 2026-12-26), and makes the whole-circuit benches
-slower: with both controllers mapped into the top, the match bench at typ ran past 60
-minutes against 21.3 before, because the logic it simulates as transistors is about 2.7
-times ramp_ctrl's alone. The CI run of commit 72d2180 on a clean clone, the first with
-the driver, was stopped after 73 minutes with the whole circuit's and the core's
-sign-offs unfinished. By then bias, buffer and the crossings had ended SIGNOFF PASS, the
-driver SIGNOFF FAIL on its planted cascode fault (now in `signoff/pending`, with a second
-fault that is caught), ramp and supply had finished at typ and fast_hot (DNL 0.009 and
-0.012 LSB, ramp 1.2959 and 1.2958 ms, supply shift 0.099 and 0.117 LSB, wake departure
-0.59 and 0.68 LSB), ramp and supply at slow_cold were still running after 73 minutes,
-and match had run for 10 minutes at each corner. CI with the driver is well over 60
-minutes.
+The driver adds its own sign-off and, in the top, made every whole-circuit run longer:
+the sleeping driver's 180 devices 1.5 to 1.7 times, and both controllers as transistors
+2.5 times for the match bench (doc/failures/ci_time_driver.md). The CI run of commit
+72d2180 was stopped after 73 minutes and that of commit 9ca6723 by the CI's own limit of
+7,200 s. Since then the specification's rows but power run on the DAC macro, and the CI
+run of commit 776161c on a clean clone passed in 104.2 minutes (6,254 s) with the six
+configurations side by side. Its job times, wall times from the jobs' start and end
+(load 11 to 14 on 8 cores for the first 50 minutes):
+
+| Job | typ | slow_cold | fast_hot | Started after |
+|---|---|---|---|---|
+| supply (DAC macro, two ngspice processes) | 43 min | 48 min | 41 min | 0 min |
+| ramp (DAC macro) | 41 min | 47 min | 41 min | 0 min |
+| droop | 25.5 min | 28.9 min | 18 min | 21 to 41 min |
+| power (top level, both controllers as transistors, one deck) | 61.5 min | | | 43 min |
+| power, two decks side by side (commit a6452a4) | 39.5 and 29 min | | | 43 min |
+| match (DAC macro, ramp_ctrl as transistors) | 29 min | 30 min | 28 min | 42 to 47 min |
+| step (ramp_core's configuration, one job slot) | 20 min | 23 min | 22 min | 1 to 44 min |
+| the driver's configuration, whole | 55 min on two job slots | | | 0 min |
+
+The power bench was the last job, so it now runs as two decks side by side (the
+conversion, sleep and the wake after it; a conversion, hold and the stop), and the CI run
+of commit a6452a4 on a clean clone passed in 82.5 minutes (4,947 s) with the same figures.
+Its power decks took 39.5 and 29 minutes side by side from 43 minutes in and ended last,
+at 82 minutes; ramp_core's sign-off ended at 69 minutes and the driver's at 57.
+Under 60 minutes is not met and stands in `signoff/pending` (ci_wall_time).
 
 ## Tools
 

@@ -88,6 +88,38 @@ co-simulated phase lines leave kit buffers (sg13g2_buf_1), where the transistor
 netlist has the mapped gates, so the edges that reach the level shifters are not the
 same.
 
+## The DAC macro and the top level
+
+The specification's rows but power are judged on the DAC macro (ip/gadwall_dac.sp): the
+top level's ramp_core, bias and buffer, wired as in the top (tests/test_tops.py compares
+the two netlists' instances), with ramp_ctrl alone as its logic, the bias's driver branch
+switched off and IDRV held at VDDA through 10 kohm, as v2i's sleep switch holds it in the
+top (tb/dac_fixture.inc). ramp, supply and match run on it. The power rows, the driver's
+whole chain and the design runs on the top level (codes, wake, supply order,
+power_cosim) keep the top level, with gadwall_logic as transistors or co-simulated. In
+those benches the driver sleeps throughout, and it reaches the DAC through three things:
+v2i's input gate on OUT, its own leakage on VDDA, and the bias's branch switch, which is
+off while it sleeps. The macro leaves out the first two. The first is a gate of a 20 x 2
+um HV PMOS beside the 1.3 pF cmim load and the buffer's output; the second counts only
+in the power rows, which keep the top level. The reason is CI's time
+(doc/failures/ci_time_driver.md).
+
+Figures of the benches that moved to the macro, three extractions, co-simulated ramp_ctrl,
+from CI runs on clean clones: the top level with the driver asleep (commit 72d2180, whose
+slow_cold runs did not end) against the DAC macro (commit 776161c).
+
+| Figure | top level, typ | macro, typ | top level, fast_hot | macro, fast_hot | macro, slow_cold |
+|---|---|---|---|---|---|
+| dnl | 0.009 LSB | 0.009 LSB | 0.012 LSB | 0.012 LSB | 0.006 LSB |
+| ramp_time | 1.2959 ms | 1.2959 ms | 1.2958 ms | 1.2958 ms | 1.2961 ms |
+| supply_shift | 0.099 LSB | 0.098 LSB | 0.117 LSB | 0.116 LSB | 0.091 LSB |
+| wake_departure (supply bench) | 0.59 LSB | 0.59 LSB | 0.68 LSB | 0.68 LSB | 0.47 LSB |
+
+The sleeping driver moved supply_shift by 0.001 LSB and nothing else at the printed
+precision. Against the CI run of commit aa0ccd6, before the driver and before the bias
+was redrawn with its driver branch, the macro's figures agree within 0.02 LSB
+(wake_departure at fast_hot, 0.70 LSB then) and 0.1 uA of wake current.
+
 ## Codes
 
 `make codes` converts a list of codes at typ with the co-simulated logic and prints
@@ -402,7 +434,11 @@ nominal levels did not (code 127 at typ 1.66325 V against 1.6633 V): on the firs
 samples at typ, the trim bench gave 0.097 and 0.015 LSB untrimmed with the bias before
 its start-up fix and 0.061 and 0.479 LSB after (signoff sim, extracted core). That fits
 draws that follow the netlist's devices, three of which were added, but it was not
-traced further.
+traced further. They moved again when the bias gained its driver branch (its netlist grew
+to 27 devices): worst untrimmed 1.03, 1.01 and 1.05 LSB in the CI run of commit 7b06753,
+0.755, 0.738 and 0.771 LSB in that of commit 776161c; worst trimmed 0.142, 0.126 and
+0.248 LSB; code 127's move after trim 2.27, 2.10 and 2.43 LSB (typ, slow_cold,
+fast_hot).
 
 
 ## The model
@@ -578,3 +614,18 @@ samples had finished at typ and fast_hot, ramp and supply at slow_cold were stil
 running after 73 minutes (against about 35 before the driver), and match and power had
 started about 10 minutes earlier. The load was 13 to 14 jobs on 8 cores for most of the
 run.
+
+The CI run of commit 9ca6723 was stopped by the CI's limit of 7,200 s. Timed slices of
+the decks (doc/failures/ci_time_driver.md) put the cost in the sleeping driver (1.5 to
+1.7 times every whole-circuit run) and in both controllers as transistors (2.5 times the
+match bench). With ramp, supply and match on the DAC macro, the CI run of commit 776161c
+on a clean clone passed in 104.2 minutes (6,254 s); the README has its job times. bias,
+buffer and the crossings ended within 3 minutes, the driver's sign-off after 55 minutes
+(spec 2,239 s, faults 1,085 s, on two job slots), ramp_core's after 66 minutes and the
+whole circuit's after 104 minutes, its power bench (61.5 minutes alone, started 41
+minutes in) last. The power bench then became two decks run side by side
+(tb/power_pair.py). The CI run of commit a6452a4 on a clean clone passed in 82.5 minutes
+(4,947 s) with every row's figure as in that of commit 776161c; the power bench's decks
+took 39.5 and 29 minutes side by side from 43 minutes in and ended last, and
+ivdda_stopped_na read 0.174 nA 50 us after the stop (0.154 nA in the single deck, where
+the stop followed the second conversion).
