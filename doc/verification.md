@@ -384,6 +384,12 @@ signoff/driver.toml` of 2026-12-26 (schematic). Over the ten pulses of the train
 capacitor's voltage at each pulse's start stayed under 0.0002 mV, and the pulses came
 5.69 ms apart.
 
+Read on the waveform of drv_pulse_w32 at typ (CI run of commit a6452a4, schematic): ISRC
+sits at 0.09 V through the lead-in and the gap on SX, at 1.66 to 1.85 V in the phases, and
+after phase B, with every device on it off, it floats to 3.485 V, 0.19 V above VDDA, and
+is at 3.365 V 90 us later. No row judges it; it stands in `signoff/pending`
+(isrc_above_vdda).
+
 ### Mode changes and faults at the pins
 
 Design runs of tb/driver_runs.toml at typ (`signoff sim tb/driver_runs.toml BENCH

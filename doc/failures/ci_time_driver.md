@@ -6,7 +6,8 @@ slow_cold were still running after 73 minutes, against about 35 before, and matc
 power had barely started.
 
 **Cause.** Two costs, timed on the first 60 and 150 us of the decks at typ (ngspice run
-by hand on decks that `signoff sim` wrote, one thread each, 2026-12-26; `rusage all`):
+by hand on decks that `signoff sim` wrote, with the extracted core, bias and buffer, one
+thread each, 2026-12-26; `rusage all`):
 - The sleeping driver. v2i and hbridge add about 180 devices (hbridge 143, mostly its
   five level shifters, four down-shifters and HV gates) to the DAC's 550 or so. The
   ramp deck's first 150 us took 141 s with them and 85 s without, over the same number
